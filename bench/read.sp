@@ -1,0 +1,16 @@
+sram16x16 read: access time, far word, every bit both ways
+
+.include bench/macro.spice
+.include bench/read_stimulus.spice
+
+.control
+set num_threads=1
+save v(clk) v(pd) v(ready) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6) v(dout7)
++ v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+tran 100p $&t_stop
+set wr_singlescale
+set wr_vecnames
+wrdata read.dat v(clk) v(pd) v(ready) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
++ v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
+.endc
+.end

@@ -1,0 +1,68 @@
+sram16x16 sense: replica timing and bitline differential at sense-enable
+
+* block supplies, the periphery straight from VDDP
+Vvdd vdd 0 {vdd}
+Vvddp vddp 0 {vdd}
+Vdriver vdrv 0 {vdd}
+
+* precharge released at 1 ns, wordlines started at 1.2 ns
+Vpre pre_src 0 PWL(0 0 1.0n 0 1.1n {vdd})
+Xdrv_pre pre_n pre_src vdrv 0 sg13g2_buf_4
+Ven en_src 0 PWL(0 0 1.2n 0 1.3n {vdd})
+Xdrv_en enable en_src vdrv 0 sg13g2_buf_4
+
+* word 0, the cascade's rwl1 and the reference's rwl1 through matched gates
+Xgate_wl wl_low enable vddp vddp vddp 0 sg13g2_and3_1
+Xdrv_wl wl0 wl_low vddp 0 vddp 0 wl_driver
+Xgate_rwl rwl_low enable vddp vddp vddp 0 sg13g2_and3_1
+Xdrv_rwl rwl1 rwl_low vddp 0 vddp 0 wl_driver
+Xgate_ref ref_low enable vddp vddp vddp 0 sg13g2_and3_1
+Xdrv_ref rwl1_ref ref_low vddp 0 vddp 0 wl_driver
+
+Xreplica rwl1 pre_n sae vdd vddp 0 replica_core
+Xreference rwl1_ref pre_n sae_ref vdd vddp 0 replica_conventional
+
+* two columns of the array, reading word 0, with the full row of sense amplifiers on sae
+Xcolumn0 bl0 blb0 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 0 vdd vddp 0 column
+Xcolumn1 bl1 blb1 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 0 vdd vddp 0 column
+Xsense bl0 blb0 bl1 blb1 vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
++ sae vddp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done vddp 0 sense_row
+
+* gates of the 14 columns left out, and the wordline wire
+Xwire_wl0 wl0 0 cparasitic c=12f
+
+* the reference drives an equal row of sense amplifiers
+Xref_load vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
++ sae_ref vddp ref_q0 ref_q1 ref_q2 ref_q3 ref_q4 ref_q5 ref_q6 ref_q7 ref_q8 ref_q9 ref_q10 ref_q11 ref_q12 ref_q13 ref_q14 ref_q15 ref_done vddp 0 sense_row
+
+* word 0 holds 0 in column 0 and 1 in column 1
+.ic v(xcolumn0.q0)=0
+.ic v(xcolumn1.q0)=1.0
+
+.include spice/column.spice
+.include spice/sense_row.spice
+.include spice/replica_core.spice
+.include spice/replica_conventional.spice
+
+
+.meas tran t_rwl1 when v(rwl1)='vdd/2' rise=1
+.meas tran t_sae when v(sae)='vdd/2' rise=1
+.meas tran t_rwl1_ref when v(rwl1_ref)='vdd/2' rise=1
+.meas tran t_sae_ref when v(sae_ref)='vdd/2' rise=1
+.meas tran high0 find v(blb0) when v(sae)='vdd/2' rise=1
+.meas tran low0 find v(bl0) when v(sae)='vdd/2' rise=1
+.meas tran dv0 param='high0-low0'
+.meas tran high1 find v(bl1) when v(sae)='vdd/2' rise=1
+.meas tran low1 find v(blb1) when v(sae)='vdd/2' rise=1
+.meas tran dv1 param='high1-low1'
+.meas tran dv_mv param='1000*min(dv0,dv1)'
+.meas tran sae_cascade_ns param='1e9*(t_sae-t_rwl1)'
+.meas tran sae_conventional_ns param='1e9*(t_sae_ref-t_rwl1_ref)'
+.meas tran sae_delay_ratio param='sae_cascade_ns/sae_conventional_ns'
+
+.tran 20p 4n
+
+.control
+set num_threads=1
+.endc
+.end

@@ -1,0 +1,32 @@
+.subckt replica_conventional rwl1 rpre_n sae VDD VDDP VSS match_load=0
+
+* one replica cell on rwl1, fifteen dummies
+Xr_0 rbl VDD rwl1 VSS VDD VSS bitcell
+Xd_1 rbl VDD VSS VSS VDD VSS bitcell
+Xd_2 rbl VDD VSS VSS VDD VSS bitcell
+Xd_3 rbl VDD VSS VSS VDD VSS bitcell
+Xd_4 rbl VDD VSS VSS VDD VSS bitcell
+Xd_5 rbl VDD VSS VSS VDD VSS bitcell
+Xd_6 rbl VDD VSS VSS VDD VSS bitcell
+Xd_7 rbl VDD VSS VSS VDD VSS bitcell
+Xd_8 rbl VDD VSS VSS VDD VSS bitcell
+Xd_9 rbl VDD VSS VSS VDD VSS bitcell
+Xd_10 rbl VDD VSS VSS VDD VSS bitcell
+Xd_11 rbl VDD VSS VSS VDD VSS bitcell
+Xd_12 rbl VDD VSS VSS VDD VSS bitcell
+Xd_13 rbl VDD VSS VSS VDD VSS bitcell
+Xd_14 rbl VDD VSS VSS VDD VSS bitcell
+Xd_15 rbl VDD VSS VSS VDD VSS bitcell
+
+* fixed loads of both cascade halves: two precharge drains, the inverter
+* input of the first half, and the sae driver that the real path uses too
+XPre1 rbl rpre_n VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+XPre2 rbl rpre_n VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+Xinv_load rbl rwl_load VDDP VSS rbl_inverter
+Xwire_rwl_load rwl_load VSS cparasitic c=1f
+Xsaed rbl sae VDDP VSS sae_driver
+
+* 16-row wire plus the load that matches the mean delay of the cascade
+Xwire_rbl rbl VSS cparasitic c={6f + match_load}
+Xwire_rwl1 rwl1 VSS cparasitic c=1f
+.ends

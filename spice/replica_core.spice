@@ -1,0 +1,32 @@
+.subckt replica_core rwl1 rpre_n sae VDD VDDP VSS
+
+* first half: one replica cell on rwl1, seven dummies
+Xr1_0 rbl1 VDD rwl1 VSS VDD VSS bitcell
+Xd1_1 rbl1 VDD VSS VSS VDD VSS bitcell
+Xd1_2 rbl1 VDD VSS VSS VDD VSS bitcell
+Xd1_3 rbl1 VDD VSS VSS VDD VSS bitcell
+Xd1_4 rbl1 VDD VSS VSS VDD VSS bitcell
+Xd1_5 rbl1 VDD VSS VSS VDD VSS bitcell
+Xd1_6 rbl1 VDD VSS VSS VDD VSS bitcell
+Xd1_7 rbl1 VDD VSS VSS VDD VSS bitcell
+XPre1 rbl1 rpre_n VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+Xinv1 rbl1 rwl2 VDDP VSS rbl_inverter
+
+* second half: one replica cell on rwl2, seven dummies
+Xr2_0 rbl2 VDD rwl2 VSS VDD VSS bitcell
+Xd2_1 rbl2 VDD VSS VSS VDD VSS bitcell
+Xd2_2 rbl2 VDD VSS VSS VDD VSS bitcell
+Xd2_3 rbl2 VDD VSS VSS VDD VSS bitcell
+Xd2_4 rbl2 VDD VSS VSS VDD VSS bitcell
+Xd2_5 rbl2 VDD VSS VSS VDD VSS bitcell
+Xd2_6 rbl2 VDD VSS VSS VDD VSS bitcell
+Xd2_7 rbl2 VDD VSS VSS VDD VSS bitcell
+XPre2 rbl2 rpre_n VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
+Xsaed rbl2 sae VDDP VSS sae_driver
+
+* half-column wires, about 20 um of Metal2 each
+Xwire_rbl1 rbl1 VSS cparasitic c=3f
+Xwire_rbl2 rbl2 VSS cparasitic c=3f
+Xwire_rwl1 rwl1 VSS cparasitic c=1f
+Xwire_rwl2 rwl2 VSS cparasitic c=1f
+.ends
