@@ -49,10 +49,10 @@ sequencer-bench: sequencer
 signoff: netlists sequencer
 	signoff run $(CONFIG)
 
-# 1,000 mismatch samples of the sense bench, recorded in doc/sense_long.csv
+# 1,000 mismatch samples of the sense bench; fails unless the upper 95 % bound of the sigma ratio is at most 0.8
 sense-long: netlists sequencer
 	signoff sim $(CONFIG) sense --corner ss --samples 1000
-	python3 scripts/sigma_ratio.py build/signoff/sram16x16.sim.sense/spec/values.csv
+	python3 scripts/sigma_ratio.py build/signoff/sram16x16.sim.sense/spec/sense
 
 clean:
 	rm -rf build

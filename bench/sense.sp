@@ -1,5 +1,8 @@
 sram16x16 sense: replica timing and bitline differential at sense-enable
 
+* timing figures need a tighter tolerance than the pattern runs
+.option reltol=1e-3
+
 * block supplies, the periphery straight from VDDP
 Vvdd vdd 0 {vdd}
 Vvddp vddp 0 {vdd}
@@ -8,6 +11,9 @@ Vdriver vdrv 0 {vdd}
 * precharge released at 1 ns, wordlines started at 1.2 ns
 Vpre pre_src 0 PWL(0 0 1.0n 0 1.1n {vdd})
 Xdrv_pre pre_n pre_src vdrv 0 sg13g2_buf_4
+* the output latches are cleared before the read
+Vrst rst_src 0 PWL(0 0 0.5n 0 0.6n {vdd})
+Xdrv_rst rst_n rst_src vdrv 0 sg13g2_buf_4
 Ven en_src 0 PWL(0 0 1.2n 0 1.3n {vdd})
 Xdrv_en enable en_src vdrv 0 sg13g2_buf_4
 
@@ -26,18 +32,50 @@ Xreference rwl1_ref pre_n sae_ref vdd vddp 0 replica_conventional
 Xcolumn0 bl0 blb0 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 0 vdd vddp 0 column
 Xcolumn1 bl1 blb1 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 0 vdd vddp 0 column
 Xsense bl0 blb0 bl1 blb1 vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
-+ sae vddp q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done vddp 0 sense_row
++ sae rst_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done vddp 0 sense_row
 
 * gates of the 14 columns left out, and the wordline wire
 Xwire_wl0 wl0 0 cparasitic c=12f
 
 * the reference drives an equal row of sense amplifiers
 Xref_load vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
-+ sae_ref vddp ref_q0 ref_q1 ref_q2 ref_q3 ref_q4 ref_q5 ref_q6 ref_q7 ref_q8 ref_q9 ref_q10 ref_q11 ref_q12 ref_q13 ref_q14 ref_q15 ref_done vddp 0 sense_row
++ sae_ref rst_n ref_q0 ref_q1 ref_q2 ref_q3 ref_q4 ref_q5 ref_q6 ref_q7 ref_q8 ref_q9 ref_q10 ref_q11 ref_q12 ref_q13 ref_q14 ref_q15 ref_done vddp 0 sense_row
 
-* word 0 holds 0 in column 0 and 1 in column 1
-.ic v(xcolumn0.q0)=0
-.ic v(xcolumn1.q0)=1.0
+* word 0 holds 0 in column 0 and 1 in column 1. The run starts from these
+* states with no operating point, which fails to converge in some mismatch
+* samples, and every other node settles before the precharge is released.
+.ic v(xcolumn0.q0)=0 v(xcolumn0.xc0.qb)=1.0
+.ic v(xcolumn0.q1)=1.0 v(xcolumn0.xc1.qb)=0
+.ic v(xcolumn0.q2)=0 v(xcolumn0.xc2.qb)=1.0
+.ic v(xcolumn0.q3)=1.0 v(xcolumn0.xc3.qb)=0
+.ic v(xcolumn0.q4)=0 v(xcolumn0.xc4.qb)=1.0
+.ic v(xcolumn0.q5)=1.0 v(xcolumn0.xc5.qb)=0
+.ic v(xcolumn0.q6)=0 v(xcolumn0.xc6.qb)=1.0
+.ic v(xcolumn0.q7)=1.0 v(xcolumn0.xc7.qb)=0
+.ic v(xcolumn0.q8)=0 v(xcolumn0.xc8.qb)=1.0
+.ic v(xcolumn0.q9)=1.0 v(xcolumn0.xc9.qb)=0
+.ic v(xcolumn0.q10)=0 v(xcolumn0.xc10.qb)=1.0
+.ic v(xcolumn0.q11)=1.0 v(xcolumn0.xc11.qb)=0
+.ic v(xcolumn0.q12)=0 v(xcolumn0.xc12.qb)=1.0
+.ic v(xcolumn0.q13)=1.0 v(xcolumn0.xc13.qb)=0
+.ic v(xcolumn0.q14)=0 v(xcolumn0.xc14.qb)=1.0
+.ic v(xcolumn0.q15)=1.0 v(xcolumn0.xc15.qb)=0
+.ic v(xcolumn1.q0)=1.0 v(xcolumn1.xc0.qb)=0
+.ic v(xcolumn1.q1)=0 v(xcolumn1.xc1.qb)=1.0
+.ic v(xcolumn1.q2)=1.0 v(xcolumn1.xc2.qb)=0
+.ic v(xcolumn1.q3)=0 v(xcolumn1.xc3.qb)=1.0
+.ic v(xcolumn1.q4)=1.0 v(xcolumn1.xc4.qb)=0
+.ic v(xcolumn1.q5)=0 v(xcolumn1.xc5.qb)=1.0
+.ic v(xcolumn1.q6)=1.0 v(xcolumn1.xc6.qb)=0
+.ic v(xcolumn1.q7)=0 v(xcolumn1.xc7.qb)=1.0
+.ic v(xcolumn1.q8)=1.0 v(xcolumn1.xc8.qb)=0
+.ic v(xcolumn1.q9)=0 v(xcolumn1.xc9.qb)=1.0
+.ic v(xcolumn1.q10)=1.0 v(xcolumn1.xc10.qb)=0
+.ic v(xcolumn1.q11)=0 v(xcolumn1.xc11.qb)=1.0
+.ic v(xcolumn1.q12)=1.0 v(xcolumn1.xc12.qb)=0
+.ic v(xcolumn1.q13)=0 v(xcolumn1.xc13.qb)=1.0
+.ic v(xcolumn1.q14)=1.0 v(xcolumn1.xc14.qb)=0
+.ic v(xcolumn1.q15)=0 v(xcolumn1.xc15.qb)=1.0
 
 .include spice/column.spice
 .include spice/sense_row.spice
@@ -45,22 +83,22 @@ Xref_load vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp 
 .include spice/replica_conventional.spice
 
 
-.meas tran t_rwl1 when v(rwl1)='vdd/2' rise=1
-.meas tran t_sae when v(sae)='vdd/2' rise=1
-.meas tran t_rwl1_ref when v(rwl1_ref)='vdd/2' rise=1
-.meas tran t_sae_ref when v(sae_ref)='vdd/2' rise=1
-.meas tran high0 find v(blb0) when v(sae)='vdd/2' rise=1
-.meas tran low0 find v(bl0) when v(sae)='vdd/2' rise=1
+.meas tran t_rwl1 when v(rwl1)='vdd/2' rise=1 td=1.2n
+.meas tran t_sae when v(sae)='vdd/2' rise=1 td=1.2n
+.meas tran t_rwl1_ref when v(rwl1_ref)='vdd/2' rise=1 td=1.2n
+.meas tran t_sae_ref when v(sae_ref)='vdd/2' rise=1 td=1.2n
+.meas tran high0 find v(blb0) when v(sae)='vdd/2' rise=1 td=1.2n
+.meas tran low0 find v(bl0) when v(sae)='vdd/2' rise=1 td=1.2n
 .meas tran dv0 param='high0-low0'
-.meas tran high1 find v(bl1) when v(sae)='vdd/2' rise=1
-.meas tran low1 find v(blb1) when v(sae)='vdd/2' rise=1
+.meas tran high1 find v(bl1) when v(sae)='vdd/2' rise=1 td=1.2n
+.meas tran low1 find v(blb1) when v(sae)='vdd/2' rise=1 td=1.2n
 .meas tran dv1 param='high1-low1'
 .meas tran dv_mv param='1000*min(dv0,dv1)'
 .meas tran sae_cascade_ns param='1e9*(t_sae-t_rwl1)'
 .meas tran sae_conventional_ns param='1e9*(t_sae_ref-t_rwl1_ref)'
 .meas tran sae_delay_ratio param='sae_cascade_ns/sae_conventional_ns'
 
-.tran 20p 4n
+.tran 20p 2.8n uic
 
 .control
 set num_threads=1

@@ -7,6 +7,10 @@
 Xseq clk pd header_on discharge wl_clamp prst iso_n ready VDD VSS sequencer
 Xheader VDD VDDP header_on discharge VSS header
 
+* decoupling on both supplies, kit MIM capacitors over the array
+Xdecap_vdd VDD VSS cap_cmim w=25u l=25u
+Xdecap_vddp VDDP VSS cap_cmim w=20u l=20u
+
 * periphery clock
 Xclk_buf clkb clk VDDP VSS sg13g2_buf_4
 Xwire_clk clkb VSS cparasitic c=12f

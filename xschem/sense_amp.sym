@@ -1,0 +1,39 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -100 -40 100 -40 {}
+L 4 100 -40 100 40 {}
+L 4 100 40 -100 40 {}
+L 4 -100 40 -100 -40 {}
+B 5 -42.5 -62.5 -37.5 -57.5 {name=bl dir=in}
+B 5 -2.5 -62.5 2.5 -57.5 {name=blb dir=in}
+B 5 -122.5 -12.5 -117.5 -7.5 {name=sae dir=in}
+B 5 -122.5 7.5 -117.5 12.5 {name=rst_n dir=in}
+B 5 117.5 -12.5 122.5 -7.5 {name=q dir=out}
+B 5 117.5 7.5 122.5 12.5 {name=done dir=out}
+B 5 37.5 -62.5 42.5 -57.5 {name=VDDP dir=inout}
+B 5 77.5 57.5 82.5 62.5 {name=VSS dir=inout}
+L 4 -40 -60 -40 -40 {}
+T {bl} -46 -36 0 0 0.2 0.2 {}
+L 4 0 -60 0 -40 {}
+T {blb} -9 -36 0 0 0.2 0.2 {}
+L 4 -120 -10 -100 -10 {}
+T {sae} -95 -17 0 0 0.2 0.2 {}
+L 4 -120 10 -100 10 {}
+T {rst_n} -95 3 0 0 0.2 0.2 {}
+L 4 100 -10 120 -10 {}
+T {q} 95 -17 0 1 0.2 0.2 {}
+L 4 100 10 120 10 {}
+T {done} 95 3 0 1 0.2 0.2 {}
+L 4 40 -60 40 -40 {}
+T {VDDP} 28 -36 0 0 0.2 0.2 {}
+L 4 80 40 80 60 {}
+T {VSS} 71 24 0 0 0.2 0.2 {}
+T {@symname} -100 46 0 0 0.25 0.25 {}
+T {@name} -100 66 0 0 0.2 0.2 {}
