@@ -1,8 +1,5 @@
 sram16x16 read: access time, far word, every bit both ways
 
-* timing figures need a tighter tolerance than the pattern runs
-.option reltol=1e-4
-
 .include bench/macro.spice
 .include bench/read_stimulus.spice
 

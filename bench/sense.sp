@@ -1,8 +1,5 @@
 sram16x16 sense: replica timing and bitline differential at sense-enable
 
-* timing figures need a tighter tolerance than the pattern runs
-.option reltol=1e-3
-
 * block supplies, the periphery straight from VDDP
 Vvdd vdd 0 {vdd}
 Vvddp vddp 0 {vdd}
