@@ -10,6 +10,7 @@ save v(clk) v(pd) v(ready) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v
 tran 100p $&t_stop
 set wr_singlescale
 set wr_vecnames
+rusage time
 wrdata read.dat v(clk) v(pd) v(ready) v(vdd) v(dout0) v(dout1) v(dout2) v(dout3) v(dout4) v(dout5) v(dout6)
 + v(dout7) v(dout8) v(dout9) v(dout10) v(dout11) v(dout12) v(dout13) v(dout14) v(dout15)
 .endc

@@ -6,7 +6,7 @@ Each entry is a failure met while the first cut was built and simulated, with it
 Transient stalls at power-up
 ----------------------------
 
-The first full-macro read run at tt stopped after 2.5 ns with "timestep too small" on the supply node, after 164 s of CPU. The operating point had been solved with VDD already at 1.2 V, which left the sequencer flops at mid-rail (0.5 V on a, i and header_on). The header was then half on while the VDDP pull-down was also on, and the simulator could not resolve the crowbar. The benches now ramp VDD and the driver supply from 0 V over 2 ns with pd high, which is the power-up that the macro defines, so every flop starts from a real power-up and the sequencer reaches OFF after two edges.
+The first full-macro read run at tt stopped after 2.5 ns with "timestep too small" on the supply node, after 164 s of CPU. The operating point had been solved with VDD already at 1.2 V, which left the sequencer flops at mid-rail (0.5 V on a, i and header_on). The header was then half on while the VDDP pull-down was also on, and the simulator could not resolve the crowbar. The benches were changed to ramp VDD and the driver supply from 0 V with pd high, the power-up that the macro defines, which led to the next failure.
 
 Measures evaluated twice
 ------------------------
@@ -23,7 +23,7 @@ Operating point of the sense bench under mismatch
 
 Some mismatch samples of the sense bench found no operating point, fell back to a transient operating point and then failed, because every bitcell and output latch of the bench is bistable. The bench now starts without an operating point from stored states on both nodes of every cell, clears the output latches with rst_n before the read, and times every measure from 1.2 ns on, after the start-up has settled.
 
-Convergence at the end of the supply ramp
------------------------------------------
+Convergence during the supply ramp
+----------------------------------
 
-The full-macro benches at tt stopped with "timestep too small" on the supply node just as the VDD ramp ended, with a linear ramp over 2 ns, over 4 ns and with an exponential one, while a tolerance of 1e-4 got past it at 2.4 times the CPU time. The supply pin had no capacitance of its own behind the 1 ohm feed. The top level now carries kit MIM decoupling capacitors on VDD (25 x 25 um) and on VDDP (20 x 20 um), which a macro needs anyway for the VDDP drop at peak read current, and the run passes the ramp.
+The full-macro benches then stopped with "timestep too small" on the supply node near the end of the VDD ramp, with a linear ramp over 2 ns and over 4 ns and with an exponential one. At the failure the sequencer had powered up in ON, its header_on flop had resolved late in the ramp, and the header was opening with VDDP at 0.75 V. A tolerance of 2e-4 got past it at about 1.4 times the CPU time, 1e-3 did not. Kit MIM decoupling capacitors were added on VDD (25 x 25 um) and VDDP (20 x 20 um), which the macro needs anyway for the VDDP drop at peak read current, and the KLU solver with a tolerance of 5e-4 passed the ramp at tt, ss and fs, but the pattern runs at ff and sf still failed at 2.0 ns and 2.4 ns. The benches now start with the supplies at their full value and the sequencer state set to OFF by initial conditions, which is the state that the required power-up (pd high while VDD ramps and for two edges) leaves, so the header opens only at the WAKE edge as in every later wake-up. The power-up from an unknown state is covered by the sequencer testbench on the synthesised netlist, not by a transistor run.

@@ -1,4 +1,4 @@
-.subckt replica_conventional rwl1 rpre_n sae VDD VDDP VSS match_load=3.8f
+.subckt replica_conventional rwl1 rpre_n sae VDD VDDP VSS match_load=3.5f
 
 * one replica cell on rwl1, fifteen dummies
 Xr_0 rbl VDD rwl1 VSS VDD VSS bitcell
