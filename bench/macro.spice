@@ -10,6 +10,10 @@ Vdriver vdrv 0 {vdd}
 * where the simulator fails to converge at some corners.
 .ic v(xdut.header_on)=0 v(xdut.xseq.a)=0 v(xdut.xseq.i)=0 v(xdut.xseq.n)=0 v(xdut.xseq.pd_prev)=0
 
+* At ss and -40 C, cells left at mid-rail by the operating point resolve
+* together near 4.7 ns and the run fails to converge, so each starts stored.
+.include bench/array_state.spice
+
 * inputs through kit buffers, for real edges and source impedance
 Xdrv_clk clk clk_src vdrv 0 sg13g2_buf_4
 Xdrv_pd pd pd_src vdrv 0 sg13g2_buf_2

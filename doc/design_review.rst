@@ -30,7 +30,7 @@ The plan of the macro was reviewed against its specification before the first cu
    * - R4
      - The CI time of six 70-cycle pattern runs was over budget, and a slow cycle would reach the bench time-out.
      - serious
-     - The cost of a full-macro cycle is measured, the pattern bench has minutes = 40, decks save only the nets that a measure reads, and the pattern runs use a relaxed tolerance while the timing benches keep a tight one.
+     - The cost of a full-macro cycle is measured, the pattern bench has minutes = 40, decks save only the nets that a measure reads, and every bench runs with a tolerance of 5e-4 and the KLU solver.
      - CPU times in the README, from the CI run
    * - R5
      - sae ended its own pulse, and precharge came back before the StrongARM had resolved.

@@ -27,3 +27,8 @@ Convergence during the supply ramp
 ----------------------------------
 
 The full-macro benches then stopped with "timestep too small" on the supply node near the end of the VDD ramp, with a linear ramp over 2 ns and over 4 ns and with an exponential one. At the failure the sequencer had powered up in ON, its header_on flop had resolved late in the ramp, and the header was opening with VDDP at 0.75 V. A tolerance of 2e-4 got past it at about 1.4 times the CPU time, 1e-3 did not. Kit MIM decoupling capacitors were added on VDD (25 x 25 um) and VDDP (20 x 20 um), which the macro needs anyway for the VDDP drop at peak read current, and the KLU solver with a tolerance of 5e-4 passed the ramp at tt, ss and fs, but the pattern runs at ff and sf still failed at 2.0 ns and 2.4 ns. The benches now start with the supplies at their full value and the sequencer state set to OFF by initial conditions, which is the state that the required power-up (pd high while VDD ramps and for two edges) leaves, so the header opens only at the WAKE edge as in every later wake-up. The power-up from an unknown state is covered by the sequencer testbench on the synthesised netlist, not by a transistor run.
+
+Mid-rail cells at ss and -40 C
+------------------------------
+
+With the defined OFF start, the pattern, read and wake runs at ss and -40 C still stopped with "timestep too small" at 4.75 ns, before the first clock edge. The operating point had left the 256 array cells at mid-rail, and at the slow cold corner they resolved together late enough to upset the step control. Every array cell now starts from a stored 0 (bench/array_state.spice, written by scripts/stimulus.py), and a 12 ns run of the same deck passed the point. The patterns write every word before they read it, so the starting data is never read.

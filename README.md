@@ -26,7 +26,13 @@ sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2 on s
 
 ## Results
 
-RESULTS_TABLE
+Every figure below is from the schematic: leaf cells as netlisted from xschem, upper levels as hand-written SPICE with estimated wire loads, and the sequencer as synthesised kit cells, all on transistors. None is from an extracted layout yet, and none from the model, which is not built yet. The figures are from `signoff run signoff/sram16x16.toml` in the CI run RUN_NAME.
+
+RESULTS_ROWS
+
+The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference, with their means matched within 1 % by the reference's wire load. The 200-sample ratio is SIGMA_RATIO, against the specification's 0.8 and the stretch bound of 0.75. From the same 200 samples, a paired bootstrap with a fixed seed (`scripts/sigma_ratio.py`) gives an upper 95 % bound of SIGMA_UPPER. The 1,000-sample run that a release needs (`make sense-long`) has not been made.
+
+Rows that are not built yet or not met are listed in signoff/pending, which CI prints. `signoff run` ends SIGNOFF OPEN: the model, the sequencer's OpenROAD flow, the drawn replica core and the planted faults are still to come.
 
 ## Setting up and running
 
