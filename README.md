@@ -26,11 +26,33 @@ sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2 on s
 
 ## Results
 
-Every figure below is from the schematic: leaf cells as netlisted from xschem, upper levels as hand-written SPICE with estimated wire loads, and the sequencer as synthesised kit cells, all on transistors. None is from an extracted layout yet, and none from the model, which is not built yet. The figures are from `signoff run signoff/sram16x16.toml` in the CI run RUN_NAME.
+Every figure below is from the schematic: leaf cells as netlisted from xschem, upper levels as hand-written SPICE with estimated wire loads, and the sequencer as synthesised kit cells, all on transistors. None is from an extracted layout yet, and none from the model, which is not built yet. The figures are from `signoff run signoff/sram16x16.toml` in the CI run of commit 8f5ac15 (2026-12-23, .ci/run on a clean clone).
 
-RESULTS_ROWS
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
+|---|---|---|---|---|---|---|---|
+| checkerboard and inverse, bits read wrong, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| checkerboard and inverse, bits read wrong | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
+| checkerboard and inverse at 0.9 V, bits read wrong | at most 0 | 0 |  | tt vdd=0.9 | 0 | 0 | met on the schematic (stretch) |
+| clock edge to valid data | at most 4 | 2.6823 | ns | ss temp=-40 | 2.654 | 2.6823 | met on the schematic |
+| bitline differential at sense-enable, mean minus three sigma | at least 60 | 961.62 | mV | ss, 3sigma of 200 samples | 961.62 | 1136.6 | met on the schematic |
+| sigma of sense-enable delay, cascade replica path | no limit | 0.018668 | ns | ss, sigma of 200 samples | 0.018668 | 0.018668 | measured on the schematic (stretch) |
+| sigma of sense-enable delay, conventional reference | no limit | 0.032575 | ns | ss, sigma of 200 samples | 0.032575 | 0.032575 | measured on the schematic (stretch) |
+| mean sense-enable delay, cascade over conventional | at least 0.95, at most 1.05 | 1.0014 |  | ss, mean of 200 samples | 1.0014 | 1.0014 | met on the schematic |
+| power-down release to ready | at most 20 | 15.44 | ns | ss temp=-40 | 15.434 | 15.44 | met on the schematic |
+| bits read wrong after wake-up | at most 0 | 0 |  | ss temp=-40 | 0 | 0 | met on the schematic |
+| supply current, back-to-back reads of alternating data at 100 MHz | at most 0.5 | 0.21704 | mA | tt | 0.21704 | 0.21704 | met on the schematic |
+| power-down supply current | at most 2 | 0.020136 | uA | tt | 0.020136 | 0.020136 | met on the schematic |
+| model access time against the transistors | at most 10 |  | % |  |  |  | not measured |
+| sequencer testbench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
+| unknown sequencer outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
+| sequencer worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| sequencer worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
+| sequencer routing violations | at most 0 |  |  |  |  |  | not measured |
+| mean sense-enable delay, cascade over conventional, within 1 % | at least 0.99, at most 1.01 | 1.0014 |  | ss, mean of 200 samples | 1.0014 | 1.0014 | met on the schematic |
 
-The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference, with their means matched within 1 % by the reference's wire load. The 200-sample ratio is SIGMA_RATIO, against the specification's 0.8 and the stretch bound of 0.75. From the same 200 samples, a paired bootstrap with a fixed seed (`scripts/sigma_ratio.py`) gives an upper 95 % bound of SIGMA_UPPER. The 1,000-sample run that a release needs (`make sense-long`) has not been made.
+The pattern runs read all 512 bits right at tt, ss, ff, sf and fs and at 0.9 V at tt. The wake runs give 15.4 ns from the pd release to ready in each of the three cases (long power-down, one-edge pulse, write issued at the pd edge), and 22.2 ns to the first valid dout (first_data_ns) at ss and -40 C.
+
+The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference, with their means matched within 1 % by the reference's wire load. The 200-sample ratio is 0.5731, against the specification's 0.8 and the stretch bound of 0.75. From the same 200 samples, a paired bootstrap with a fixed seed (`scripts/sigma_ratio.py`) gives an upper 95 % bound of 0.6644. The 1,000-sample run that a release needs (`make sense-long`) has not been made.
 
 Rows that are not built yet or not met are listed in signoff/pending, which CI prints. `signoff run` ends SIGNOFF OPEN: the model, the sequencer's OpenROAD flow, the drawn replica core and the planted faults are still to come.
 
@@ -116,7 +138,26 @@ Benches are plain ngspice decks in bench/. The full-macro benches include bench/
 
 meas/ holds the measurement scripts that the benches call after each run, with their tests in tests/.
 
-CPU_TIMES
+## CPU time
+
+These are the CPU times of the ngspice runs of the CI run of commit 8f5ac15 (2026-12-23, .ci/run on a clean clone), as ngspice counts them at the end of each log (collected by `scripts/cpu_times.py`). The whole `.ci/run` took 41 minutes of wall time on 8 cores.
+
+| Bench | Run | CPU s |
+|---|---|---|
+| pattern | ff | 1633 |
+| pattern | fs | 1495 |
+| pattern | sf | 1612 |
+| pattern | ss | 1674 |
+| pattern | tt | 1594 |
+| pattern | tt_vdd_0.9 | 1421 |
+| power | tt | 389 |
+| read | ss_temp_-40 | 334 |
+| read | ss_temp_125 | 296 |
+| wake | ss_temp_-40 | 1187 |
+| wake | ss_temp_125 | 1061 |
+| sense | 200 samples at ss | 1231 (mean 6.2 a sample) |
+
+One full-macro cycle of 10 ns costs about 23 s of CPU at tt (the pattern run at tt, 69 cycles, 27 minutes). The pattern run is therefore above the aim of 20 CPU minutes a corner, and has minutes = 40. The macro has 3,549 transistors on PSP models, and each clock edge moves the flip-flops, decoder, replica path, sense amplifiers and bitlines, so most of the cost is model evaluation at the edges, where the step falls to tens of picoseconds. The benches run with a tolerance of 5e-4 and the KLU solver. A tolerance of 1e-3 was faster but failed to converge at some corners, and in standalone read runs at tt it gave an access time 3.5 % longer than 1e-4 (1.675 ns against 1.618 ns).
 
 ## Documents
 
