@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built and simulated, with its cause and the fix that was made.
+Each entry is a failure met while the first cut was built and simulated, with its cause and the fix that was made. Every figure here comes from a schematic run (ngspice on the netlisted leaf cells and the hand-written upper levels) of the bench that the entry names, made on this machine while the first cut was built, not from CI.
 
 Transient stalls at power-up
 ----------------------------
