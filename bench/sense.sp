@@ -41,38 +41,38 @@ Xref_load vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp 
 * word 0 holds 0 in column 0 and 1 in column 1. The run starts from these
 * states with no operating point, which fails to converge in some mismatch
 * samples, and every other node settles before the precharge is released.
-.ic v(xcolumn0.q0)=0 v(xcolumn0.xc0.qb)=1.0
-.ic v(xcolumn0.q1)=1.0 v(xcolumn0.xc1.qb)=0
-.ic v(xcolumn0.q2)=0 v(xcolumn0.xc2.qb)=1.0
-.ic v(xcolumn0.q3)=1.0 v(xcolumn0.xc3.qb)=0
-.ic v(xcolumn0.q4)=0 v(xcolumn0.xc4.qb)=1.0
-.ic v(xcolumn0.q5)=1.0 v(xcolumn0.xc5.qb)=0
-.ic v(xcolumn0.q6)=0 v(xcolumn0.xc6.qb)=1.0
-.ic v(xcolumn0.q7)=1.0 v(xcolumn0.xc7.qb)=0
-.ic v(xcolumn0.q8)=0 v(xcolumn0.xc8.qb)=1.0
-.ic v(xcolumn0.q9)=1.0 v(xcolumn0.xc9.qb)=0
-.ic v(xcolumn0.q10)=0 v(xcolumn0.xc10.qb)=1.0
-.ic v(xcolumn0.q11)=1.0 v(xcolumn0.xc11.qb)=0
-.ic v(xcolumn0.q12)=0 v(xcolumn0.xc12.qb)=1.0
-.ic v(xcolumn0.q13)=1.0 v(xcolumn0.xc13.qb)=0
-.ic v(xcolumn0.q14)=0 v(xcolumn0.xc14.qb)=1.0
-.ic v(xcolumn0.q15)=1.0 v(xcolumn0.xc15.qb)=0
-.ic v(xcolumn1.q0)=1.0 v(xcolumn1.xc0.qb)=0
-.ic v(xcolumn1.q1)=0 v(xcolumn1.xc1.qb)=1.0
-.ic v(xcolumn1.q2)=1.0 v(xcolumn1.xc2.qb)=0
-.ic v(xcolumn1.q3)=0 v(xcolumn1.xc3.qb)=1.0
-.ic v(xcolumn1.q4)=1.0 v(xcolumn1.xc4.qb)=0
-.ic v(xcolumn1.q5)=0 v(xcolumn1.xc5.qb)=1.0
-.ic v(xcolumn1.q6)=1.0 v(xcolumn1.xc6.qb)=0
-.ic v(xcolumn1.q7)=0 v(xcolumn1.xc7.qb)=1.0
-.ic v(xcolumn1.q8)=1.0 v(xcolumn1.xc8.qb)=0
-.ic v(xcolumn1.q9)=0 v(xcolumn1.xc9.qb)=1.0
-.ic v(xcolumn1.q10)=1.0 v(xcolumn1.xc10.qb)=0
-.ic v(xcolumn1.q11)=0 v(xcolumn1.xc11.qb)=1.0
-.ic v(xcolumn1.q12)=1.0 v(xcolumn1.xc12.qb)=0
-.ic v(xcolumn1.q13)=0 v(xcolumn1.xc13.qb)=1.0
-.ic v(xcolumn1.q14)=1.0 v(xcolumn1.xc14.qb)=0
-.ic v(xcolumn1.q15)=0 v(xcolumn1.xc15.qb)=1.0
+.ic v(xcolumn0.q0)=0 v(xcolumn0.qb0)=1.0
+.ic v(xcolumn0.q1)=1.0 v(xcolumn0.qb1)=0
+.ic v(xcolumn0.q2)=0 v(xcolumn0.qb2)=1.0
+.ic v(xcolumn0.q3)=1.0 v(xcolumn0.qb3)=0
+.ic v(xcolumn0.q4)=0 v(xcolumn0.qb4)=1.0
+.ic v(xcolumn0.q5)=1.0 v(xcolumn0.qb5)=0
+.ic v(xcolumn0.q6)=0 v(xcolumn0.qb6)=1.0
+.ic v(xcolumn0.q7)=1.0 v(xcolumn0.qb7)=0
+.ic v(xcolumn0.q8)=0 v(xcolumn0.qb8)=1.0
+.ic v(xcolumn0.q9)=1.0 v(xcolumn0.qb9)=0
+.ic v(xcolumn0.q10)=0 v(xcolumn0.qb10)=1.0
+.ic v(xcolumn0.q11)=1.0 v(xcolumn0.qb11)=0
+.ic v(xcolumn0.q12)=0 v(xcolumn0.qb12)=1.0
+.ic v(xcolumn0.q13)=1.0 v(xcolumn0.qb13)=0
+.ic v(xcolumn0.q14)=0 v(xcolumn0.qb14)=1.0
+.ic v(xcolumn0.q15)=1.0 v(xcolumn0.qb15)=0
+.ic v(xcolumn1.q0)=1.0 v(xcolumn1.qb0)=0
+.ic v(xcolumn1.q1)=0 v(xcolumn1.qb1)=1.0
+.ic v(xcolumn1.q2)=1.0 v(xcolumn1.qb2)=0
+.ic v(xcolumn1.q3)=0 v(xcolumn1.qb3)=1.0
+.ic v(xcolumn1.q4)=1.0 v(xcolumn1.qb4)=0
+.ic v(xcolumn1.q5)=0 v(xcolumn1.qb5)=1.0
+.ic v(xcolumn1.q6)=1.0 v(xcolumn1.qb6)=0
+.ic v(xcolumn1.q7)=0 v(xcolumn1.qb7)=1.0
+.ic v(xcolumn1.q8)=1.0 v(xcolumn1.qb8)=0
+.ic v(xcolumn1.q9)=0 v(xcolumn1.qb9)=1.0
+.ic v(xcolumn1.q10)=1.0 v(xcolumn1.qb10)=0
+.ic v(xcolumn1.q11)=0 v(xcolumn1.qb11)=1.0
+.ic v(xcolumn1.q12)=1.0 v(xcolumn1.qb12)=0
+.ic v(xcolumn1.q13)=0 v(xcolumn1.qb13)=1.0
+.ic v(xcolumn1.q14)=1.0 v(xcolumn1.qb14)=0
+.ic v(xcolumn1.q15)=0 v(xcolumn1.qb15)=1.0
 
 .include spice/column.spice
 .include spice/sense_row.spice

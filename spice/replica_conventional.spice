@@ -1,22 +1,23 @@
 .subckt replica_conventional rwl1 rpre_n sae VDD VDDP VSS match_load=3.5f
 
-* one replica cell on rwl1, fifteen dummies
-Xr_0 rbl VDD rwl1 VSS VDD VSS bitcell
-Xd_1 rbl VDD VSS VSS VDD VSS bitcell
-Xd_2 rbl VDD VSS VSS VDD VSS bitcell
-Xd_3 rbl VDD VSS VSS VDD VSS bitcell
-Xd_4 rbl VDD VSS VSS VDD VSS bitcell
-Xd_5 rbl VDD VSS VSS VDD VSS bitcell
-Xd_6 rbl VDD VSS VSS VDD VSS bitcell
-Xd_7 rbl VDD VSS VSS VDD VSS bitcell
-Xd_8 rbl VDD VSS VSS VDD VSS bitcell
-Xd_9 rbl VDD VSS VSS VDD VSS bitcell
-Xd_10 rbl VDD VSS VSS VDD VSS bitcell
-Xd_11 rbl VDD VSS VSS VDD VSS bitcell
-Xd_12 rbl VDD VSS VSS VDD VSS bitcell
-Xd_13 rbl VDD VSS VSS VDD VSS bitcell
-Xd_14 rbl VDD VSS VSS VDD VSS bitcell
-Xd_15 rbl VDD VSS VSS VDD VSS bitcell
+* one replica cell on rwl1, fifteen dummies, each a hardwired 0 as in the
+* cascade
+Xr_0 rbl VDD rwl1 q_r_0 VDD VDD VSS bitcell
+Xd_1 rbl VDD VSS q_d_1 VDD VDD VSS bitcell
+Xd_2 rbl VDD VSS q_d_2 VDD VDD VSS bitcell
+Xd_3 rbl VDD VSS q_d_3 VDD VDD VSS bitcell
+Xd_4 rbl VDD VSS q_d_4 VDD VDD VSS bitcell
+Xd_5 rbl VDD VSS q_d_5 VDD VDD VSS bitcell
+Xd_6 rbl VDD VSS q_d_6 VDD VDD VSS bitcell
+Xd_7 rbl VDD VSS q_d_7 VDD VDD VSS bitcell
+Xd_8 rbl VDD VSS q_d_8 VDD VDD VSS bitcell
+Xd_9 rbl VDD VSS q_d_9 VDD VDD VSS bitcell
+Xd_10 rbl VDD VSS q_d_10 VDD VDD VSS bitcell
+Xd_11 rbl VDD VSS q_d_11 VDD VDD VSS bitcell
+Xd_12 rbl VDD VSS q_d_12 VDD VDD VSS bitcell
+Xd_13 rbl VDD VSS q_d_13 VDD VDD VSS bitcell
+Xd_14 rbl VDD VSS q_d_14 VDD VDD VSS bitcell
+Xd_15 rbl VDD VSS q_d_15 VDD VDD VSS bitcell
 
 * fixed loads of both cascade halves: two precharge drains, the inverter
 * input of the first half, and the sae driver that the real path uses too

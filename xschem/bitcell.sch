@@ -125,5 +125,6 @@ C {iopin.sym} -300 -200 0 0 {name=p1 lab=bl}
 C {iopin.sym} -300 -170 0 0 {name=p2 lab=blb}
 C {ipin.sym} -300 -140 0 0 {name=p3 lab=wl}
 C {iopin.sym} -300 -110 0 0 {name=p4 lab=q}
-C {iopin.sym} -300 -80 0 0 {name=p5 lab=VDD}
-C {iopin.sym} -300 -50 0 0 {name=p6 lab=VSS}
+C {iopin.sym} -300 -80 0 0 {name=p7 lab=qb}
+C {iopin.sym} -300 -50 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -300 -20 0 0 {name=p6 lab=VSS}
