@@ -95,7 +95,7 @@ Xref_load vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp 
 .meas tran sae_conventional_ns param='1e9*(t_sae_ref-t_rwl1_ref)'
 .meas tran sae_delay_ratio param='sae_cascade_ns/sae_conventional_ns'
 
-.tran 20p 2.8n uic
+.tran 20p 3.6n uic
 
 .control
 set num_threads=1

@@ -1,4 +1,4 @@
-.subckt replica_conventional rwl1 rpre_n sae VDD VDDP VSS match_load=3.5f
+.subckt replica_conventional rwl1 rpre_n sae VDD VDDP VSS match_load=9.68f
 
 * one replica cell on rwl1, fifteen dummies, each a hardwired 0 as in the
 * cascade
@@ -24,10 +24,13 @@ Xd_15 rbl VDD VSS q_d_15 VDD VDD VSS bitcell
 XPre1 rbl rpre_n VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 XPre2 rbl rpre_n VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 Xinv_load rbl rwl_load VDDP VSS rbl_inverter
-Xwire_rwl_load rwl_load VSS cparasitic c=1f
+Cwire_rwl_load rwl_load VSS 1.1f
 Xsaed rbl sae VDDP VSS sae_driver
 
-* 16-row wire plus the load that matches the mean delay of the cascade
-Xwire_rbl rbl VSS cparasitic c={6f + match_load}
-Xwire_rwl1 rwl1 VSS cparasitic c=1f
+* 16-row wire plus the load that matches the mean delay of the cascade. The
+* wires are plain capacitors, sized as the kit's estimates at wcs, because the
+* extracted cascade's wiring does not follow the cap corner either and the
+* match must hold at every corner.
+Cwire_rbl rbl VSS {6.6f + match_load}
+Cwire_rwl1 rwl1 VSS 1.1f
 .ends

@@ -27,9 +27,4 @@ Xd2_7 rbl2 VDD VSS q_d2_7 VDD VDD VSS bitcell
 XPre2 rbl2 rpre_n VDDP VDDP sg13_lv_pmos w=0.50u l=0.13u ng=1 m=1
 Xsaed rbl2 sae VDDP VSS sae_driver
 
-* half-column wires, about 20 um of Metal2 each
-Xwire_rbl1 rbl1 VSS cparasitic c=3f
-Xwire_rbl2 rbl2 VSS cparasitic c=3f
-Xwire_rwl1 rwl1 VSS cparasitic c=1f
-Xwire_rwl2 rwl2 VSS cparasitic c=1f
 .ends

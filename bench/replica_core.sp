@@ -1,0 +1,38 @@
+sram16x16 replica core: rwl1 to sae through the cascade replica path
+
+Vvdd vdd 0 {vdd}
+Vvddp vddp 0 {vdd}
+Vdriver vdrv 0 {vdd}
+
+* precharge released at 1 ns, rwl1 started at 1.2 ns through a wordline driver
+Vpre pre_src 0 PWL(0 0 1.0n 0 1.1n {vdd})
+Xdrv_pre rpre_n pre_src vdrv 0 sg13g2_buf_4
+Vrst rst_src 0 PWL(0 0 0.5n 0 0.6n {vdd})
+Xdrv_rst rst_n rst_src vdrv 0 sg13g2_buf_4
+Ven en_src 0 PWL(0 0 1.2n 0 1.3n {vdd})
+Xdrv_en enable en_src vdrv 0 sg13g2_buf_4
+Xgate_rwl rwl_low enable vddp vddp vddp 0 sg13g2_and3_1
+Xdrv_rwl rwl1 rwl_low vddp 0 vddp 0 wl_driver
+
+Xdut rwl1 rpre_n sae vdd vddp 0 replica_core
+
+* sae drives the row of 16 sense amplifiers, bitlines held high
+Xload vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
++ sae rst_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done vddp 0 sense_row
+
+.include build/xschem/wl_driver.spice
+.include build/xschem/sense_amp.spice
+.include spice/sense_row.spice
+.include spice/replica_core.spice
+
+.save v(rwl1) v(sae)
+.meas tran t_rwl1 when v(rwl1)='vdd/2' rise=1 td=1.2n
+.meas tran t_sae when v(sae)='vdd/2' rise=1 td=1.2n
+.meas tran sae_delay_ns param='1e9*(t_sae-t_rwl1)'
+
+.tran 20p 3.5n uic
+
+.control
+set num_threads=1
+.endc
+.end
