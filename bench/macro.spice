@@ -12,7 +12,7 @@ Vdriver vdrv 0 {vdd}
 
 * At ss and -40 C, cells left at mid-rail by the operating point resolve
 * together near 4.7 ns and the run fails to converge, so each starts stored.
-.include bench/array_state.spice
+* The stimulus file of each bench includes its array state.
 
 * inputs through kit buffers, for real edges and source impedance
 Xdrv_clk clk clk_src vdrv 0 sg13g2_buf_4

@@ -11,16 +11,8 @@ Xheader VDD VDDP header_on discharge VSS header
 Xdecap_vdd VDD VSS cap_cmim w=25u l=25u
 Xdecap_vddp VDDP VSS cap_cmim w=20u l=20u
 
-* periphery clock
-Xclk_buf clkb clk VDDP VSS sg13g2_buf_4
-Xwire_clk clkb VSS cparasitic c=12f
-
-* ce is gated by pd in the register bank itself, so an edge that samples
-* pd high never starts an access
-Xprst_inv prst_n prst VDDP VSS sg13g2_inv_1
-Xce_gate ce_d pd ce VDDP VSS sg13g2_nor2b_1
-Xreg_ce ce_q ce_qn clkb ce_d prst_n VDDP VSS sg13g2_dfrbp_1
-Xreg_we we_q we_qn clkb we VDDP VDDP VSS sg13g2_dfrbp_1
+* access registers and pulse generation
+Xaccess clk pd ce we prst sae done clkb wl_en rwl_en pre_n rpre_n wen VDDP VSS access_control
 
 * address registers
 Xreg_a0 a0 a0n clkb addr0 VDDP VDDP VSS sg13g2_dfrbp_1
@@ -46,8 +38,7 @@ Xreg_d13 data13 data_n13 clkb din13 VDDP VDDP VSS sg13g2_dfrbp_1
 Xreg_d14 data14 data_n14 clkb din14 VDDP VDDP VSS sg13g2_dfrbp_1
 Xreg_d15 data15 data_n15 clkb din15 VDDP VDDP VSS sg13g2_dfrbp_1
 
-* pulse generation and wordlines
-Xcontrol clkb ce_q we_q sae done prst wl_en rwl_en pre_n rpre_n wen VDDP VSS control
+* decoder and wordlines
 Xdecoder a0 a0n a1 a1n a2 a2n a3 a3n wl_en wl_clamp
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 VDDP VSS decoder
 Xwire_wl_en wl_en VSS cparasitic c=4f
@@ -79,4 +70,25 @@ Xiso13 dout13 q13 iso_n VDD VSS sg13g2_and2_1
 Xiso14 dout14 q14 iso_n VDD VSS sg13g2_and2_1
 Xiso15 dout15 q15 iso_n VDD VSS sg13g2_and2_1
 Xwire_iso iso_n VSS cparasitic c=8f
+.ends
+
+.subckt access_control clk pd ce we prst sae done clkb wl_en rwl_en pre_n rpre_n wen VDDP VSS
+
+* periphery clock
+Xclk_buf clkb clk VDDP VSS sg13g2_buf_4
+Xwire_clk clkb VSS cparasitic c=12f
+
+* ce is gated by pd in the register bank itself, so an edge that samples
+* pd high never starts an access. The access is decoded ahead of its
+* registers, which reset_n clears at every falling edge and while prst is
+* high, so a rising edge never finds the access of the previous cycle.
+Xce_gate act_d pd ce VDDP VSS sg13g2_nor2b_1
+Xrd_gate rd_d we act_d VDDP VSS sg13g2_nor2b_1
+Xwr_gate wr_d act_d we VDDP VSS sg13g2_and2_1
+Xreg_act act act_n clkb act_d reset_n VDDP VSS sg13g2_dfrbp_1
+Xreg_rd rd rd_n clkb rd_d reset_n VDDP VSS sg13g2_dfrbp_1
+Xreg_wr wr wr_n clkb wr_d reset_n VDDP VSS sg13g2_dfrbp_1
+
+* pulse generation
+Xcontrol clkb act rd wr sae done prst wl_en rwl_en pre_n rpre_n wen reset_n VDDP VSS control
 .ends

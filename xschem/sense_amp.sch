@@ -329,7 +329,7 @@ on outm and outp} -100 1140 0 1 0.2 0.2 {}
 C {lab_pin.sym} 390 980 0 1 {name=l18 sig_type=std_logic lab=q}
 C {lab_pin.sym} -40 980 0 0 {name=l19 sig_type=std_logic lab=outm}
 C {lab_pin.sym} 40 1110 0 1 {name=l20 sig_type=std_logic lab=s1}
-T {qn = nand(outp, q, rst_n), rst_n low clears q} 800 780 0 0 0.3 0.3 {}
+T {qn = nand(outp, q, rst_n), rst_n low clears q while sae is low} 800 780 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 900 900 0 0 {name=RP1
 l=0.13u
 w=0.3u

@@ -1,0 +1,157 @@
+sram16x16 control: access registers and pulse generation through the access transitions
+
+* VDD and VDDP from their own sources, input drivers from a third
+Vvdd vdd 0 {vdd}
+Vvddp vddp 0 {vdd}
+Vdriver vdrv 0 {vdd}
+
+* the sequencer starts in OFF and the first edge, with pd low, enters WAKE
+.ic v(header_on)=0 v(xseq.a)=0 v(xseq.i)=0 v(xseq.n)=0 v(xseq.pd_prev)=0
+.ic v(q_cell)=0 v(qb_cell)={vdd}
+
+.include bench/control_stimulus.spice
+
+* inputs through kit buffers, for real edges and source impedance
+Xdrv_clk clk clk_src vdrv 0 sg13g2_buf_4
+Xdrv_pd pd pd_src vdrv 0 sg13g2_buf_2
+Xdrv_ce ce ce_src vdrv 0 sg13g2_buf_2
+Xdrv_we we we_src vdrv 0 sg13g2_buf_2
+
+Xseq clk pd header_on discharge wl_clamp prst iso_n ready vdd 0 sequencer
+Xaccess clk pd ce we prst sae done clkb wl_en rwl_en pre_n rpre_n wen vddp 0 access_control
+
+* the address and data registers as their clock pins, 75 fF for the 20 of
+* them in a charge run at tt
+Xpins_clk clkb 0 cparasitic c=75f
+
+* wl_en drives the low predecode gates of the decoder, and word 0 its driver
+Xlow0 low0 vddp vddp wl_en vddp 0 sg13g2_and3_1
+Xlow1 low1 vddp 0 wl_en vddp 0 sg13g2_and3_1
+Xlow2 low2 0 vddp wl_en vddp 0 sg13g2_and3_1
+Xlow3 low3 0 0 wl_en vddp 0 sg13g2_and3_1
+Xwire_low0 low0 0 cparasitic c=4f
+Xwire_low1 low1 0 cparasitic c=4f
+Xwire_low2 low2 0 cparasitic c=4f
+Xwire_low3 low3 0 cparasitic c=4f
+Xwire_wl_en wl_en 0 cparasitic c=4f
+Xwl0 wl0 low0 vddp wl_clamp vddp 0 wl_driver
+Xwire_wl0 wl0 0 cparasitic c=13f
+
+* rwl_en and rpre_n drive the replica wordline gate, driver and core
+Xrwl_gate rwl_low rwl_en vddp vddp vddp 0 sg13g2_and3_1
+Xrwl_driver rwl1 rwl_low vddp wl_clamp vddp 0 wl_driver
+Xreplica rwl1 rpre_n sae vdd vddp 0 replica_core
+
+* pre_n and wen drive the precharge and write driver of 16 columns, whose
+* data inputs hold the bits of 0x5555. Each bitline carries 6 fF of wire
+* and 5 fF for the drains of 16 cells.
+Xpre0 bl0 blb0 pre_n vddp precharge
+Xwrite0 bl0 blb0 vddp wen vddp 0 write_driver
+Xwire_bl0 bl0 0 cparasitic c=11f
+Xwire_blb0 blb0 0 cparasitic c=11f
+Xpre1 bl1 blb1 pre_n vddp precharge
+Xwrite1 bl1 blb1 0 wen vddp 0 write_driver
+Xwire_bl1 bl1 0 cparasitic c=11f
+Xwire_blb1 blb1 0 cparasitic c=11f
+Xpre2 bl2 blb2 pre_n vddp precharge
+Xwrite2 bl2 blb2 vddp wen vddp 0 write_driver
+Xwire_bl2 bl2 0 cparasitic c=11f
+Xwire_blb2 blb2 0 cparasitic c=11f
+Xpre3 bl3 blb3 pre_n vddp precharge
+Xwrite3 bl3 blb3 0 wen vddp 0 write_driver
+Xwire_bl3 bl3 0 cparasitic c=11f
+Xwire_blb3 blb3 0 cparasitic c=11f
+Xpre4 bl4 blb4 pre_n vddp precharge
+Xwrite4 bl4 blb4 vddp wen vddp 0 write_driver
+Xwire_bl4 bl4 0 cparasitic c=11f
+Xwire_blb4 blb4 0 cparasitic c=11f
+Xpre5 bl5 blb5 pre_n vddp precharge
+Xwrite5 bl5 blb5 0 wen vddp 0 write_driver
+Xwire_bl5 bl5 0 cparasitic c=11f
+Xwire_blb5 blb5 0 cparasitic c=11f
+Xpre6 bl6 blb6 pre_n vddp precharge
+Xwrite6 bl6 blb6 vddp wen vddp 0 write_driver
+Xwire_bl6 bl6 0 cparasitic c=11f
+Xwire_blb6 blb6 0 cparasitic c=11f
+Xpre7 bl7 blb7 pre_n vddp precharge
+Xwrite7 bl7 blb7 0 wen vddp 0 write_driver
+Xwire_bl7 bl7 0 cparasitic c=11f
+Xwire_blb7 blb7 0 cparasitic c=11f
+Xpre8 bl8 blb8 pre_n vddp precharge
+Xwrite8 bl8 blb8 vddp wen vddp 0 write_driver
+Xwire_bl8 bl8 0 cparasitic c=11f
+Xwire_blb8 blb8 0 cparasitic c=11f
+Xpre9 bl9 blb9 pre_n vddp precharge
+Xwrite9 bl9 blb9 0 wen vddp 0 write_driver
+Xwire_bl9 bl9 0 cparasitic c=11f
+Xwire_blb9 blb9 0 cparasitic c=11f
+Xpre10 bl10 blb10 pre_n vddp precharge
+Xwrite10 bl10 blb10 vddp wen vddp 0 write_driver
+Xwire_bl10 bl10 0 cparasitic c=11f
+Xwire_blb10 blb10 0 cparasitic c=11f
+Xpre11 bl11 blb11 pre_n vddp precharge
+Xwrite11 bl11 blb11 0 wen vddp 0 write_driver
+Xwire_bl11 bl11 0 cparasitic c=11f
+Xwire_blb11 blb11 0 cparasitic c=11f
+Xpre12 bl12 blb12 pre_n vddp precharge
+Xwrite12 bl12 blb12 vddp wen vddp 0 write_driver
+Xwire_bl12 bl12 0 cparasitic c=11f
+Xwire_blb12 blb12 0 cparasitic c=11f
+Xpre13 bl13 blb13 pre_n vddp precharge
+Xwrite13 bl13 blb13 0 wen vddp 0 write_driver
+Xwire_bl13 bl13 0 cparasitic c=11f
+Xwire_blb13 blb13 0 cparasitic c=11f
+Xpre14 bl14 blb14 pre_n vddp precharge
+Xwrite14 bl14 blb14 vddp wen vddp 0 write_driver
+Xwire_bl14 bl14 0 cparasitic c=11f
+Xwire_blb14 blb14 0 cparasitic c=11f
+Xpre15 bl15 blb15 pre_n vddp precharge
+Xwrite15 bl15 blb15 0 wen vddp 0 write_driver
+Xwire_bl15 bl15 0 cparasitic c=11f
+Xwire_blb15 blb15 0 cparasitic c=11f
+Xwire_pre pre_n 0 cparasitic c=8f
+Xwire_wen wen 0 cparasitic c=8f
+
+* sae drives the far sense amplifier, whose done ends the bitline pulse and
+* whose column holds the one real cell, and the 15 others as their sae pins,
+* 97 fF in a charge run at tt
+Xcell bl15 blb15 wl0 q_cell qb_cell vdd 0 bitcell
+Xsense bl15 blb15 sae iso_n q15 done vddp 0 sense_amp
+Xpins_sae sae 0 cparasitic c=97f
+Xwire_sae sae 0 cparasitic c=10f
+Xwire_iso iso_n 0 cparasitic c=8f
+
+.include spice/sram16x16.spice
+.include spice/replica_core.spice
+.include build/spice/sequencer.spice
+
+* Each enable must stay low outside its own accesses. Its peak-to-peak
+* swing over those windows is the spurious level, which cannot come out
+* negative as a bare maximum near 0 V can.
+* wen outside writes
+.meas tran wen_reads pp v(wen) from={t_edge1} to={t_edge3}
+.meas tran wen_write_idle pp v(wen) from={t_edge4} to={t_edge5}
+.meas tran wen_write_pd pp v(wen) from={t_edge6} to={t_edge7}
+.meas tran wen_spurious param='max(wen_reads, max(wen_write_idle, wen_write_pd))/vdd'
+
+* rwl_en outside reads
+.meas tran rwl_en_spurious_volts pp v(rwl_en) from={t_edge3} to={t_edge7}
+.meas tran rwl_en_spurious param='rwl_en_spurious_volts/vdd'
+
+* wl_en in the idle and pd cycles
+.meas tran wl_en_write_idle pp v(wl_en) from={t_edge4} to={t_edge5}
+.meas tran wl_en_write_pd pp v(wl_en) from={t_edge6} to={t_edge7}
+.meas tran wl_en_spurious param='max(wl_en_write_idle, wl_en_write_pd)/vdd'
+
+* sae width of each read at half supply
+.meas tran sae_read1 trig v(sae) val='vdd/2' td={t_edge1} rise=1 targ v(sae) val='vdd/2' td={t_edge1} fall=1
+.meas tran sae_read2 trig v(sae) val='vdd/2' td={t_edge2} rise=1 targ v(sae) val='vdd/2' td={t_edge2} fall=1
+.meas tran sae_width_ns param='1e9*min(sae_read1, sae_read2)'
+
+.save v(clk) v(wen) v(rwl_en) v(wl_en) v(sae)
+.tran 100p {t_stop}
+
+.control
+set num_threads=1
+.endc
+.end
