@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists sequencer stimulus check-stimulus write-read test pytest sequencer-bench signoff sense-long clean
+.PHONY: all netlists sequencer stimulus check-stimulus write-read test pytest sequencer-bench signoff sense-long crossings power-up layout clean
 
 all: write-read
 
@@ -46,13 +46,47 @@ sequencer-bench: sequencer
 	tb/run_sequencer.sh rtl
 	tb/run_sequencer.sh netlist
 
-signoff: netlists sequencer
+signoff: netlists sequencer layout
 	signoff run $(CONFIG)
+	signoff run signoff/replica_core.toml
 
 # 1,000 mismatch samples of the sense bench; fails unless the upper 95 % bound of the sigma ratio is at most 0.8
 sense-long: netlists sequencer
-	signoff sim $(CONFIG) sense --corner ss --samples 1000
-	python3 scripts/sigma_ratio.py build/signoff/sram16x16.sim.sense/spec/sense
+	signoff sim $(CONFIG) sense --corner ss --samples 1000 --out build/sense_long
+	python3 scripts/sigma_ratio.py build/sense_long/spec/sense
+
+# outside CI, and never part of test
+CROSSINGS := crossings/crossings.toml
+SPLIT := build/spice/sram16x16_split.spice
+
+$(SPLIT): spice/sram16x16.spice scripts/split_supply.py
+	python3 scripts/split_supply.py
+
+crossings: netlists sequencer layout $(SPLIT)
+	signoff sim $(CROSSINGS) cell_current -j 2
+	signoff sim $(CROSSINGS) sense -j 2
+	signoff sim $(CROSSINGS) control -j 2
+	signoff sim $(CROSSINGS) power_split -j 2
+	signoff sim $(CROSSINGS) power -j 2
+	signoff sim $(CROSSINGS) read -j 2
+	python3 scripts/crossings.py table > build/signoff/crossings.md
+	cat build/signoff/crossings.md
+
+# outside CI: VDD ramped from 0 V with pd high, then a wake-up, a write and a read
+power-up: netlists sequencer layout
+	signoff sim $(CROSSINGS) power_up
+	python3 scripts/crossings.py power-up
+
+# drawn replica core, GDS from the Magic script
+LAYOUT := build/layout/replica_core.gds
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/replica_core.tcl
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/replica_core.tcl < /dev/null
+	test -s $@
 
 clean:
 	rm -rf build
