@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed against its specification before the first cut was built, and once more afterwards by a second reading of the plan. Every finding below was accepted, and the fix stands in the design or in the benches. No limit was eased. The last column names the run or test that covers the case, and says where that part is not built yet.
+The plan of the macro was reviewed against its specification before the first cut was built, once more afterwards by a second reading of the plan, and a third time on the netlists and waveforms of the first cut (R14 to R20). Every finding below was accepted, and the fix stands in the design or in the benches. No limit was eased. The last column names the run or test that covers the case, and says where that part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -82,3 +82,38 @@ The plan of the macro was reviewed against its specification before the first cu
      - serious
      - The means are held within 1 % by a project row. The design aims at a true ratio of at most 0.74 (f of at least 0.9), so that a 7 % estimate still stays under 0.8. Before a release, the upper 95 % confidence bound of the ratio from 1,000 samples must be at most 0.8; ``make sense-long`` computes it and fails otherwise.
      - sense bench: project row sae_mean_match_1pct; ``make sense-long`` (listed in signoff/pending until it has run)
+   * - R14
+     - CI on a two-core runner. The first cut took about 232 CPU minutes of ngspice (six pattern runs of about 1,600 s, two wake runs of about 1,100 s, 200 sense samples in 1,231 s), so about two hours on two cores, past the 120-minute limit of a CI run.
+     - serious
+     - The pattern and wake decks integrate with the trapezoidal rule and a largest step of 1 ns, which cut their Newton iterations by a third and moved no figure by more than 0.1 % (doc/failures.rst, "CPU time of the full-macro benches"). The read and power decks keep gear with 100 ps, because there the same change moved access by 1.5 % and the power-down current by 23 %. The wake bench starts from a stored array and no longer writes every word. No block, load or bench case was dropped.
+     - CPU table in the README, from the CI run
+   * - R15
+     - The control pulses started at clkd, a delayed clock, while the registered ce and we of the previous cycle were still settling. At a read followed by a write, rwl_en went full rail for 66 to 98 ps and rpre_n for 99 to 155 ps, and at a write followed by an idle cycle wen reached 0.78 to 0.89 V with all 16 write drivers on against the precharge.
+     - moderate
+     - The access is decoded ahead of its registers (act, rd and wr each have a flip-flop), and the pulses are those register outputs gated only by sae and done. A short pulse after the falling clock edge clears the three registers, as prst does in power-down, so a rising edge never meets the access of the previous cycle.
+     - control bench at every corner: project rows wen_spurious, rwl_en_spurious and wl_en_spurious (at most 0.1 of the supply); the pattern stimulus holds read-to-write and write-to-idle transitions, the wake stimulus a write-to-pd; planted fault control_clear_undelayed
+   * - R16
+     - The README said that the benches ramp VDD with pd high, while they start at full supply with the sequencer set to OFF. Power-up on transistors had never been simulated.
+     - moderate
+     - The README says how the benches start. A power-up run ramps VDD with pd high for the required edges, wakes the macro, writes a word and reads it back. The macro holds no feedback amplifier and no self-biased block, so that run is its start-up evidence.
+     - ``make power-up``, recorded in the README
+   * - R17
+     - iso_n falls in WAKE, so a one-edge pd pulse (ON, DRAIN, WAKE, ON) clears dout although OFF is never entered, while the README said that dout clears only on entry to OFF.
+     - minor
+     - The design is kept, because WAKE cannot tell whether the periphery was off, and the README now says that dout is 0 from the edge that enters WAKE or OFF until the first read after the wake-up.
+     - wake bench: the pulse case expects dout at 0 in WAKE
+   * - R18
+     - The sense amplifier's latch label said that rst_n low clears q, while q = nand(outm, qn) is cleared only while sae is low.
+     - minor
+     - The label was corrected.
+     - none needed
+   * - R19
+     - Each replica cell tied its storage node q straight to VSS, so the replica current flowed through the pass gate alone, while an array cell's flows through its pass gate and pull-down in series. The replica tracked the array cell differently over process, supply and temperature, and its mismatch was that of one device.
+     - moderate
+     - Every replica and dummy cell is the array bitcell holding a hardwired 0, with its qb port tied to VDD, so its own pull-down carries the replica current.
+     - ``make crossings``: replica and array cell read current at five corners and both temperature ends (cell_current bench)
+   * - R20
+     - At ss and -40 C sense-enable fired at about 1 V of bitline differential, and of the 0.66 ns from rwl1 to sae the SAE driver took about 0.38 ns, so the path tracked gates more than cells and a loss of tracking could pass unseen.
+     - moderate
+     - A project row holds the nominal bitline differential at sense-enable to at least 100 mV at every corner and at 0.9 V, and the nominal mean ratio of cascade to reference is recorded at every corner.
+     - sense bench: project rows bl_differential_floor, bl_differential_floor_0v9 and sae_mean_match_corners (stretch)

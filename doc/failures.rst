@@ -1,7 +1,7 @@
 Design failures
 ===============
 
-Each entry is a failure met while the first cut was built and simulated, with its cause and the fix that was made. Every figure here comes from a schematic run (ngspice on the netlisted leaf cells and the hand-written upper levels) of the bench that the entry names, made on this machine while the first cut was built, not from CI.
+Each entry is a failure met while the macro was built and simulated, with its cause and the fix that was made. Every figure here comes from a run of the bench that the entry names, made on this machine outside CI. The runs before the replica core was drawn are of the schematic (ngspice on the netlisted leaf cells and the hand-written upper levels), and the later ones simulate the drawn core extracted, as the entry says.
 
 Transient stalls at power-up
 ----------------------------
@@ -31,4 +31,32 @@ The full-macro benches then stopped with "timestep too small" on the supply node
 Mid-rail cells at ss and -40 C
 ------------------------------
 
-With the defined OFF start, the pattern, read and wake runs at ss and -40 C still stopped with "timestep too small" at 4.75 ns, before the first clock edge. The operating point had left the 256 array cells at mid-rail, and at the slow cold corner they resolved together late enough to upset the step control. Every array cell now starts from a stored 0 (bench/array_state.spice, written by scripts/stimulus.py), and a 12 ns run of the same deck passed the point. The patterns write every word before they read it, so the starting data is never read.
+With the defined OFF start, the pattern, read and wake runs at ss and -40 C still stopped with "timestep too small" at 4.75 ns, before the first clock edge. The operating point had left the 256 array cells at mid-rail, and at the slow cold corner they resolved together late enough to upset the step control. Every array cell now starts from a stored 0 (bench/array_state.spice, written by scripts/stimulus.py), and a 12 ns run of the same deck passed the point. Both storage nodes of every cell are set. The pattern bench writes every word before it reads it, so its starting data is never read, while the wake bench starts from the words it later reads back.
+
+Replica bitcell current through the pass gate alone
+---------------------------------------------------
+The first replica and dummy cells tied their storage node q straight to VSS, so the replica current flowed through the pass gate alone, while an array cell's flows through its pass gate and pull-down in series. The replica then tracked the array differently over process, supply and temperature, and its mismatch was that of one device. The bitcell now has qb as a port as well, and every replica and dummy cell holds a hardwired 0 with qb tied to VDD, so the pull-down carries the replica current as in the array. At ss the nominal rwl1 to sae delay rose from 0.66 ns to 0.85 ns (schematic with estimated wire loads, ``signoff sim`` of the sense bench at ss with no mismatch).
+
+First LVS of the drawn replica core
+-----------------------------------
+The first extraction shorted rpre_n to rbl1, rbl2 and rwl2. INV1 had been placed outside the precharge device of rbl2, so its output line to rwl2 crossed that device's gate strap. INV1 was moved next to the column.
+
+DRC of the drawn replica core
+-----------------------------
+Magic's rules flagged a substrate tie under the minimum diffusion area, Metal2 pads at stacked vias under the minimum area, and well ties in the periphery closer than 0.24 um to the well edge. The tie was enlarged, the pads were made 0.38 um square and the well ties were pulled in by 0.3 um. The kit's KLayout deck then failed pSD.k (minimum pSD area 0.25 um2) at the bitcell substrate ties, which Magic had passed, and the tie was widened to 1.0 by 0.3 um.
+
+Replica path slower once drawn
+------------------------------
+The extracted replica path from rwl1 to sae takes 1.04 ns at ss against 0.60 ns for the schematic without wire loads and about 0.85 ns with the estimated loads of 3 fF on each replica bitline and 1 fF on each replica wordline. Extraction gives 5.5 fF on rbl1, 6.6 fF on rbl2, 1.0 fF on rwl1 and 1.4 fF on rwl2, because the drawn bitcell does not share its bitline contact between mirrored rows. The conventional reference was matched again to the extracted cascade by its wire load (match_load 8.8 fF, nominal ratio 1.001 at ss). The figures are from ``signoff run signoff/replica_core.toml`` and ``signoff sim`` of the sense bench at ss with no mismatch.
+
+Enable pulses at the start of a cycle
+-------------------------------------
+In the first control the pulses were the AND of a delayed clock clkd (dlygate4sd1_1 and buf_1) with the registered access, and clkd rose before the registered rd fell, which came through a flip-flop and two and2 gates. The control bench on that control gave rwl_en swings of 0.56 (tt), 0.72 (ss), 0.52 (ff), 0.44 (sf) and 0.85 (fs) of the supply in the read-to-write, write-to-idle and write-to-pd windows. The access is now decoded ahead of its flip-flops, which a pulse after every falling edge clears, and the swings are below 0.006 of the supply at every corner (``signoff sim`` of the control bench, drawn core extracted).
+
+Reference mean match with fast passives
+---------------------------------------
+At ss, 1.08 V and -40 C with bcs passives, the nominal sense bench of crossings/crossings.toml gave a mean sense-enable delay of the cascade over the reference of 1.087, and 1.070 at ff, 1.08 V and 125 C with bcs passives, against 1.001 at ss with wcs passives. The drawn core is simulated from its extraction, whose capacitors do not follow the cap corner, while the reference's wire loads were the kit's cparasitic, which scales by 0.9 at bcs and 1.1 at wcs. The reference's wires are now plain capacitors of their wcs value, which leaves every figure at ss unchanged, and the same runs give 1.001 (ss, bcs), 0.992 (ff, 1.08 V, 125 C), 0.995 (ff, wcs) and 1.013 (tt).
+
+Supply ramp on transistors
+--------------------------
+The power-up bench ramps VDD and the driver supply from 0 V with pd high and no initial state. With a 10 ns ramp and the drawn core extracted it stopped with "timestep too small" on vdd at tt (9.0 ns) and at ss (14.1 ns). At tt the sequencer had already settled in OFF at 8 ns with VDDP below 40 mV, and a run stopped at 9.5 ns passed the point, so the failure lay in the step control and not in the circuit. A tolerance of 1e-4 did not help, while a largest step of 0.2 ns or a 40 ns ramp passed at tt. The bench now ramps over 40 ns and passes at tt, ff and fs. At ss and sf, both at -40 C, it still stops, at 42.7 ns and 35.7 ns. A probe at ss showed every array cell balanced at mid-rail (q and qb at 0.52 V with VDD at 1.08 V) at the end of the ramp, and all 256 starting to resolve at once at 42 ns, which is the failure of "Mid-rail cells at ss and -40 C" again. Neither a tolerance of 1e-4 nor a largest step of 0.2 ns got past it, and runs with mismatch (two samples each, so that the cells no longer resolve together) stopped earlier in the ramp. The power-up on transistors therefore stands at tt, ff and fs only, and signoff/pending lists the slow-n corners cold.
