@@ -5,10 +5,11 @@ Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 1
 Vdriver vdrv 0 {vdd}
 
-* The run starts in OFF with VDDP discharged, the state that the power-up
-* leaves. A supply ramp on transistors fails to converge at the slow corners
-* when cold, so no full-macro bench ramps VDD.
-.ic v(xdut.vddp)=0 v(xdut.header_on)=0 v(xdut.xseq.a)=0 v(xdut.xseq.i)=0 v(xdut.xseq.n)=0 v(xdut.xseq.pd_prev)=0
+* The sequencer outputs start at OFF, but its flip-flops can settle in
+* another state, so every stimulus begins with two pd edges, which reach OFF
+* from any state as the required power-up does. No bench ramps VDD, because
+* the ramp fails to converge at the slow corners when cold.
+.ic v(xdut.header_on)=0 v(xdut.xseq.a)=0 v(xdut.xseq.i)=0 v(xdut.xseq.n)=0 v(xdut.xseq.pd_prev)=0
 
 * At ss and -40 C, cells left at mid-rail by the operating point resolve
 * together near 4.7 ns and the run fails to converge, so each starts stored.

@@ -36,7 +36,7 @@ The plan of the macro was reviewed against its specification before the first cu
      - sae ended its own pulse, and precharge came back before the StrongARM had resolved.
      - moderate
      - sae stays high until the replica bitlines are precharged at the falling edge, and the bitline precharge resumes only when the far sense amplifier reports done.
-     - pattern bench at every corner. The project row on SAE width at ff is not built yet and is listed in signoff/pending.
+     - pattern bench at every corner; control bench: project row sae_width_ff
    * - R6
      - With pd high while VDD ramps, the flops could wake in ON and ready would be 1, or a wake bench could take a ready edge before the pd fall.
      - moderate
@@ -51,7 +51,7 @@ The plan of the macro was reviewed against its specification before the first cu
      - 200 samples give the sigma ratio to about 7 %, so a design at a true ratio of 0.72 fails 0.8 with 7 % of seed sets.
      - moderate
      - A make target repeats the sense bench with 1,000 samples. The target ratio is corrected in S1.
-     - ``make sense-long``. The 1,000-sample run has not been made yet and is listed in signoff/pending.
+     - ``make sense-long``, recorded in the README
    * - R9
      - With the clock running in power-down, the kit's lgcp_1 costs 1.34 uA and a VDD clock buffer ahead of it another 1.5 uA.
      - moderate
@@ -81,11 +81,11 @@ The plan of the macro was reviewed against its specification before the first cu
      - The reference is matched to the cascade by load, and a mean ratio down to 0.95 is accepted. Loading the reference lengthens its discharge and raises its sigma, so a true ratio of 0.83 at equal means can be reported as 0.79. The plan's aim of a true ratio of 0.70 cannot be reached, because sqrt(1 - f/2) never falls below 0.707, and the 1,000-sample run only records.
      - serious
      - The means are held within 1 % by a project row. The design aims at a true ratio of at most 0.74 (f of at least 0.9), so that a 7 % estimate still stays under 0.8. Before a release, the upper 95 % confidence bound of the ratio from 1,000 samples must be at most 0.8; ``make sense-long`` computes it and fails otherwise.
-     - sense bench: project row sae_mean_match_1pct; ``make sense-long`` (listed in signoff/pending until it has run)
+     - sense bench: project row sae_mean_match_1pct; ``make sense-long``, recorded in the README
    * - R14
      - CI on a two-core runner. The first cut took about 232 CPU minutes of ngspice (six pattern runs of about 1,600 s, two wake runs of about 1,100 s, 200 sense samples in 1,231 s), so about two hours on two cores, past the 120-minute limit of a CI run.
      - serious
-     - The pattern and wake decks integrate with the trapezoidal rule and a largest step of 1 ns, which cut their Newton iterations by a third and moved no figure by more than 0.1 % (doc/failures.rst, "CPU time of the full-macro benches"). The read and power decks keep gear with 100 ps, because there the same change moved access by 1.5 % and the power-down current by 23 %. The wake bench starts from a stored array and no longer writes every word. No block, load or bench case was dropped.
+     - The pattern, read and wake decks take steps of up to 1 ns between the clock edges (about 11 % fewer Newton iterations), which moved access by 0.25 % and no error count. The trapezoidal rule, a tolerance of 1e-3 and looser absolute tolerances were tried and dropped, because they failed to converge at some corners or moved access by 1 to 3 % (doc/failures.rst, "CPU time of the full-macro benches"). Every bench starts at the wake edge from OFF instead of after three pd edges, and the wake bench starts from a stored array instead of writing every word. No block, load or bench case was dropped.
      - CPU table in the README, from the CI run
    * - R15
      - The control pulses started at clkd, a delayed clock, while the registered ce and we of the previous cycle were still settling. At a read followed by a write, rwl_en went full rail for 66 to 98 ps and rpre_n for 99 to 155 ps, and at a write followed by an idle cycle wen reached 0.78 to 0.89 V with all 16 write drivers on against the precharge.

@@ -60,3 +60,113 @@ At ss, 1.08 V and -40 C with bcs passives, the nominal sense bench of crossings/
 Supply ramp on transistors
 --------------------------
 The power-up bench ramps VDD and the driver supply from 0 V with pd high and no initial state. With a 10 ns ramp and the drawn core extracted it stopped with "timestep too small" on vdd at tt (9.0 ns) and at ss (14.1 ns). At tt the sequencer had already settled in OFF at 8 ns with VDDP below 40 mV, and a run stopped at 9.5 ns passed the point, so the failure lay in the step control and not in the circuit. A tolerance of 1e-4 did not help, while a largest step of 0.2 ns or a 40 ns ramp passed at tt. The bench now ramps over 40 ns and passes at tt, ff and fs. At ss and sf, both at -40 C, it still stops, at 42.7 ns and 35.7 ns. A probe at ss showed every array cell balanced at mid-rail (q and qb at 0.52 V with VDD at 1.08 V) at the end of the ramp, and all 256 starting to resolve at once at 42 ns, which is the failure of "Mid-rail cells at ss and -40 C" again. Neither a tolerance of 1e-4 nor a largest step of 0.2 ns got past it, and runs with mismatch (two samples each, so that the cells no longer resolve together) stopped earlier in the ramp. The power-up on transistors therefore stands at tt, ff and fs only, and signoff/pending lists the slow-n corners cold.
+
+CPU time of the full-macro benches
+----------------------------------
+The first cut needed about 232 CPU minutes of ngspice for a CI run, most of it in six pattern runs. Almost all of that time is the evaluation of the PSP models (221 of 238 s in a read run at ss), so the Newton iteration count was compared for each solver setting, one run each on this machine, with the figure that the bench gives. The machine was shared with other runs, so the seconds varied by up to three times and are left out. The first group ran before the drawn core and the new control, the second on the final circuit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench and corner
+     - Setting
+     - Iterations
+     - Figure
+   * - read, ss, -40 C (first group)
+     - gear, reltol 5e-4, 100 ps (as the first cut)
+     - 10,249
+     - access 2.8305 ns
+   * - 
+     - trapezoidal, 100 ps
+     - 8,360
+     - 2.8393 ns (+0.31 %)
+   * - 
+     - trapezoidal, 1 ns
+     - 7,007
+     - 2.8721 ns (+1.47 %)
+   * - 
+     - gear, 1 ns
+     - 8,993
+     - 2.8359 ns (+0.19 %)
+   * - 
+     - gear, reltol 1e-3, 100 ps
+     - 8,272
+     - 2.8709 ns (+1.43 %)
+   * - 
+     - gear, reltol 1e-3, 1 ns
+     - 
+     - timestep too small at 2.4 ns
+   * - 
+     - trapezoidal, 1 ns, trtol 10
+     - 
+     - timestep too small at 2.5 ns
+   * - read, ff (first group)
+     - gear, 100 ps
+     - 10,670
+     - access 1.0862 ns
+   * - 
+     - trapezoidal, 1 ns
+     - 6,571
+     - 1.1086 ns (+2.1 %)
+   * - 
+     - trapezoidal, 1 ns, xmu 0.4
+     - 6,670
+     - 1.0754 ns (-1.0 %)
+   * - pattern, ss (first group)
+     - gear, 100 ps
+     - 60,840
+     - 0 errors
+   * - 
+     - trapezoidal, 1 ns
+     - 40,557
+     - 0 errors
+   * - 
+     - trapezoidal, reltol 1e-3, 1 ns
+     - 
+     - timestep too small at 2.8 ns
+   * - power, tt (first group)
+     - gear, 100 ps
+     - 14,444
+     - 0.21712 mA, 0.020141 uA
+   * - 
+     - trapezoidal, 1 ns
+     - 8,384
+     - 0.21749 mA, 0.024866 uA (+23 %)
+   * - read, ss, -40 C (final)
+     - gear, 100 ps
+     - 8,975
+     - access 2.8582 ns
+   * - 
+     - gear, 1 ns
+     - 7,986
+     - 2.8510 ns (-0.25 %)
+   * - 
+     - gear, 1 ns, trtol 10
+     - 
+     - timestep too small at 37 ns
+   * - 
+     - gear, 1 ns, abstol 1e-10, vntol 1e-5
+     - 7,690
+     - a read returned wrong data
+   * - wake, ss, -40 C (final)
+     - gear, 100 ps
+     - 32,066
+     - 0 errors, wake 15.393 ns, first data 22.207 ns
+   * - 
+     - gear, 1 ns
+     - 28,413
+     - 0 errors, 15.392 ns, 22.206 ns
+   * - power, tt (final)
+     - gear, 100 ps
+     - 13,056
+     - 0.2324 mA, 0.020221 uA
+   * - 
+     - gear, 1 ns
+     - 10,017
+     - 0.22933 mA (-1.3 %), 0.019906 uA (-1.6 %)
+
+The trapezoidal rule with 1 ns steps cut a third of the iterations, but on the final circuit the pattern run stopped with "timestep too small" on vdd at tt and 0.9 V (518 ns) and at ff and 0.9 V, and the same rule on the first group had stopped at ff (7.4 ns). It was dropped. The pattern, read and wake decks now take gear steps of up to 1 ns, and the power deck keeps 100 ps, because there the longer step moved both currents by more than 1 %.
+
+First access after a wake at the first edge
+-------------------------------------------
+When the benches were shortened to wake the macro at the first clock edge, instead of after three edges with pd high, the first write was lost. The pattern run at ff read word 0 as 0x0000 (8 bits wrong, CI run of commit 1ec889a), and a read run at ss and -40 C found no dout crossing at its first read. A run at ff that saved the sequencer outputs showed the cause: the initial conditions set the outputs of the sequencer's flip-flops but not their inner nodes, so the sequencer did not start in OFF. Without pd edges it woke one edge late, and the first write arrived while WAKE still held the access registers cleared. With the old three pd edges the same run had started in ON and passed through DRAIN to OFF. Every stimulus now begins with two edges with pd high, which reach OFF from any state as the required power-up does, and wakes the macro at the third.

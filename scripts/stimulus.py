@@ -45,8 +45,10 @@ class Sequence:
         return len(self.edges) - 1
 
     def power_up(self):
-        # The run starts in OFF, the state that the power-up leaves, so the
-        # first edge samples pd low and wakes the macro.
+        # Two edges with pd high take the sequencer to OFF from whatever state
+        # its flip-flops start in, and the third edge wakes the macro.
+        self.add(pd=1)
+        self.add(pd=1)
         self.add()
 
     def write(self, addr, data, **kwargs):
