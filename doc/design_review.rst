@@ -85,8 +85,8 @@ The plan of the macro was reviewed against its specification before the first cu
    * - R14
      - CI on a two-core runner. The first cut took about 232 CPU minutes of ngspice (six pattern runs of about 1,600 s, two wake runs of about 1,100 s, 200 sense samples in 1,231 s), so about two hours on two cores, past the 120-minute limit of a CI run.
      - serious
-     - The pattern, read and wake decks take steps of up to 1 ns between the clock edges (about 11 % fewer Newton iterations), which moved access by 0.25 % and no error count. The trapezoidal rule, a tolerance of 1e-3 and looser absolute tolerances were tried and dropped, because they failed to converge at some corners or moved access by 1 to 3 % (doc/failures.rst, "CPU time of the full-macro benches"). Every bench starts at the wake edge from OFF instead of after three pd edges, and the wake bench starts from a stored array instead of writing every word. No block, load or bench case was dropped.
-     - CPU table in the README, from the CI run
+     - The pattern, read and wake decks take steps of up to 1 ns between the clock edges (about 11 % fewer Newton iterations), which moved access by 0.25 % and no error count. The trapezoidal rule, a tolerance of 1e-3 and looser absolute tolerances were tried and dropped, because they failed to converge at some corners or moved access by 1 to 3 % (doc/failures.rst, "CPU time of the full-macro benches"). Every full-macro stimulus wakes the macro at its third edge instead of its fourth, and the wake bench starts from a stored array instead of writing every word. No block, load or bench case was dropped.
+     - CPU table in the README, from the CI run. The CI run still counts 196.5 CPU minutes against 160, which signoff/pending lists (ci_cpu_time).
    * - R15
      - The control pulses started at clkd, a delayed clock, while the registered ce and we of the previous cycle were still settling. At a read followed by a write, rwl_en went full rail for 66 to 98 ps and rpre_n for 99 to 155 ps, and at a write followed by an idle cycle wen reached 0.78 to 0.89 V with all 16 write drivers on against the precharge.
      - moderate

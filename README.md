@@ -26,58 +26,69 @@ sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2 on s
 
 ## Results
 
-Every figure below is from the schematic: leaf cells as netlisted from xschem, upper levels as hand-written SPICE with estimated wire loads, and the sequencer as synthesised kit cells, all on transistors. None is from an extracted layout yet, and none from the model, which is not built yet. The figures are from `signoff run signoff/sram16x16.toml` in the CI run of commit 8f5ac15 (2026-12-23, .ci/run on a clean clone).
+The replica core (both replica bitlines, the inverter and the SAE driver) is drawn and simulated from its extracted layout in every bench that contains it: sense, pattern, read, wake, power, control and the core's own bench. Every other block is simulated from its schematic: leaf cells as netlisted from xschem, upper levels as hand-written SPICE with estimated wire loads, and the sequencer as synthesised kit cells, all on transistors. No figure comes from the model, which is not built yet. signoff labels the rows of sram16x16.toml "on the schematic" because most of their cells are schematics. The figures are from `signoff run` on both configurations in the CI run of commit 4767f0d (2026-12-24, .ci/run on a clean clone), except where a row says otherwise.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| checkerboard and inverse, bits read wrong, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| checkerboard and inverse, bits read wrong | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic |
-| checkerboard and inverse at 0.9 V, bits read wrong | at most 0 | 0 |  | tt vdd=0.9 | 0 | 0 | met on the schematic (stretch) |
-| clock edge to valid data | at most 4 | 2.6823 | ns | ss temp=-40 | 2.654 | 2.6823 | met on the schematic |
-| bitline differential at sense-enable, mean minus three sigma | at least 60 | 961.62 | mV | ss, 3sigma of 200 samples | 961.62 | 1136.6 | met on the schematic |
-| sigma of sense-enable delay, cascade replica path | no limit | 0.018668 | ns | ss, sigma of 200 samples | 0.018668 | 0.018668 | measured on the schematic (stretch) |
-| sigma of sense-enable delay, conventional reference | no limit | 0.032575 | ns | ss, sigma of 200 samples | 0.032575 | 0.032575 | measured on the schematic (stretch) |
-| mean sense-enable delay, cascade over conventional | at least 0.95, at most 1.05 | 1.0014 |  | ss, mean of 200 samples | 1.0014 | 1.0014 | met on the schematic |
-| power-down release to ready | at most 20 | 15.44 | ns | ss temp=-40 | 15.434 | 15.44 | met on the schematic |
-| bits read wrong after wake-up | at most 0 | 0 |  | ss temp=-40 | 0 | 0 | met on the schematic |
-| supply current, back-to-back reads of alternating data at 100 MHz | at most 0.5 | 0.21704 | mA | tt | 0.21704 | 0.21704 | met on the schematic |
-| power-down supply current | at most 2 | 0.020136 | uA | tt | 0.020136 | 0.020136 | met on the schematic |
-| model access time against the transistors | at most 10 |  | % |  |  |  | not measured |
-| sequencer testbench failures | at most 0 | 0 |  | tt | 0 | 0 | met |
-| unknown sequencer outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met |
-| sequencer worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| sequencer worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured |
-| sequencer routing violations | at most 0 |  |  |  |  |  | not measured |
-| mean sense-enable delay, cascade over conventional, within 1 % | at least 0.99, at most 1.01 | 1.0014 |  | ss, mean of 200 samples | 1.0014 | 1.0014 | met on the schematic |
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
+|---|---|---|---|---|---|---|---|---|
+| checkerboard and inverse, bits read wrong, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | drawn core extracted, rest schematic |
+| checkerboard and inverse, bits read wrong | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | drawn core extracted, rest schematic |
+| checkerboard and inverse at 0.9 V, bits read wrong | at most 0 | 0 |  | tt vdd=0.9 | 0 | 0 | met on the schematic (stretch) | drawn core extracted, rest schematic |
+| clock edge to valid data | at most 4 | 2.8509 | ns | ss temp=-40 | 2.7858 | 2.8509 | met on the schematic | drawn core extracted, rest schematic |
+| bitline differential at sense-enable, mean minus three sigma | at least 60 | 1124.7 | mV | ss, 3sigma of 200 samples | 1124.7 | 1139.4 | met on the schematic | drawn core extracted, rest schematic |
+| sigma of sense-enable delay, cascade replica path | no limit | 0.031989 | ns | ss, sigma of 200 samples | 0.031989 | 0.031989 | measured on the schematic (stretch) | drawn core extracted, rest schematic |
+| sigma of sense-enable delay, conventional reference | no limit | 0.048724 | ns | ss, sigma of 200 samples | 0.048724 | 0.048724 | measured on the schematic (stretch) | drawn core extracted, rest schematic |
+| mean sense-enable delay, cascade over conventional | at least 0.95, at most 1.05 | 1.0058 |  | ss, mean of 200 samples | 1.0058 | 1.0058 | met on the schematic | drawn core extracted, rest schematic |
+| power-down release to ready | at most 20 | 15.392 | ns | ss temp=-40 | 15.38 | 15.392 | met on the schematic | drawn core extracted, rest schematic |
+| bits read wrong after wake-up | at most 0 | 0 |  | ss temp=-40 | 0 | 0 | met on the schematic | drawn core extracted, rest schematic |
+| supply current, back-to-back reads of alternating data at 100 MHz | at most 0.5 | 0.2324 | mA | tt | 0.2324 | 0.2324 | met on the schematic | drawn core extracted, rest schematic |
+| power-down supply current | at most 2 | 0.020221 | uA | tt | 0.020221 | 0.020221 | met on the schematic | drawn core extracted, rest schematic |
+| model access time against the transistors | at most 10 |  | % |  |  |  | not measured | not built |
+| sequencer testbench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and synthesised netlist |
+| unknown sequencer outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and synthesised netlist |
+| sequencer worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured | RTL and synthesised netlist |
+| sequencer worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured | RTL and synthesised netlist |
+| sequencer routing violations | at most 0 |  |  |  |  |  | not measured | RTL and synthesised netlist |
+| mean sense-enable delay, cascade over conventional, within 1 % | at least 0.99, at most 1.01 | 1.0058 |  | ss, mean of 200 samples | 1.0058 | 1.0058 | met on the schematic | drawn core extracted, rest schematic |
+| bitline differential at sense-enable, nominal, at every corner | at least 100 | 1116.1 | mV | fs | 1116.1 | 1368 | met on the schematic | drawn core extracted, rest schematic |
+| bitline differential at sense-enable, nominal, at 0.9 V | at least 100 | 951.47 | mV | tt vdd=0.9 | 951.47 | 951.47 | met on the schematic | drawn core extracted, rest schematic |
+| sense-enable delay, cascade over conventional, nominal, at every corner | at least 0.95, at most 1.05 | 1.0185 |  | fs | 0.99597 | 1.0185 | met on the schematic (stretch) | drawn core extracted, rest schematic |
+| wen swing outside writes, over read-to-read, write-to-idle and write-to-pd, fraction of the supply | at most 0.1 | 0.005953 |  | ff | 0.0034742 | 0.005953 | met on the schematic | drawn core extracted, rest schematic |
+| rwl_en swing outside reads, over read-to-write, write-to-idle and write-to-pd, fraction of the supply | at most 0.1 | 2.6472e-05 |  | ff | 1.5136e-05 | 2.6472e-05 | met on the schematic | drawn core extracted, rest schematic |
+| wl_en swing in idle and pd cycles after a write, fraction of the supply | at most 0.1 | 4.8669e-06 |  | fs | 1.6384e-06 | 4.8669e-06 | met on the schematic | drawn core extracted, rest schematic |
+| sae pulse width, shortest read | at least 1 | 4.819 | ns | ff | 4.819 | 4.819 | met on the schematic | drawn core extracted, rest schematic |
+| rwl1 at 50 % to sae at 50 %, sae loaded by 16 sense amplifiers (replica_core.toml) | at least 0.3, at most 1.5 | 1.041 | ns | ss | 0.385 | 1.041 | met | drawn core extracted |
 
-The pattern runs read all 512 bits right at tt, ss, ff, sf and fs and at 0.9 V at tt. The wake runs give 15.4 ns from the pd release to ready in each of the three cases (long power-down, one-edge pulse, write issued at the pd edge), and 22.2 ns to the first valid dout (first_data_ns) at ss and -40 C.
+The pattern runs read all 512 bits right at tt, ss, ff, sf and fs and at 0.9 V at tt. The wake runs give 15.38 to 15.39 ns from the pd release to ready in each of the three cases (long power-down, one-edge pulse after a write, write issued at the pd edge), and 22.2 ns to the first valid dout (first_data_ns) at ss and -40 C.
 
-The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference, with their means matched within 1 % by the reference's wire load. The 200-sample ratio is 0.5731, against the specification's 0.8 and the stretch bound of 0.75. From the same 200 samples, a paired bootstrap with a fixed seed (`scripts/sigma_ratio.py`) gives an upper 95 % bound of 0.6644. The 1,000-sample run that a release needs (`make sense-long`) has not been made.
+The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference, with their means matched within 1 % by the reference's wire load. The CI run gives sigma 32.0 ps for the cascade and 48.7 ps for the reference, a ratio of 0.657 from 200 samples, against the specification's 0.8 and the stretch bound of 0.75. `make sense-long` ran 1,000 samples of the same bench at ss with the drawn core extracted: sigma 32.7 ps for the cascade and 47.3 ps for the reference, a ratio of 0.692 with a paired-bootstrap upper 95 % bound of 0.729 (`scripts/sigma_ratio.py`, fixed seed), a mean delay ratio of 1.003, and a bitline differential at sense-enable of 1,125 mV at mean minus three sigma. With the core's schematic in place of its extraction (no wire loads on the replica nets), the same 200 seeds give a cascade sigma of 13.3 ps against 32.0 ps extracted, and 51.7 ps for the unchanged reference. The drawn wiring (5.5 fF on rbl1 and 6.6 fF on rbl2) nearly doubles the cascade's mean delay at ss, from 0.60 ns to 1.04 ns, so the schematic's cascade is not of equal mean delay and its ratio (0.26) does not stand for the design (`signoff sim signoff/sram16x16.toml sense --corner ss --schematic`).
 
-Rows that are not built yet or not met are listed in signoff/pending, which CI prints. `signoff run` ends SIGNOFF OPEN: the model, the sequencer's OpenROAD flow, the drawn replica core and the planted faults are still to come.
+signoff/pending lists the rows and parts that are not built or not met, and CI prints it. `signoff run signoff/sram16x16.toml` ends SIGNOFF OPEN: the model, the sequencer's OpenROAD flow and the last two planted faults are still to come. The list also holds the CPU time of a CI run, which is above its budget, the power-down current at ff and 125 C, and the power-up from a supply ramp at the slow corners when cold. `signoff run signoff/replica_core.toml` ends SIGNOFF PASS.
 
 ## Setting up and running
 
 On a machine with the tools below, two commands build and check everything from source:
 
 ```
-make        # builds the netlists and runs a write and read of the macro at typical
+make        # builds the netlists and runs the read bench of the macro at typical
 make test   # every test, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages, then runs `make test` from a clean build and prints signoff/pending.
+`.ci/run` installs the Python packages, checks that every tool is present, runs `make test` from a clean build, prints signoff/pending and prints its own CPU time.
 
 ## Tools
 
 | Tool | Use |
 |---|---|
-| signoff | the project's sign-off command: it runs every bench at the corners of signoff/sram16x16.limits.toml and holds each figure to its limit |
+| signoff | the project's sign-off command: it runs every bench at the corners of the limits file, checks the drawn core's DRC and LVS, and holds each figure to its limit |
 | ngspice 45 with the kit's OSDI models | every circuit simulation |
 | xschem | netlists the leaf cells |
+| Magic 8.3 | draws the replica core from layout/replica_core.tcl |
+| KLayout 0.30 with its Python module | the kit's DRC deck (through signoff), the project's own layout rule script and the layout plot |
+| Netgen | LVS (through signoff) |
 | Yosys (with read_slang) | synthesises the sequencer onto the kit's standard cells |
 | Icarus Verilog | the sequencer testbench, on the RTL and on the synthesised netlist |
 | Python 3.11 with numpy and pytest | measurement scripts, stimulus generator, tests |
-| IHP SG13G2 kit under PDK_ROOT | devices, standard cells and models |
+| IHP SG13G2 kit under PDK_ROOT | devices, standard cells, models and rule decks |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and the macro is not signed off while any row stands there.
 
@@ -91,7 +102,7 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 | we | in | VDDP | 1 writes, 0 reads |
 | ce | in | VDDP | 1 starts an access, ignored at an edge that samples pd high and while ready is 0 |
 | pd | in | VDD | power-down, synchronous to clk, must be 1 while VDD ramps and for two edges after |
-| dout[15:0] | out | VDD | read data, held until the next read, 0 from the edge that enters OFF until the first read after wake-up |
+| dout[15:0] | out | VDD | read data, held until the next read, and 0 from the edge that enters OFF or WAKE until the first read after the wake-up, so a one-edge pd pulse clears it too |
 | ready | out | VDD | 1 when a read issued at the next rising edge returns valid data, 0 while pd is 1 |
 | VDD, VSS | supply | | 1.08 V to 1.32 V, -40 C to 125 C |
 
@@ -99,66 +110,158 @@ ready does not mean that dout is valid. After a wake-up the first read can be is
 
 ## Design
 
-Leaf cells are xschem schematics in xschem/, with the reason for each size beside the device, and are netlisted into build/xschem/ by the Makefile. Upper levels are hand-written SPICE in spice/. Wire loads are the kit's cparasitic element on every bitline, wordline, replica bitline, sae, precharge, enable and clock net.
+Leaf cells are xschem schematics in xschem/, with the reason for each size beside the device, and are netlisted into build/xschem/ by the Makefile. Upper levels are hand-written SPICE in spice/. Wire loads are the kit's cparasitic element on every bitline, wordline, sae, precharge, enable and clock net outside the drawn core, whose wiring comes from its extraction.
 
 | Block | Source | Contents |
 |---|---|---|
-| bitcell | xschem/bitcell.sch | 6T cell, pull-down 0.30 um, pass gate 0.20 um, pull-up 0.15 um, with the storage node q as a port |
+| bitcell | xschem/bitcell.sch | 6T cell, pull-down 0.30 um, pass gate 0.20 um, pull-up 0.15 um, with both storage nodes q and qb as ports |
 | precharge | xschem/precharge.sch | two pull-ups and an equaliser on VDDP |
 | write_driver | xschem/write_driver.sch | 1 um NMOS stacks on bl and blb, enabled by wen |
-| sense_amp | xschem/sense_amp.sch | StrongARM latch with a 1.0 x 0.5 um input pair, NAND output latch cleared by iso_n, done output |
+| sense_amp | xschem/sense_amp.sch | StrongARM latch with a 1.0 x 0.5 um input pair, NAND output latch cleared by iso_n while sae is low, done output |
 | wl_driver | xschem/wl_driver.sch | NAND2 and wordline inverter, NMOS clamp gated by wl_clamp from VDD |
 | rbl_inverter | xschem/rbl_inverter.sch | inverter between the two replica halves |
 | sae_driver | xschem/sae_driver.sch | five-stage inverter chain from the second replica bitline to sae |
 | header | xschem/header.sch | 40 um PMOS header, its gate driver on VDD, VDDP pull-down |
-| control | xschem/control.sch | pulse generation from kit cells: wl_en, rwl_en, pre_n, rpre_n, wen |
+| control | xschem/control.sch | the clear pulse of the access registers and the pulses wl_en, rwl_en, pre_n, rpre_n and wen, from kit cells |
 | column, sense_row, array | spice/ | 16 cells a column, precharge and write driver; 16 sense amplifiers on sae |
-| replica_core | spice/replica_core.spice | two 8-row replica bitlines, one replica cell and seven dummies each, inverter and SAE driver |
-| replica_conventional | spice/replica_conventional.spice | the 16-row reference of the sense bench, with the fixed loads of both halves and a wire load (match_load) that matches its mean delay |
+| replica_core | spice/replica_core.spice, layout/replica_core.tcl | two 8-row replica bitlines, one replica cell and seven dummies each, every cell the array bitcell holding a hardwired 0 (qb at VDD) so that its own pull-down carries the replica current, a precharge device on each, the inverter and the SAE driver; drawn and simulated extracted |
+| replica_conventional | spice/replica_conventional.spice | the 16-row reference of the sense bench, with the fixed loads of both halves and a wire load (match_load) that matches its mean delay; its wires are plain capacitors, because the extracted core's do not follow the cap corner either |
 | decoder | spice/decoder.spice | 2-to-4 predecoders from kit gates and 16 wordline drivers |
+| access_control | spice/sram16x16.spice | periphery clock buffer, ce gated by pd, the access decoded ahead of three kit flip-flops (act, rd, wr), and the control |
 | sequencer | rtl/sequencer.sv | power-down state machine, synthesised to kit cells (build/spice/sequencer.spice is generated from the Yosys netlist by scripts/sequencer_spice.py) |
-| sram16x16 | spice/sram16x16.spice | top level with kit flip-flops as input registers (ce gated by pd in the same bank), output isolation and the blocks above |
+| sram16x16 | spice/sram16x16.spice | top level with kit flip-flops as address and data registers, output isolation and the blocks above |
 
-A read starts at the rising edge. After a delay gate that covers the input flip-flops, the control raises wl_en and rwl_en together, and the replica wordline rwl1 is driven through the same gates as a wordline. sae stays high until the replica bitlines are precharged at the falling edge, the wordline falls as soon as sae rises, and the bitlines are precharged again once the far sense amplifier reports done. A write raises wen with the wordline, and both fall at the falling edge.
+A read starts at the rising edge, when the registered rd and act rise. The control raises wl_en and rwl_en straight from them, and the replica wordline rwl1 is driven through the same gates as a wordline. A pulse after every falling edge clears the three access registers, as prst does in power-down, so at a rising edge they can only rise and no delayed clock races the access of the previous cycle. sae stays high until the replica bitlines are precharged after the falling edge, the wordline falls as soon as sae rises, and the bitlines are precharged again once the far sense amplifier reports done. A write raises wen with the wordline, and both fall when the registers are cleared after the falling edge.
 
-The sequencer samples pd at the rising edge. ON goes to DRAIN on a sampled pd, DRAIN goes to OFF on a second one or back to WAKE, OFF opens the header and clears iso_n, and WAKE closes the header and becomes ON at the next falling edge, when the clamps and prst are released. ready is ON and not pd. In OFF with pd high the sequencer clock is held by an OR gate, so a running clock costs one gate input.
+The sequencer samples pd at the rising edge. ON goes to DRAIN on a sampled pd, DRAIN goes to OFF on a second one or back to WAKE, OFF opens the header, and WAKE closes the header and becomes ON at the next falling edge, when the clamps and prst are released. iso_n is low in OFF and in WAKE. ready is ON and not pd. In OFF with pd high the sequencer clock is held by an OR gate, so a running clock costs one gate input.
+
+The macro holds no feedback amplifier and no self-biased block, so it has no stability or start-up row. The power-up run (`make power-up`, below) is its start-up evidence.
+
+## Layout
+
+![replica core](doc/replica_core_layout.png)
+
+layout/replica_core.tcl draws the replica core in Magic for IHP SG13G2 and writes build/layout/replica_core.gds (`make layout`). One bitcell of 3.75 x 3.25 um is drawn once and placed in 16 rows of one column, mirrored in pairs as in an array. Rows 0 to 7 form rbl1 and rows 8 to 15 rbl2, on separate Metal2 lines, and the replica cell is row 1 of each half, so that both replica cells sit between alike dummy rows. Straps in the parent, the same for every row, tie qb and blb to VDD and the wordline to VSS or to its replica wordline. The precharge devices, the inverter at the junction of the halves and the SAE driver at the sae end sit beside the column. Every port is labelled on Metal2 in the top cell. The core covers 1,074 um2 and carries 57.7 fF of wiring.
+
+signoff/replica_core.toml judges the core alone (kind analog): the kit's KLayout DRC, LVS by Netgen, and the delay from rwl1 to sae with its 16 sense amplifiers simulated extracted at tt, ss and ff (row replica_delay, 0.3 to 1.5 ns). scripts/layout_rules.py measures two of the kit's rules on the GDS: LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules, each held to no violation. Its tests in tests/test_layout_rules.py build small layouts from tests/cases/layout_rules/ that must pass or fail. The image is made by `$PYTHON_EXE layout/plot.py` after `make layout`.
 
 ## Benches
 
-Benches are plain ngspice decks in bench/. The full-macro benches include bench/macro.spice, which ramps VDD through 1 ohm with pd high, drives every input through a kit buffer from its own supply, and loads dout and ready with a kit buffer input and 15 fF. Their input waveforms and expected reads are written by scripts/stimulus.py (generated files, committed, checked by `make check-stimulus`).
+Benches are plain ngspice decks in bench/. The full-macro benches include bench/macro.spice, which feeds VDD through 1 ohm, drives every input through a kit buffer from its own supply, and loads dout and ready with a kit buffer input and 15 fF. They start at full supply in OFF with VDDP discharged, the state that the power-up leaves, with every cell of the array stored, and the first edge wakes the macro. Their input waveforms, starting states and expected reads are written by scripts/stimulus.py (generated files, committed, checked by `make check-stimulus`).
 
 | Bench | Figures | What it does |
 |---|---|---|
-| pattern | errors | checkerboard and inverse written to and read from every word, 512 bit reads |
+| pattern | errors | checkerboard and inverse written to and read from every word, 512 bit reads, with read-to-write and write-to-idle transitions |
 | read | access_ns | word 15 and word 0 read with every bit changing both ways, access to the last dout crossing |
 | sense | dv_mv, sae_cascade_ns, sae_conventional_ns, sae_delay_ratio | replica core and reference side by side, each timed from its own rwl1, with the full row of sense amplifiers on each sae |
-| wake | wake_ns, first_data_ns, errors | a long power-down, a one-edge pd pulse, and a write issued at the pd edge, then every word read back |
+| wake | wake_ns, first_data_ns, errors | from a stored array, a long power-down, a write followed by a one-edge pd pulse, and a write issued at the pd edge, with dout checked at 0 in WAKE, then every word read back |
 | power | idd_read_ma, idd_pd_ua | whole cycles of back-to-back reads of alternating data, then power-down with the clock running |
+| control | wen_spurious, rwl_en_spurious, wl_en_spurious, sae_width_ns | access_control and the sequencer with their real loads (replica path, predecoders and a wordline driver, 16 precharge and write drivers, the far sense amplifier) through read-to-read, read-to-write, write-to-idle and write-to-pd, from WAKE |
+| replica (replica_core.toml) | sae_delay_ns | the drawn core from rwl1 to sae, with 16 sense amplifiers on sae |
+| layout_rules (replica_core.toml) | lu_b, wide_metal_space | violation counts of the project's own rule script on the GDS |
 | sequencer | failures, reset_unknowns | the Icarus testbench of the sequencer on RTL and on the synthesised netlist |
+
+The project's own rows in signoff/sram16x16.toml hold the spurious enable levels to at most 0.1 of the supply at every corner, the sae pulse to at least 1.0 ns at ff, the mean delays of cascade and reference within 1 % at ss over 200 samples, the nominal bitline differential at sense-enable to at least 100 mV at every corner and at 0.9 V, and record the nominal mean delay ratio at every corner (stretch, 0.95 to 1.05). Two planted faults check that the rows catch a slip: tests/faults/control_clear_undelayed.patch (the clear pulse without its delay, caught by wen_spurious) and tests/faults/rwl2_via_missing.patch (a via left out between the inverter and rwl2, caught by LVS).
 
 meas/ holds the measurement scripts that the benches call after each run, with their tests in tests/.
 
+## Runs outside CI
+
+| Target | What it runs |
+|---|---|
+| `make sense-long` | the sense bench with 1,000 mismatch samples at ss; fails unless the upper 95 % bound of the sigma ratio is at most 0.8 |
+| `make crossings` | crossings/crossings.toml: the sense, control, read and power benches at the crossings of the specification's ranges, power-down current by part at the hot points, and the read current of array and replica cells |
+| `make power-up` | VDD ramped from 0 V over 40 ns with pd high and no initial state, then the release of pd, a write and a read, at tt |
+
+The figures below are from `make crossings` and `make power-up`, run on commit 4767f0d on this machine (nominal, drawn core extracted, the rest schematic; about 78 CPU minutes). Every block works at every crossing. The one limit missed is the power-down current at ff and 125 C, which the specification binds at typical only: 2.52 uA at 1.08 V and 2.94 uA at 1.32 V, listed in signoff/pending for the integrator.
+
+| Crossing | Bench | Figure | Value | Unit | Limit | Status |
+|---|---|---|---|---|---|---|
+| ss (ss, 1.08 V, -40 C, wcs passives) | sense | dv_mv | 1134 | mV | at least 60 | met |
+| ss (ss, 1.08 V, -40 C, wcs passives) | sense | sae_cascade_ns | 1.041 | ns |  | no limit |
+| ss (ss, 1.08 V, -40 C, wcs passives) | sense | sae_conventional_ns | 1.04 | ns |  | no limit |
+| ss (ss, 1.08 V, -40 C, wcs passives) | sense | sae_delay_ratio | 1.001 |  | 0.95 to 1.05 | met |
+| ff_hot_low (ff, 1.08 V, 125 C, bcs passives) | sense | dv_mv | 1107 | mV | at least 60 | met |
+| ff_hot_low (ff, 1.08 V, 125 C, bcs passives) | sense | sae_cascade_ns | 0.6046 | ns |  | no limit |
+| ff_hot_low (ff, 1.08 V, 125 C, bcs passives) | sense | sae_conventional_ns | 0.6093 | ns |  | no limit |
+| ff_hot_low (ff, 1.08 V, 125 C, bcs passives) | sense | sae_delay_ratio | 0.9922 |  | 0.95 to 1.05 | met |
+| ss_bcs (ss, 1.08 V, -40 C, bcs passives) | sense | dv_mv | 1141 | mV | at least 60 | met |
+| ss_bcs (ss, 1.08 V, -40 C, bcs passives) | sense | sae_cascade_ns | 1.04 | ns |  | no limit |
+| ss_bcs (ss, 1.08 V, -40 C, bcs passives) | sense | sae_conventional_ns | 1.039 | ns |  | no limit |
+| ss_bcs (ss, 1.08 V, -40 C, bcs passives) | sense | sae_delay_ratio | 1.001 |  | 0.95 to 1.05 | met |
+| ff_wcs (ff, 1.32 V, -40 C, wcs passives) | sense | dv_mv | 1357 | mV | at least 60 | met |
+| ff_wcs (ff, 1.32 V, -40 C, wcs passives) | sense | sae_cascade_ns | 0.3823 | ns |  | no limit |
+| ff_wcs (ff, 1.32 V, -40 C, wcs passives) | sense | sae_conventional_ns | 0.3841 | ns |  | no limit |
+| ff_wcs (ff, 1.32 V, -40 C, wcs passives) | sense | sae_delay_ratio | 0.9953 |  | 0.95 to 1.05 | met |
+| ss (ss, 1.08 V, -40 C, wcs passives) | read | access_ns | 2.851 | ns | at most 4 | met |
+| ff_hot_low (ff, 1.08 V, 125 C, bcs passives) | read | access_ns | 1.693 | ns | at most 4 | met |
+| ss_bcs (ss, 1.08 V, -40 C, bcs passives) | read | access_ns | 2.836 | ns | at most 4 | met |
+| ff_wcs (ff, 1.32 V, -40 C, wcs passives) | read | access_ns | 1.093 | ns | at most 4 | met |
+| ss (ss, 1.08 V, -40 C, wcs passives) | power | idd_read_ma | 0.2057 | mA | at most 0.5 | met |
+| ss (ss, 1.08 V, -40 C, wcs passives) | power | idd_pd_ua | 0.005813 | uA | at most 2 | met |
+| ff_hot_low (ff, 1.08 V, 125 C, bcs passives) | power | idd_read_ma | 0.2231 | mA | at most 0.5 | met |
+| ff_hot_low (ff, 1.08 V, 125 C, bcs passives) | power | idd_pd_ua | 2.523 | uA | at most 2 | missed |
+| ss_bcs (ss, 1.08 V, -40 C, bcs passives) | power | idd_read_ma | 0.2 | mA | at most 0.5 | met |
+| ss_bcs (ss, 1.08 V, -40 C, bcs passives) | power | idd_pd_ua | 0.005167 | uA | at most 2 | met |
+| ff_wcs (ff, 1.32 V, -40 C, wcs passives) | power | idd_read_ma | 0.2674 | mA | at most 0.5 | met |
+| ff_wcs (ff, 1.32 V, -40 C, wcs passives) | power | idd_pd_ua | 0.02756 | uA | at most 2 | met |
+| ss (ss, 1.08 V, -40 C, wcs passives) | control | wen_spurious | 0.003474 |  | at most 0.1 | met |
+| ss (ss, 1.08 V, -40 C, wcs passives) | control | rwl_en_spurious | 1.514e-05 |  | at most 0.1 | met |
+| ss (ss, 1.08 V, -40 C, wcs passives) | control | wl_en_spurious | 2.833e-06 |  | at most 0.1 | met |
+| ss (ss, 1.08 V, -40 C, wcs passives) | control | sae_width_ns | 4.465 | ns | at least 1 | met |
+| ff_hot_low (ff, 1.08 V, 125 C, bcs passives) | control | wen_spurious | 0.006136 |  | at most 0.1 | met |
+| ff_hot_low (ff, 1.08 V, 125 C, bcs passives) | control | rwl_en_spurious | 2.049e-05 |  | at most 0.1 | met |
+| ff_hot_low (ff, 1.08 V, 125 C, bcs passives) | control | wl_en_spurious | 5.181e-06 |  | at most 0.1 | met |
+| ff_hot_low (ff, 1.08 V, 125 C, bcs passives) | control | sae_width_ns | 4.705 | ns | at least 1 | met |
+| ss_bcs (ss, 1.08 V, -40 C, bcs passives) | control | wen_spurious | 0.004164 |  | at most 0.1 | met |
+| ss_bcs (ss, 1.08 V, -40 C, bcs passives) | control | rwl_en_spurious | 1.563e-05 |  | at most 0.1 | met |
+| ss_bcs (ss, 1.08 V, -40 C, bcs passives) | control | wl_en_spurious | 3.043e-06 |  | at most 0.1 | met |
+| ss_bcs (ss, 1.08 V, -40 C, bcs passives) | control | sae_width_ns | 4.474 | ns | at least 1 | met |
+| ff_wcs (ff, 1.32 V, -40 C, wcs passives) | control | wen_spurious | 0.004928 |  | at most 0.1 | met |
+| ff_wcs (ff, 1.32 V, -40 C, wcs passives) | control | rwl_en_spurious | 2.482e-05 |  | at most 0.1 | met |
+| ff_wcs (ff, 1.32 V, -40 C, wcs passives) | control | wl_en_spurious | 2.116e-06 |  | at most 0.1 | met |
+| ff_wcs (ff, 1.32 V, -40 C, wcs passives) | control | sae_width_ns | 4.825 | ns | at least 1 | met |
+
+Power-down current by part, from a copy of the top level with each part of VDD fed through its own ammeter (bench/power_split.sp, top level written by scripts/split_supply.py), against the power bench at the same point. At ff, 1.32 V and 125 C the always-on array and replica core draw 54 % of it, the sequencer 20 %, the header 17 % and the isolation gates 9 %. The negative VDDP current is charge that the running clock pumps from the input drivers through the periphery's input gates into the VDDP pull-down, as read from the run and not traced further.
+
+| Point | Array and replica, uA | Header, uA | Sequencer, uA | Isolation gates, uA | Decoupling, uA | Sum of parts, uA | Split bench total, uA | Power bench, uA | Sum against power bench | VDDP current, header to periphery, uA |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt (tt, 1.20 V, 27 C) | 0.004394 | 0.001678 | 0.01582 | 0.002451 | 0.000351 | 0.02469 | 0.02469 | not run | not run | -0.5766 |
+| ss_hot (ss, 1.08 V, 125 C, wcs passives) | 0.01898 | 0.01539 | 0.0268 | 0.007543 | 0.0003926 | 0.0691 | 0.0691 | 0.06385 | +8.2 % | -0.8072 |
+| ff_hot (ff, 1.32 V, 125 C, bcs passives) | 1.59 | 0.5045 | 0.5911 | 0.2521 | 0.001097 | 2.939 | 2.939 | 2.943 | -0.1 % | -0.546 |
+| fs_high_hot (fs, 1.32 V, 125 C) | 0.2955 | 0.04296 | 0.1262 | 0.01773 | -0.0006368 | 0.4817 | 0.4817 | 0.488 | -1.3 % | -0.801 |
+
+Read current of an array cell holding 0 and of a replica cell (bench/cell_current.sp). The replica cell draws the array cell's current within 0.1 % at every point, while a cell with its storage node tied to VSS, as in the first cut, drew 1.64 to 1.73 times as much.
+
+| Point | Array cell, uA | Replica cell, uA | Replica over array | Pass gate alone, uA | Pass gate alone over array |
+|---|---|---|---|---|---|
+| tt (tt, 1.20 V, 27 C) | 53.73 | 53.73 | 1.0000 | 87.9 | 1.6361 |
+| ss (ss, 1.08 V, -40 C, wcs passives) | 29.03 | 29.03 | 1.0000 | 49.59 | 1.7079 |
+| ff (ff, 1.32 V, -40 C, bcs passives) | 90.05 | 90.05 | 1.0000 | 147.7 | 1.6399 |
+| sf (sf, 1.08 V, -40 C) | 33.32 | 33.32 | 1.0000 | 57.47 | 1.7245 |
+| fs (fs, 1.08 V, 125 C) | 40.09 | 40.1 | 1.0003 | 69.26 | 1.7276 |
+| ss_hot (ss, 1.08 V, 125 C, wcs passives) | 27.87 | 27.87 | 1.0000 | 46.52 | 1.6692 |
+| ff_hot (ff, 1.32 V, 125 C, bcs passives) | 74.06 | 74.13 | 1.0009 | 122.3 | 1.6508 |
+
+The power-up run ramps VDD and the driver supply from 0 V over 40 ns with pd high and no initial state. At tt it reaches ready 15.03 ns after the release of pd and reads the written word right. Earlier runs of the same deck, on the tree before that commit, converged at ff and fs as well and stopped with "timestep too small" at ss and sf at -40 C, where all 256 cells leave mid-rail together (doc/failures.rst, "Supply ramp on transistors"), which signoff/pending lists.
+
 ## CPU time
 
-These are the CPU times of the ngspice runs of the CI run of commit 8f5ac15 (2026-12-23, .ci/run on a clean clone), as ngspice counts them at the end of each log (collected by `scripts/cpu_times.py`). The whole `.ci/run` took 41 minutes of wall time on 8 cores.
+The CI run of commit 4767f0d took 40 minutes of wall time on this machine's 8 cores, and .ci/run counted 196.5 CPU minutes for itself and every process that it waited for. `make crossings`, with two runs at a time, shared the machine during it. That is above the 160 CPU minutes that fit a two-core runner within the 120-minute limit of a CI run, so signoff/pending lists it (ci_cpu_time). The table gives each bench's runs as ngspice reports them at the end of each log (`python3 scripts/cpu_times.py build/signoff/sram16x16`). That count is analysis time, which a loaded machine stretches, so it adds up to more than the CPU time.
 
-| Bench | Run | CPU s |
+| Bench | Runs | ngspice s |
 |---|---|---|
-| pattern | ff | 1633 |
-| pattern | fs | 1495 |
-| pattern | sf | 1612 |
-| pattern | ss | 1674 |
-| pattern | tt | 1594 |
-| pattern | tt_vdd_0.9 | 1421 |
-| power | tt | 389 |
-| read | ss_temp_-40 | 334 |
-| read | ss_temp_125 | 296 |
-| wake | ss_temp_-40 | 1187 |
-| wake | ss_temp_125 | 1061 |
-| sense | 200 samples at ss | 1231 (mean 6.2 a sample) |
+| pattern | tt, ss, ff, sf, fs, tt at 0.9 V | 1543, 1660, 1548, 1573, 1452, 1519 |
+| wake | ss at -40 and 125 C | 690, 637 |
+| read | ss at -40 and 125 C | 321, 304 |
+| power | tt | 360 |
+| sense | 200 samples at ss | 1599 (8.0 a sample) |
+| sense | nominal at five corners and at 0.9 V | 43 |
+| control | five corners, and five with the planted fault | 235 |
+| replica (replica_core.toml) | tt, ss, ff | 6 |
 
-One full-macro cycle of 10 ns costs about 23 s of CPU at tt (the pattern run at tt, 69 cycles, 27 minutes). The pattern run is therefore above the aim of 20 CPU minutes a corner, and has minutes = 40. The macro has 3,549 transistors on PSP models, and each clock edge moves the flip-flops, decoder, replica path, sense amplifiers and bitlines, so most of the cost is model evaluation at the edges, where the step falls to tens of picoseconds. The benches run with a tolerance of 5e-4 and the KLU solver. A tolerance of 1e-3 was faster but failed to converge at some corners, and in standalone read runs at tt it gave an access time 3.5 % longer than 1e-4 (1.675 ns against 1.618 ns).
+The macro has about 3,600 transistors on PSP models, and model evaluation takes over 90 % of a run (221 of 238 s in a read run at ss), so the cost follows the Newton iterations. The pattern, read and wake decks take gear steps of up to 1 ns between the clock edges, which cut about 11 % of the iterations, every stimulus starts with two pd edges instead of three, and the wake bench starts from a stored array, which removed 16 of its cycles. The trapezoidal rule with 1 ns steps cut a third of the pattern run's iterations, but stopped with "timestep too small" at tt and 0.9 V and at ff, and looser tolerances failed to converge or moved access by 1 to 3 %. doc/failures.rst ("CPU time of the full-macro benches") has every setting tried with its iterations and figures. No block, load or bench case was dropped to save time.
 
 ## Documents
 
-doc/design_review.rst holds the review of the plan with the run that covers each finding, and doc/failures.rst the design failures met so far.
+doc/design_review.rst holds the reviews of the plan and of the first cut with the run that covers each finding, and doc/failures.rst the design failures met so far.
