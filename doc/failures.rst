@@ -47,7 +47,7 @@ Magic's rules flagged a substrate tie under the minimum diffusion area, Metal2 p
 
 Replica path slower once drawn
 ------------------------------
-The extracted replica path from rwl1 to sae takes 1.04 ns at ss against 0.60 ns for the schematic without wire loads and about 0.85 ns with the estimated loads of 3 fF on each replica bitline and 1 fF on each replica wordline. Extraction gives 5.5 fF on rbl1, 6.6 fF on rbl2, 1.0 fF on rwl1 and 1.4 fF on rwl2, because the drawn bitcell does not share its bitline contact between mirrored rows. The conventional reference was matched again to the extracted cascade by its wire load (match_load 8.8 fF, nominal ratio 1.001 at ss). The figures are from ``signoff run signoff/replica_core.toml`` and ``signoff sim`` of the sense bench at ss with no mismatch.
+The extracted replica path from rwl1 to sae takes 1.04 ns at ss against 0.60 ns for the schematic without wire loads and about 0.85 ns with the estimated loads of 3 fF on each replica bitline and 1 fF on each replica wordline. Extraction gives 5.5 fF on rbl1, 6.6 fF on rbl2, 1.0 fF on rwl1 and 1.4 fF on rwl2, because the drawn bitcell does not share its bitline contact between mirrored rows. The conventional reference was matched again to the extracted cascade by its wire load (match_load 8.8 fF of cparasitic, later written as 9.68 fF of plain capacitance, the same load at ss; nominal ratio 1.001 at ss). The figures are from ``signoff run signoff/replica_core.toml`` and ``signoff sim`` of the sense bench at ss with no mismatch.
 
 Enable pulses at the start of a cycle
 -------------------------------------

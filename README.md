@@ -141,7 +141,7 @@ The macro holds no feedback amplifier and no self-biased block, so it has no sta
 
 ![replica core](doc/replica_core_layout.png)
 
-layout/replica_core.tcl draws the replica core in Magic for IHP SG13G2 and writes build/layout/replica_core.gds (`make layout`). One bitcell of 3.75 x 3.25 um is drawn once and placed in 16 rows of one column, mirrored in pairs as in an array. Rows 0 to 7 form rbl1 and rows 8 to 15 rbl2, on separate Metal2 lines, and the replica cell is row 1 of each half, so that both replica cells sit between alike dummy rows. Straps in the parent, the same for every row, tie qb and blb to VDD and the wordline to VSS or to its replica wordline. The precharge devices, the inverter at the junction of the halves and the SAE driver at the sae end sit beside the column. Every port is labelled on Metal2 in the top cell. The core covers 1,074 um2 and carries 57.7 fF of wiring.
+layout/replica_core.tcl draws the replica core in Magic for IHP SG13G2 and writes build/layout/replica_core.gds (`make layout`). One bitcell of 3.75 x 3.25 um is drawn once and placed in 16 rows of one column, mirrored in pairs as in an array. Rows 0 to 7 form rbl1 and rows 8 to 15 rbl2, on separate Metal2 lines, and the replica cell is row 1 of each half, so that both replica cells sit between alike dummy rows. Straps in the parent, the same for every row, tie qb and blb to VDD and the wordline to VSS or to its replica wordline. The precharge devices, the inverter at the junction of the halves and the SAE driver at the sae end sit beside the column. Every port is labelled on Metal2 in the top cell. The core covers 1,074 um2 (signoff's area figure in the CI run of 4767f0d) and carries 57.7 fF of extracted wiring (signoff's pex figure in a run of signoff/replica_core.toml while the core was drawn).
 
 signoff/replica_core.toml judges the core alone (kind analog): the kit's KLayout DRC, LVS by Netgen, and the delay from rwl1 to sae with its 16 sense amplifiers simulated extracted at tt, ss and ff (row replica_delay, 0.3 to 1.5 ns). scripts/layout_rules.py measures two of the kit's rules on the GDS: LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules, each held to no violation. Its tests in tests/test_layout_rules.py build small layouts from tests/cases/layout_rules/ that must pass or fail. The image is made by `$PYTHON_EXE layout/plot.py` after `make layout`.
 
