@@ -5,8 +5,6 @@ CONFIG := signoff/sram16x16.toml
 export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
-# runs that signoff keeps going at once; .ci/run sets 2, as on a two-core runner
-JOBS ?= $(shell nproc)
 
 .PHONY: all netlists sequencer stimulus check-stimulus write-read test pytest sequencer-bench signoff sense-long crossings power-up layout clean
 
@@ -49,8 +47,8 @@ sequencer-bench: sequencer
 	tb/run_sequencer.sh netlist
 
 signoff: netlists sequencer layout
-	signoff run -j $(JOBS) $(CONFIG)
-	signoff run -j $(JOBS) signoff/replica_core.toml
+	signoff run $(CONFIG)
+	signoff run signoff/replica_core.toml
 
 # 1,000 mismatch samples of the sense bench; fails unless the upper 95 % bound of the sigma ratio is at most 0.8
 sense-long: netlists sequencer

@@ -167,7 +167,7 @@ The first cut needed about 232 CPU minutes of ngspice for a CI run, most of it i
 
 The trapezoidal rule with 1 ns steps cut a third of the iterations, but on the final circuit the pattern run stopped with "timestep too small" on vdd at tt and 0.9 V (518 ns) and at ff and 0.9 V, and the same rule on the first group had stopped at ff (7.4 ns). It was dropped. The pattern, read and wake decks now take gear steps of up to 1 ns, and the power deck keeps 100 ps, because there the longer step moved both currents by more than 1 %.
 
-A third group of settings ran on the read deck at tt and -40 C of commit 00adb73 (four runs at a time on an otherwise idle machine, ngspice ``rusage all``). It counts accepted and rejected time points as well, and shows where the iterations go: 1,571 accepted points and 478 rejected ones, about 4.3 Newton iterations a point, with model evaluation 93 % of the time (221.8 of 237.8 s).
+A third group of settings ran on the read deck at tt and -40 C of commit 00adb73, with the drawn core extracted and the rest schematic (four runs at a time on an otherwise idle machine, ngspice ``rusage all``). It counts accepted and rejected time points as well, and shows where the iterations go: 1,571 accepted points and 478 rejected ones, about 4.3 Newton iterations a point, with model evaluation 93 % of the time (221.8 of 237.8 s).
 
 .. list-table::
    :header-rows: 1
@@ -214,9 +214,9 @@ A third group of settings ran on the read deck at tt and -40 C of commit 00adb73
 
 A looser Newton test saves almost nothing, so the cost lies in the number of time points, which the truncation tolerance sets, and every setting that cut a tenth or more of the points moved access by 0.6 % or more at tt, and in the first group reltol 1e-3 had moved access at ss by 1.43 %. None was taken, since each would have to hold every figure within 1 % at its bench's worst corner. The supply node is not what limits the step.
 
-Each mismatch sample of the sense bench at ss took 11.4 s on an idle machine, of which 7.1 s is the transient and about 4 s is spent expanding the kit's device subcircuits with their mismatch parameters and parsing them. Steps of up to 50 ps instead of 20 ps made the sample slower (9.1 s, more rejected points) and moved the cascade delay by 0.8 %, and 100 ps gave no result. Stopping at 3.0 ns instead of 3.6 ns gave the same figures to every digit at ss, but at tt and 0.9 V sense-enable comes at 3.09 ns, so the stop stays.
+Each mismatch sample of the sense bench at ss (sample 1 of the 200-sample run, drawn core extracted) took 11.4 s on an idle machine, of which 7.1 s is the transient and about 4 s is spent expanding the kit's device subcircuits with their mismatch parameters and parsing them. Steps of up to 50 ps instead of 20 ps made the sample slower (9.1 s, more rejected points) and moved the cascade delay by 0.8 %, and 100 ps gave no result. Stopping at 3.0 ns instead of 3.6 ns gave the same figures to every digit at ss, but at tt and 0.9 V sense-enable comes at 3.09 ns, so the stop stays.
 
-The same read deck took 212 s of CPU with two runs at a time and 238 s with four. A CI run with two runs at a time (commit 7489c26, stopped once four pattern runs had ended) gave those runs 1,165 s (tt), 1,244 s (ss), 1,305 s (ff) and 1,335 s (sf) of analysis on an otherwise idle machine. The run of 4767f0d, eight at a time beside ``make crossings``, counted 1,452 to 1,660 s of analysis a pattern run and 0.82 CPU seconds for each second of analysis over the whole run, which puts its pattern runs near 1,190 to 1,360 s of CPU. Fewer runs at a time therefore saves little CPU, and .ci/run again uses every core.
+The same read deck took 212 s of CPU with two runs at a time and 238 s with four. A CI run with two runs at a time (commit 7489c26, drawn core extracted, stopped once four pattern runs had ended) gave those runs 1,165 s (tt), 1,244 s (ss), 1,305 s (ff) and 1,335 s (sf) of analysis on an otherwise idle machine. The run of 4767f0d, eight at a time beside ``make crossings``, counted 1,452 to 1,660 s of analysis a pattern run and 0.82 CPU seconds for each second of analysis over the whole run, which puts its pattern runs near 1,190 to 1,360 s of CPU. Fewer runs at a time therefore saves little CPU, and CI keeps running one simulation a core.
 
 First access after a wake at the first edge
 -------------------------------------------
