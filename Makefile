@@ -8,7 +8,7 @@ export TMPDIR ?= /tmp
 # runs that signoff keeps going at once; .ci/run sets 2, as on a two-core runner
 JOBS ?= $(shell nproc)
 
-.PHONY: all netlists sequencer stimulus check-stimulus write-read test pytest sequencer-bench signoff sense-long crossings power-up layout clean
+.PHONY: all netlists sequencer flow stimulus check-stimulus write-read test pytest sequencer-bench signoff sense-long crossings power-up layout clean
 
 all: write-read
 
@@ -25,6 +25,10 @@ build/synth/sequencer.json: rtl/sequencer.sv synth/sequencer.tcl
 
 $(SEQUENCER): build/synth/sequencer.json scripts/sequencer_spice.py
 	python3 scripts/sequencer_spice.py
+
+# the sequencer through the kit's OpenROAD flow, in build/flow
+flow:
+	flow/run.sh
 
 # the stimulus files are committed; this rewrites them from their generator
 stimulus:
@@ -47,6 +51,10 @@ pytest:
 sequencer-bench: sequencer
 	tb/run_sequencer.sh rtl
 	tb/run_sequencer.sh netlist
+
+.PHONY: model-check
+model-check:
+	model/run_model.sh tests/cases/model/params_tt.txt --reads 1000
 
 signoff: netlists sequencer layout
 	signoff run -j $(JOBS) $(CONFIG)

@@ -1,5 +1,5 @@
 #!/usr/bin/env bash
-# usage: tb/run_sequencer.sh rtl|netlist   (from the repository root)
+# usage: tb/run_sequencer.sh rtl|netlist|model   (from the repository root)
 set -euo pipefail
 
 die() {
@@ -7,7 +7,7 @@ die() {
   exit 2
 }
 
-[ $# -eq 1 ] || die "usage: $0 rtl|netlist"
+[ $# -eq 1 ] || die "usage: $0 rtl|netlist|model"
 mode=$1
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -16,6 +16,8 @@ for tool in iverilog vvp timeout; do
   command -v "$tool" >/dev/null || die "$tool not found"
 done
 
+bench=tb/sequencer_tb.sv
+plusargs=()
 case "$mode" in
   rtl)
     sources=(rtl/sequencer.sv)
@@ -25,12 +27,18 @@ case "$mode" in
     models=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog
     sources=(build/synth/sequencer.v "$models/sg13g2_udp.v" "$models/sg13g2_stdcell.v")
     ;;
+  model)
+    bench=tb/model_tb.sv
+    sources=(model/sram16x16.sv rtl/sequencer.sv)
+    plusargs=(+params=tests/cases/model/params_tt.txt)
+    [ -f tests/cases/model/params_tt.txt ] || die "missing input tests/cases/model/params_tt.txt"
+    ;;
   *)
-    die "unknown mode '$mode', expected rtl or netlist"
+    die "unknown mode '$mode', expected rtl, netlist or model"
     ;;
 esac
 
-for file in tb/sequencer_tb.sv "${sources[@]}"; do
+for file in "$bench" "${sources[@]}"; do
   [ -f "$file" ] || die "missing input $file"
 done
 
@@ -39,14 +47,14 @@ rm -rf "$run_dir"
 mkdir -p "$run_dir"
 
 # the kit models draw "sorry" notes for ifnone paths, so compiler output goes to a log
-if ! iverilog -g2012 -o "$run_dir/sequencer_tb.vvp" tb/sequencer_tb.sv "${sources[@]}" \
+if ! iverilog -g2012 -o "$run_dir/sequencer_tb.vvp" "${sources[@]}" "$bench" \
     >"$run_dir/compile.log" 2>&1; then
   cat "$run_dir/compile.log" >&2
   die "compilation failed"
 fi
 
 status=0
-timeout 60 vvp -n "$run_dir/sequencer_tb.vvp" >"$run_dir/sim.log" 2>&1 || status=$?
+timeout 60 vvp -n "$run_dir/sequencer_tb.vvp" "${plusargs[@]}" >"$run_dir/sim.log" 2>&1 || status=$?
 cat "$run_dir/sim.log"
 [ "$status" -ne 124 ] || die "simulation timed out"
 

@@ -1,0 +1,146 @@
+STDCELLS = "{pdk_root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
+
+
+def preamble(title, header, netlist, pdk_root, extra=()):
+    lines = [title, f".include {header}", f".include {netlist}", f".include {STDCELLS.format(pdk_root=pdk_root)}"]
+    lines += [f".include {path}" for path in extra]
+    return "\n".join(lines) + "\n"
+
+
+def control(analysis, saves=()):
+    save = f"save {' '.join(saves)}\n" if saves else ""
+    return f".control\nset num_threads=1\n{save}{analysis}\n.endc\n.end\n"
+
+
+TRIP = """
+Vvddp vddp 0 {vdd}
+Vin in 0 0
+Xinv1 in inv1_out vddp 0 rbl_inverter
+Xdriver in driver_out vddp 0 sae_driver
+Xinv1_load inv1_out 0 cparasitic c=5f
+Xdriver_load driver_out 0 cparasitic c=5f
+
+.meas dc inv1_trip_v when v(inv1_out)='vdd/2' fall=1
+.meas dc driver_trip_v when v(driver_out)='vdd/2' cross=1
+"""
+
+
+def read_path(inv1_trip, driver_trip):
+    # every cell starts stored, alternating down each column
+    states = []
+    for word in range(16):
+        for column in range(2):
+            one = (word + column) % 2
+            states.append(f".ic v(xcolumn{column}.q{word})={'{vdd}' if one else 0} "
+                          f"v(xcolumn{column}.qb{word})={0 if one else '{vdd}'}")
+    states = "\n".join(states)
+    return f"""
+Vvdd vdd 0 {{vdd}}
+Vvddp vddp 0 {{vdd}}
+Vdriver vdrv 0 {{vdd}}
+.param inv1_trip={inv1_trip:.6g} driver_trip={driver_trip:.6g}
+
+* precharge released at 1 ns, wordlines at 1.2 ns, latches cleared before
+Vpre pre_src 0 PWL(0 0 1.0n 0 1.1n {{vdd}})
+Xdrv_pre pre_n pre_src vdrv 0 sg13g2_buf_4
+Vrst rst_src 0 PWL(0 0 0.5n 0 0.6n {{vdd}})
+Xdrv_rst rst_n rst_src vdrv 0 sg13g2_buf_4
+Ven en_src 0 PWL(0 0 1.2n 0 1.3n {{vdd}})
+Xdrv_en enable en_src vdrv 0 sg13g2_buf_4
+
+* word 0 and rwl1 through matched gates
+Xgate_wl wl_low enable vddp vddp vddp 0 sg13g2_and3_1
+Xdrv_wl wl0 wl_low vddp 0 vddp 0 wl_driver
+Xgate_rwl rwl_low enable vddp vddp vddp 0 sg13g2_and3_1
+Xdrv_rwl rwl1 rwl_low vddp 0 vddp 0 wl_driver
+Xwire_wl0 wl0 0 cparasitic c=12f
+
+Xreplica rwl1 pre_n sae vdd vddp 0 replica_core
+
+* word 0 holds 0 in column 0 and 1 in column 1
+Xcolumn0 bl0 blb0 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 0 vdd vddp 0 column
+Xcolumn1 bl1 blb1 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 0 vdd vddp 0 column
+Xsense bl0 blb0 bl1 blb1 vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
++ sae rst_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done vddp 0 sense_row
+{states}
+
+* output isolation gate and the load of a macro output
+Xiso1 dout1 q1 vdd vdd 0 sg13g2_and2_1
+Xload_dout1 load_dout1 dout1 vdrv 0 sg13g2_buf_1
+Xwire_dout1 dout1 0 cparasitic c=15f
+
+.meas tran t_rwl1 when v(rwl1)='vdd/2' rise=1 td=1.2n
+.meas tran t_rbl1_high when v(xreplica.rbl1)='inv1_trip+0.05' fall=1 td=1.2n
+.meas tran t_rbl1_trip when v(xreplica.rbl1)='inv1_trip' fall=1 td=1.2n
+.meas tran t_rbl1_low when v(xreplica.rbl1)='inv1_trip-0.05' fall=1 td=1.2n
+.meas tran t_rwl2 when v(xreplica.rwl2)='vdd/2' rise=1 td=1.2n
+.meas tran t_rbl2_high when v(xreplica.rbl2)='driver_trip+0.05' fall=1 td=1.2n
+.meas tran t_rbl2_trip when v(xreplica.rbl2)='driver_trip' fall=1 td=1.2n
+.meas tran t_rbl2_low when v(xreplica.rbl2)='driver_trip-0.05' fall=1 td=1.2n
+.meas tran t_sae when v(sae)='vdd/2' rise=1 td=1.2n
+.meas tran t_q1 when v(q1)='vdd/2' rise=1 td=1.2n
+.meas tran t_dout1 when v(dout1)='vdd/2' rise=1 td=1.2n
+.meas tran t_bl_high when v(bl0)='vdd-0.02' fall=1 td=1.2n
+.meas tran t_bl_low when v(bl0)='vdd-0.08' fall=1 td=1.2n
+.meas tran bl_high_at_sae find v(blb0) when v(sae)='vdd/2' rise=1 td=1.2n
+.meas tran bl_low_at_sae find v(bl0) when v(sae)='vdd/2' rise=1 td=1.2n
+.meas tran rbl1_slope param='0.1/(t_rbl1_low-t_rbl1_high)'
+.meas tran rbl2_slope param='0.1/(t_rbl2_low-t_rbl2_high)'
+.meas tran bl_slope param='0.06/(t_bl_low-t_bl_high)'
+.meas tran t_inv1 param='t_rwl2-t_rbl1_trip'
+.meas tran t_driver param='t_sae-t_rbl2_trip'
+.meas tran t_sense param='t_q1-t_sae'
+.meas tran t_out param='t_dout1-t_q1'
+.meas tran t_rwl1_to_sae param='t_sae-t_rwl1'
+.meas tran dv_at_sae param='bl_high_at_sae-bl_low_at_sae'
+"""
+
+
+READ_PATH_SAVES = ["v(rwl1)", "v(xreplica.rbl1)", "v(xreplica.rwl2)", "v(xreplica.rbl2)", "v(sae)", "v(q1)",
+                   "v(dout1)", "v(bl0)", "v(blb0)"]
+
+
+def cells(count):
+    lines = ["""
+Vvdd vdd 0 {vdd}
+Vdriver vdrv 0 {vdd}
+Vwl wl_src 0 PWL(0 0 1.0n 0 1.1n {vdd})
+"""]
+    # one wordline buffer for every 16 cells, as a row has
+    for group in range((count + 15) // 16):
+        lines.append(f"Xdrv_wl{group} wl{group} wl_src vdrv 0 sg13g2_buf_4")
+        lines.append(f"Xwire_wl{group} wl{group} 0 cparasitic c=5f")
+    # the bitline sources serve as ammeters
+    for index in range(count):
+        lines.append(f"Vbl{index} bl{index} 0 {{vdd}}")
+        lines.append(f"Xcell{index} bl{index} vdd wl{index // 16} q{index} qb{index} vdd 0 bitcell")
+        lines.append(f".ic v(q{index})=0 v(qb{index})={{vdd}}")
+        lines.append(f".meas tran cell_amps{index} avg i(Vbl{index}) from=2.5n to=3n")
+    return "\n".join(lines) + "\n"
+
+
+def sense_offsets(offsets_v, common_mode_drop=0.1):
+    lines = ["""
+Vvddp vddp 0 {vdd}
+Vdriver vdrv 0 {vdd}
+Vrst rst_src 0 PWL(0 0 0.1n 0 0.2n {vdd})
+Xdrv_rst rst_n rst_src vdrv 0 sg13g2_buf_4
+Vsae sae_src 0 PWL(0 0 0.5n 0 0.6n {vdd})
+"""]
+    for group in range((len(offsets_v) + 15) // 16):
+        lines.append(f"Xdrv_sae{group} sae{group} sae_src vdrv 0 sg13g2_buf_4")
+        lines.append(f"Xwire_sae{group} sae{group} 0 cparasitic c=10f")
+    # each amplifier sees its own differential through the bitline resistance and capacitance
+    for index, dv in enumerate(offsets_v):
+        high = f"{{vdd-{common_mode_drop}+({dv:.6e})/2}}"
+        low = f"{{vdd-{common_mode_drop}-({dv:.6e})/2}}"
+        lines.append(f"Vbl{index} bl_src{index} 0 {high}")
+        lines.append(f"Vblb{index} blb_src{index} 0 {low}")
+        lines.append(f"Xr_bl{index} bl_src{index} bl{index} 0 rppd w=0.5u l=5u")
+        lines.append(f"Xr_blb{index} blb_src{index} blb{index} 0 rppd w=0.5u l=5u")
+        lines.append(f"Xwire_bl{index} bl{index} 0 cparasitic c=15f")
+        lines.append(f"Xwire_blb{index} blb{index} 0 cparasitic c=15f")
+        lines.append(f"Xsa{index} bl{index} blb{index} sae{index // 16} rst_n q{index} done{index} vddp 0 sense_amp")
+        lines.append(f"Xload{index} out{index} q{index} vddp vddp 0 sg13g2_and2_1")
+        lines.append(f".meas tran q_volts{index} find v(q{index}) at=1.2n")
+    return "\n".join(lines) + "\n"
