@@ -6,7 +6,7 @@ export PDK_ROOT ?= /opt/pdk
 export PDK := ihp-sg13g2
 export TMPDIR ?= /tmp
 
-.PHONY: all netlists sequencer stimulus check-stimulus write-read test pytest sequencer-bench signoff sense-long crossings power-up layout clean
+.PHONY: all netlists sequencer flow stimulus check-stimulus write-read test pytest sequencer-bench signoff sense-long crossings power-up layout clean
 
 all: write-read
 
@@ -23,6 +23,10 @@ build/synth/sequencer.json: rtl/sequencer.sv synth/sequencer.tcl
 
 $(SEQUENCER): build/synth/sequencer.json scripts/sequencer_spice.py
 	python3 scripts/sequencer_spice.py
+
+# the sequencer through the kit's OpenROAD flow, in build/flow
+flow:
+	flow/run.sh
 
 # the stimulus files are committed; this rewrites them from their generator
 stimulus:
@@ -45,6 +49,10 @@ pytest:
 sequencer-bench: sequencer
 	tb/run_sequencer.sh rtl
 	tb/run_sequencer.sh netlist
+
+.PHONY: model-check
+model-check:
+	model/run_model.sh tests/cases/model/params_tt.txt --reads 1000
 
 signoff: netlists sequencer layout
 	signoff run $(CONFIG)
