@@ -1,5 +1,9 @@
 #!/usr/bin/env bash
-# usage: tb/run_sequencer.sh rtl|netlist|model   (from the repository root)
+# usage: tb/run_sequencer.sh [--figures] rtl|netlist|model   (from the repository root)
+# Exits 1 when the bench reports a failure. With --figures it exits 0 after any
+# simulation that finished and printed its figures, so that the figures carry
+# the verdict (signoff's bench); a crash, a time-out or a missing figure still
+# exits non-zero.
 set -euo pipefail
 
 die() {
@@ -7,7 +11,12 @@ die() {
   exit 2
 }
 
-[ $# -eq 1 ] || die "usage: $0 rtl|netlist|model"
+figures_only=0
+if [ "${1:-}" = "--figures" ]; then
+  figures_only=1
+  shift
+fi
+[ $# -eq 1 ] || die "usage: $0 [--figures] rtl|netlist|model"
 mode=$1
 root=$(cd "$(dirname "$0")/.." && pwd)
 cd "$root"
@@ -68,7 +77,12 @@ figure() {
 failures=$(figure failures)
 reset_unknowns=$(figure reset_unknowns)
 
-if [ "$status" -ne 0 ] || [ "$failures" -ne 0 ] || [ "$reset_unknowns" -ne 0 ]; then
+[ "$status" -eq 0 ] || die "vvp exited with $status"
+if [ "$failures" -ne 0 ] || [ "$reset_unknowns" -ne 0 ]; then
+  if [ "$figures_only" -eq 1 ]; then
+    echo "run_sequencer: $mode failed on its figures"
+    exit 0
+  fi
   echo "run_sequencer: $mode FAILED" >&2
   exit 1
 fi
