@@ -85,11 +85,27 @@ def bisect(low, high, ones):
     return np.where(ones, low, middle), np.where(ones, middle, high)
 
 
-def check_inside(low, high, limit):
+def on_bound(low, high, limit):
     # an offset beyond the range drives every step the same way, so its interval ends on a bound
-    wrong = np.flatnonzero((low <= -limit) | (high >= limit))
-    if wrong.size:
-        raise MeasError(f"sense amplifiers {wrong.tolist()} have an offset beyond {limit * 1e3:g} mV")
+    return low <= -limit, high >= limit
+
+
+def widen(low, high, limit, supply):
+    # those that left the range are searched again between the range and the supply
+    below, above = on_bound(low, high, limit)
+    return np.where(below, -supply, low), np.where(above, supply, high)
+
+
+def clipped_offsets(low, high, supply):
+    """Offsets with any amplifier that never flipped counted at the supply bound."""
+    below, above = on_bound(low, high, supply)
+    offsets = np.where(below, -supply, np.where(above, supply, (low + high) / 2))
+    stuck = np.flatnonzero(below | above)
+    if stuck.size and abs(offsets.mean()) >= supply / 2:
+        # a clipped sample keeps the sigma above supply / (2 sqrt(n - 1)) only while the mean stays inside this
+        raise MeasError(f"sense amplifiers {stuck.tolist()} never flip within the supply and the mean offset "
+                        f"{offsets.mean() * 1e3:.0f} mV is beyond half of it, so no sigma can be given")
+    return offsets, stuck.tolist()
 
 
 def rise_access(wave, edge, data):
@@ -136,6 +152,10 @@ def write_parameters(path, values):
 
 def report(name, value):
     print(f"{name} = {value:.6g}", flush=True)
+
+
+def note(text):
+    print(f"note: {text}", flush=True)
 
 
 # simulation
@@ -191,21 +211,37 @@ class Run:
         values = figures(text, names, f"{name}.log")
         return -np.array([values[name] for name in names])
 
-    def sense_decisions(self, header, dv, step):
+    def sense_decisions(self, header, dv, name):
         names = tuple(f"q_volts{index}" for index in range(len(dv)))
-        text = self.ngspice(f"sense_offset_{step}", model_decks.sense_offsets(dv), "tran 20p 1.2n", header=header,
+        text = self.ngspice(name, model_decks.sense_offsets(dv), "tran 20p 1.2n", header=header,
                             saves=[f"v(q{index})" for index in range(len(dv))])
-        values = figures(text, names, f"sense_offset_{step}.log")
+        values = figures(text, names, f"{name}.log")
         return decisions([values[name] for name in names], self.vdd)
+
+    def sense_search(self, header, low, high, name):
+        for step in range(SENSE_STEPS):
+            ones = self.sense_decisions(header, (low + high) / 2, f"{name}_{step}")
+            low, high = bisect(low, high, ones)
+        return low, high
 
     def sense_offsets(self, header):
         low = np.full(SENSE_SAMPLES, -SENSE_RANGE_V)
         high = np.full(SENSE_SAMPLES, SENSE_RANGE_V)
-        for step in range(SENSE_STEPS):
-            ones = self.sense_decisions(header, (low + high) / 2, step)
-            low, high = bisect(low, high, ones)
-        check_inside(low, high, SENSE_RANGE_V)
-        return (low + high) / 2
+        low, high = self.sense_search(header, low, high, "sense_offset")
+        below, above = on_bound(low, high, SENSE_RANGE_V)
+        beyond = np.flatnonzero(below | above)
+        if beyond.size:
+            note(f"sense amplifiers {beyond.tolist()} have an offset beyond {SENSE_RANGE_V * 1e3:g} mV, "
+                 f"searched again up to the supply")
+            wide_low, wide_high = self.sense_search(header, *widen(low, high, SENSE_RANGE_V, self.vdd),
+                                                    "sense_offset_wide")
+            low, high = np.where(below | above, wide_low, low), np.where(below | above, wide_high, high)
+        offsets, stuck = clipped_offsets(low, high, self.vdd)
+        if stuck:
+            note(f"sense amplifiers {stuck} never flip within the supply and are counted at "
+                 f"{self.vdd * 1e3:g} mV, so the offset sigma is a lower bound")
+        report("sa_offsets_beyond_range", beyond.size)
+        return offsets
 
     def macro_read(self):
         sys.path.insert(0, str(ROOT / "scripts"))
@@ -216,6 +252,9 @@ class Run:
         seq.write(15, 0xFFFF)
         seq.read(15, 0xFFFF, record=False, timed=True)
         stimulus.write_bench("model", seq, self.folder)
+        # every cell starts stored, as in the other full-macro benches, since
+        # 256 cells at mid-rail stop the run at the slow and skewed corners
+        stimulus.write_array_state(self.folder, "model_array_state.spice", seq.state)
         read_edge = stimulus.edge_ns(len(seq.edges) - 1)
         marks = f".param t_read={read_edge:.3f}n\n"
 
@@ -223,7 +262,8 @@ class Run:
         own_core = ".include spice/replica_core.spice\n"
         if own_core not in macro:
             raise MeasError("bench/macro.spice: no replica_core include to replace with the netlist's")
-        body = macro.replace(own_core, "") + f".include {self.folder / 'model_stimulus.spice'}\n" + marks
+        body = macro.replace(own_core, "") + f".include {self.folder / 'model_stimulus.spice'}\n"
+        body += f".include {self.folder / 'model_array_state.spice'}\n" + marks
         body += ".meas tran t_clk when v(clk)='vdd/2' rise=1 td='t_read-1n'\n"
         body += ".meas tran t_rwl when v(xdut.rwl1)='vdd/2' rise=1 td='t_read-1n'\n"
         body += ".meas tran t_wl when v(xdut.wl15)='vdd/2' rise=1 td='t_read-1n'\n"

@@ -214,7 +214,10 @@ package sram16x16_read_path;
   endfunction
 
   function automatic real bitline_dv_v(input real cell_current_a, input real sae_s);
-    return cell_current_a * (sae_s - value[T_WL]) / value[C_BL];
+    real dv_v;
+    dv_v = cell_current_a * (sae_s - value[T_WL]) / value[C_BL];
+    // the bitline stops at VSS, so the differential never exceeds the supply
+    return (dv_v > value[VDD]) ? value[VDD] : dv_v;
   endfunction
 
   // the latch resolves the wrong way when dv is below the offset

@@ -49,7 +49,7 @@ def test_nominal_read_follows_the_equations(tmp_path):
         + p["t_driver_s"]
     )
     access = sae + p["t_sense_s"] + p["t_out_s"]
-    dv = p["i_cell_a"] * (sae - p["t_wl_s"]) / p["c_bl_f"]
+    dv = min(p["i_cell_a"] * (sae - p["t_wl_s"]) / p["c_bl_f"], p["vdd"])
 
     values = figures(run_model(tmp_path, CASES / "params_tt.txt"))
     assert values["model_access_ns"] == pytest.approx(access * 1e9, abs=1e-4)
@@ -62,8 +62,8 @@ def test_monte_carlo_without_failures(tmp_path):
     assert values["reads"] == 2000
     assert values["read_failures"] == 0
     assert values["read_fail_log10_upper"] == pytest.approx(math.log10(3 / 2000), abs=1e-4)
-    # dv is about 2044 mV with a spread of 5 % of the cell current, against a 10 mV offset
-    assert 17 < values["read_margin_sigma"] < 23
+    # dv would be about 2044 mV, so it stops at the 1.2 V supply, against a 10 mV offset
+    assert 115 < values["read_margin_sigma"] < 125
 
 
 def test_nominal_read_below_the_offset_fails(tmp_path):
