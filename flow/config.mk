@@ -7,6 +7,10 @@ export SDC_FILE = $(PROJECT_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 export ABC_CLOCK_PERIOD_IN_PS = 10000
 
+# place and route the netlist that the transistor benches simulate (flow/run.sh
+# adds its tie cells), not one of the flow's own
+export SYNTH_NETLIST_FILES = $(FLOW_NETLIST)
+
 # repair and report at both Liberty corners of the kit
 KIT_LIB = $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib
 export CORNERS = slow fast

@@ -16,6 +16,7 @@ for tool in make yosys openroad python3; do
   command -v "$tool" >/dev/null || die "$tool not found"
 done
 [ -f "$flow_home/Makefile" ] || die "no ORFS flow in $flow_home"
+[ -f build/synth/sequencer.v ] || die "no build/synth/sequencer.v, run make sequencer first"
 
 work=${SIGNOFF_DIR:-build}
 mkdir -p "$work"
@@ -23,10 +24,17 @@ work=$(cd "$work" && pwd)/flow
 rm -rf "$work"
 mkdir -p "$work"
 
+# the benches' netlist, with tie cells on the flip-flops' constant resets,
+# since the router takes a net at a constant for a supply
+liberty=$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
+yosys -q -l "$work/tie.log" -p "read_liberty -lib $liberty; read_verilog build/synth/sequencer.v;
+  hierarchy -check -top sequencer; hilomap -singleton -hicell sg13g2_tiehi L_HI -locell sg13g2_tielo L_LO;
+  opt_clean; write_verilog -noattr $work/sequencer.v" || die "tie cells could not be added, see $work/tie.log"
+
 # place and route, with no make flags from a calling make
 unset MAKEFLAGS MFLAGS MAKELEVEL
 if ! make -C "$flow_home" DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" \
-    PROJECT_ROOT="$root" NUM_CORES=1 >"$work/flow.log" 2>&1; then
+    PROJECT_ROOT="$root" FLOW_NETLIST="$work/sequencer.v" NUM_CORES=1 >"$work/flow.log" 2>&1; then
   tail -n 40 "$work/flow.log" >&2
   die "the flow failed, see $work/flow.log"
 fi
