@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed against its specification before the first cut was built, once more afterwards by a second reading of the plan, and a third time on the netlists and waveforms of the first cut (R14 to R20). Every finding below was accepted, and the fix stands in the design or in the benches. No limit was eased. The last column names the run or test that covers the case, and says where that part is not built yet.
+The plan of the macro was reviewed against its specification before the first cut was built, once more afterwards by a second reading of the plan, a third time on the netlists and waveforms of the first cut (R14 to R20), and a fourth time on the first cuts of the model, its bench, the sequencer's flow and the planted faults (R21 onwards). Every finding below was accepted, and the fix stands in the design or in the benches. No limit was eased. The last column names the run or test that covers the case, and says where that part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,23 @@ The plan of the macro was reviewed against its specification before the first cu
      - moderate
      - A project row holds the nominal bitline differential at sense-enable to at least 100 mV at every corner and at 0.9 V, and the nominal mean ratio of cascade to reference is recorded at every corner.
      - sense bench: project rows bl_differential_floor, bl_differential_floor_0v9 and sae_mean_match_corners (stretch)
+   * - R21
+     - The model took the bitline differential as I t / C without bound, 1,515 mV at fs and 1.08 V, while the transistor read path gave 1,112 mV, so the model overstated every margin where the bitline had reached VSS.
+     - minor
+     - The differential stops at the supply. Near the offset, where a read can fail, the linear form holds.
+     - model bench at every corner (model_dv_mv beside dv_at_sae_mv); tests/test_run_model.py
+   * - R22
+     - The model bench's macro read began with every cell at mid-rail and stopped at fs with "timestep too small", so model_agreement had no value there.
+     - moderate
+     - The bench writes the array state of its sequence and starts from it, as the other full-macro benches do.
+     - model bench at every corner: row model_agreement
+   * - R23
+     - The planted logic fault was caught by the testbench, but the bench then exited 1, so the row was reported as not measured, which is no catch.
+     - moderate
+     - The testbenches finish after printing their figures, and the sequencer bench exits 0 after any simulation that finished, so that the figures carry the verdict.
+     - fault sequencer_wake_ignores_pd against row sequencer_bench
+   * - R24
+     - The flow synthesised the RTL itself, so the timed layout was not the netlist that the transistor benches simulate.
+     - moderate
+     - The flow places and routes build/synth/sequencer.v, with kit tie cells on the constant resets that the router would otherwise take for a supply. The kit has OpenRCX rules for one corner, so both Liberty corners read the same SPEF.
+     - flow bench: rows flow_setup_slack, flow_hold_slack and flow_violations

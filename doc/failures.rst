@@ -221,3 +221,19 @@ The same read deck took 212 s of CPU with two runs at a time and 238 s with four
 First access after a wake at the first edge
 -------------------------------------------
 When the benches were shortened to wake the macro at the first clock edge, instead of after three edges with pd high, the first write was lost. The pattern run at ff read word 0 as 0x0000 (8 bits wrong, CI run of commit 1ec889a), and a read run at ss and -40 C found no dout crossing at its first read. A run at ff that saved the sequencer outputs showed the cause: the initial conditions set the outputs of the sequencer's flip-flops but not their inner nodes, so the sequencer did not start in OFF. Without pd edges it woke one edge late, and the first write arrived while WAKE still held the access registers cleared. With the old three pd edges the same run had started in ON and passed through DRAIN to OFF. Every stimulus now begins with two edges with pd high, which reach OFF from any state as the required power-up does, and wakes the macro at the third.
+
+Macro read of the model bench at fs
+-----------------------------------
+The model bench's short full-macro read stopped at fs with "timestep too small" on vdd at 0.49 ns (``signoff sim`` of the model bench at fs, drawn core extracted, rest schematic). Its stimulus came from the same generator as the other full-macro benches, but the starting state of the array was left out, so all 256 cells began at mid-rail, which is the failure of "Mid-rail cells at ss and -40 C" again. The bench now writes the array state of its own sequence and includes it, as the pattern, read, wake and power benches do. The rerun at fs gave a transistor access of 2.140 ns against 2.079 ns from the model.
+
+Model bitline differential above the supply
+-------------------------------------------
+The first model took the bitline differential at sense-enable as the cell current times the time from the wordline to sae over the bitline capacitance. At fs this gave 1,515 mV at 1.08 V, while the transistor read path gave 1,112 mV, because the bitline had reached VSS well before sae. The model now stops the differential at the supply, which gives 1,080 mV there. Near the offset, where a read can fail, the bitline is far from VSS and the linear form holds.
+
+Planted logic fault not counted
+-------------------------------
+The planted fault sequencer_wake_ignores_pd was caught by the sequencer testbench (failures = 1 on the RTL), but the testbench ended with $fatal and tb/run_sequencer.sh exited 1, so signoff reported the row as not measured, which does not count as a catch. The testbenches now print their figures and finish, and the sequencer bench runs tb/run_sequencer.sh with --figures, which exits 0 after any simulation that finished so that the figures carry the verdict. A crash, a time-out or a missing figure still exits non-zero, and ``make sequencer-bench`` still fails on a failure count.
+
+Flow on its own synthesis
+-------------------------
+The first flow let ORFS synthesise the RTL itself, so the layout that was timed was not the netlist that the transistor benches simulate. Given build/synth/sequencer.v instead, the detailed router stopped with DRT-0305, because the flip-flops' RESET_B pins are tied to a constant, which the router takes for a supply net. flow/run.sh now adds kit tie cells (sg13g2_tiehi) to a copy of that netlist, and ORFS places and routes it. ``signoff sim`` of the flow bench then gave a setup slack of 1.984 ns at the slow corner, a hold slack of 0.119 ns at the fast corner and no routing violation.
