@@ -25,7 +25,7 @@ $(SEQUENCER): build/synth/sequencer.json scripts/sequencer_spice.py
 	python3 scripts/sequencer_spice.py
 
 # the sequencer through the kit's OpenROAD flow, in build/flow
-flow:
+flow: sequencer
 	flow/run.sh
 
 # the stimulus files are committed; this rewrites them from their generator
@@ -62,6 +62,13 @@ signoff: netlists sequencer layout
 sense-long: netlists sequencer
 	signoff sim $(CONFIG) sense --corner ss --samples 1000 --out build/sense_long
 	python3 scripts/sigma_ratio.py build/sense_long/spec/sense
+
+# datasheet plots from a finished run, with the read and wake waveforms taken
+# from the run folders in WAVES where RUN lacks them
+.PHONY: plots
+RUN ?= build/signoff/sram16x16
+plots:
+	python3 scripts/plots.py --run $(RUN) $(WAVES:%=--waves %) --out doc
 
 # outside CI, and never part of test
 CROSSINGS := crossings/crossings.toml
