@@ -22,6 +22,7 @@ CELL_SAMPLES = 64
 SENSE_SAMPLES = 32
 SENSE_RANGE_V = 0.1
 SENSE_STEPS = 8
+SENSE_SAMPLE_NS = 3.0
 CELL_SEED = 11
 SENSE_SEED = 23
 
@@ -70,13 +71,17 @@ def mean_sigma(values, what):
 
 # bisection of the sense amplifier offset
 
-def decisions(volts, vdd):
-    # An amplifier still undecided sits within a fraction of a millivolt of its
-    # offset, so it counts as a 0. One that never decides ends on a bound.
+def decisions(volts, done, vdd):
+    # q is read against vdd/2 either way. An amplifier still undecided at the
+    # sample is reported, because it is near its offset only if the sample comes late enough.
     volts = np.asarray(volts, dtype=float)
-    if not np.all(np.isfinite(volts)):
+    done = np.asarray(done, dtype=float)
+    if volts.shape != done.shape:
+        raise MeasError(f"{volts.size} sense amplifier outputs but {done.size} done flags")
+    if not np.all(np.isfinite(volts)) or not np.all(np.isfinite(done)):
         raise MeasError("sense amplifier output is not a number")
-    return volts > vdd / 2
+    undecided = (done < vdd / 2) | ((volts > 0.1 * vdd) & (volts < 0.9 * vdd))
+    return volts > vdd / 2, undecided
 
 
 def bisect(low, high, ones):
@@ -212,11 +217,21 @@ class Run:
         return -np.array([values[name] for name in names])
 
     def sense_decisions(self, header, dv, name):
-        names = tuple(f"q_volts{index}" for index in range(len(dv)))
-        text = self.ngspice(name, model_decks.sense_offsets(dv), "tran 20p 1.2n", header=header,
-                            saves=[f"v(q{index})" for index in range(len(dv))])
-        values = figures(text, names, f"{name}.log")
-        return decisions([values[name] for name in names], self.vdd)
+        q_names = tuple(f"q_volts{index}" for index in range(len(dv)))
+        done_names = tuple(f"done_volts{index}" for index in range(len(dv)))
+        # the run ends just after the sample, since a measure at its very last point fails
+        text = self.ngspice(name, model_decks.sense_offsets(dv, SENSE_SAMPLE_NS),
+                            f"tran 20p {SENSE_SAMPLE_NS + 0.05:g}n", header=header,
+                            saves=[f"v(q{index})" for index in range(len(dv))]
+                            + [f"v(done{index})" for index in range(len(dv))])
+        values = figures(text, q_names + done_names, f"{name}.log")
+        ones, undecided = decisions([values[key] for key in q_names], [values[key] for key in done_names],
+                                    self.vdd)
+        if undecided.any():
+            note(f"{name}: sense amplifiers {np.flatnonzero(undecided).tolist()} undecided at "
+                 f"{SENSE_SAMPLE_NS:g} ns")
+        self.undecided += int(undecided.sum())
+        return ones
 
     def sense_search(self, header, low, high, name):
         for step in range(SENSE_STEPS):
@@ -225,6 +240,7 @@ class Run:
         return low, high
 
     def sense_offsets(self, header):
+        self.undecided = 0
         low = np.full(SENSE_SAMPLES, -SENSE_RANGE_V)
         high = np.full(SENSE_SAMPLES, SENSE_RANGE_V)
         low, high = self.sense_search(header, low, high, "sense_offset")
@@ -241,6 +257,7 @@ class Run:
             note(f"sense amplifiers {stuck} never flip within the supply and are counted at "
                  f"{self.vdd * 1e3:g} mV, so the offset sigma is a lower bound")
         report("sa_offsets_beyond_range", beyond.size)
+        report("sa_undecided_reads", self.undecided)
         return offsets
 
     def macro_read(self):

@@ -119,7 +119,7 @@ Vwl wl_src 0 PWL(0 0 1.0n 0 1.1n {vdd})
     return "\n".join(lines) + "\n"
 
 
-def sense_offsets(offsets_v, common_mode_drop=0.1):
+def sense_offsets(offsets_v, sample_ns):
     lines = ["""
 Vvddp vddp 0 {vdd}
 Vdriver vdrv 0 {vdd}
@@ -130,17 +130,17 @@ Vsae sae_src 0 PWL(0 0 0.5n 0 0.6n {vdd})
     for group in range((len(offsets_v) + 15) // 16):
         lines.append(f"Xdrv_sae{group} sae{group} sae_src vdrv 0 sg13g2_buf_4")
         lines.append(f"Xwire_sae{group} sae{group} 0 cparasitic c=10f")
-    # each amplifier sees its own differential through the bitline resistance and capacitance
+    # the higher input stays at vdd and the other is lowered by the differential,
+    # as on a precharged bitline pair when sae rises
     for index, dv in enumerate(offsets_v):
-        high = f"{{vdd-{common_mode_drop}+({dv:.6e})/2}}"
-        low = f"{{vdd-{common_mode_drop}-({dv:.6e})/2}}"
-        lines.append(f"Vbl{index} bl_src{index} 0 {high}")
-        lines.append(f"Vblb{index} blb_src{index} 0 {low}")
+        lines.append(f"Vbl{index} bl_src{index} 0 {{vdd-({max(-dv, 0.0):.6e})}}")
+        lines.append(f"Vblb{index} blb_src{index} 0 {{vdd-({max(dv, 0.0):.6e})}}")
         lines.append(f"Xr_bl{index} bl_src{index} bl{index} 0 rppd w=0.5u l=5u")
         lines.append(f"Xr_blb{index} blb_src{index} blb{index} 0 rppd w=0.5u l=5u")
         lines.append(f"Xwire_bl{index} bl{index} 0 cparasitic c=15f")
         lines.append(f"Xwire_blb{index} blb{index} 0 cparasitic c=15f")
         lines.append(f"Xsa{index} bl{index} blb{index} sae{index // 16} rst_n q{index} done{index} vddp 0 sense_amp")
         lines.append(f"Xload{index} out{index} q{index} vddp vddp 0 sg13g2_and2_1")
-        lines.append(f".meas tran q_volts{index} find v(q{index}) at=1.2n")
+        lines.append(f".meas tran q_volts{index} find v(q{index}) at={sample_ns:g}n")
+        lines.append(f".meas tran done_volts{index} find v(done{index}) at={sample_ns:g}n")
     return "\n".join(lines) + "\n"

@@ -77,25 +77,143 @@ def test_bisection_converges_on_known_offsets():
     for _ in range(12):
         middle = (low + high) / 2
         volts = np.where(middle > truth, VDD, 0.0)
-        low, high = model.bisect(low, high, model.decisions(volts, VDD))
+        ones, undecided = model.decisions(volts, np.full(2, VDD), VDD)
+        assert not undecided.any()
+        low, high = model.bisect(low, high, ones)
     assert (low + high) / 2 == pytest.approx(truth, abs=2e-5)
-    model.check_inside(low, high, 0.04)
+    below, above = model.on_bound(low, high, 0.04)
+    assert not below.any() and not above.any()
 
 
-def test_offset_beyond_range_fails():
-    low = np.array([-0.01, 0.04 - 1e-4])
-    high = np.array([0.0, 0.04])
-    with pytest.raises(MeasError, match=r"\[1\]"):
-        model.check_inside(low, high, 0.04)
-    with pytest.raises(MeasError, match=r"\[0\]"):
-        model.check_inside(np.array([-0.04, 0.0]), np.array([-0.0399, 0.01]), 0.04)
+def test_offset_beyond_range_ends_on_its_own_bound():
+    below, above = model.on_bound(np.array([-0.01, 0.04 - 1e-4, -0.04]), np.array([0.0, 0.04, -0.0399]), 0.04)
+    assert below.tolist() == [False, False, True]
+    assert above.tolist() == [False, True, False]
+
+
+def test_widen_reaches_the_supply_on_the_side_left():
+    low, high = model.widen(np.array([-0.01, 0.099, -0.1]), np.array([0.0, 0.1, -0.099]), 0.1, VDD)
+    assert low.tolist() == [-0.01, 0.099, -VDD]
+    assert high.tolist() == [0.0, VDD, -0.099]
+
+
+def test_clipped_offsets_count_a_stuck_amplifier_at_the_supply():
+    low = np.array([0.010, -0.020, VDD - 1e-3, 0.004])
+    high = np.array([0.012, -0.018, VDD, 0.006])
+    offsets, stuck = model.clipped_offsets(low, high, VDD)
+    assert stuck == [2]
+    assert offsets.tolist() == pytest.approx([0.011, -0.019, VDD, 0.005])
+    offsets, stuck = model.clipped_offsets(-high[::-1], -low[::-1], VDD)
+    assert stuck == [1]
+    assert offsets[1] == -VDD
+
+
+def test_clipped_offsets_with_the_mean_beyond_half_the_supply_fail():
+    low = np.array([VDD - 1e-3, VDD - 1e-3, 0.0])
+    high = np.array([VDD, VDD, 2e-3])
+    with pytest.raises(MeasError, match=r"\[0, 1\]"):
+        model.clipped_offsets(low, high, VDD)
+
+
+class FakeSense(model.Run):
+    """Amplifiers with known offsets in place of ngspice."""
+
+    def __init__(self, truth):
+        super().__init__(".", "header.spice", "cells.spice", VDD, "/nokit")
+        self.truth = np.asarray(truth)
+        self.runs = []
+
+    def sense_decisions(self, header, dv, name):
+        self.runs.append(name)
+        ones, _ = model.decisions(np.where(np.asarray(dv) > self.truth, VDD, 0.0), np.full(len(dv), VDD), VDD)
+        return ones
+
+
+def test_sense_offsets_search_again_beyond_the_range(capsys, monkeypatch):
+    monkeypatch.setattr(model, "SENSE_SAMPLES", 4)
+    run = FakeSense([0.0123, -0.0071, 0.45, -0.3])
+    offsets = run.sense_offsets("header.spice")
+    step = 2 * model.SENSE_RANGE_V / 2 ** model.SENSE_STEPS
+    assert offsets[:2] == pytest.approx([0.0123, -0.0071], abs=step)
+    wide = (VDD - model.SENSE_RANGE_V) / 2 ** model.SENSE_STEPS
+    assert offsets[2:] == pytest.approx([0.45, -0.3], abs=wide)
+    assert len(run.runs) == 2 * model.SENSE_STEPS
+    out = capsys.readouterr().out
+    assert "sense amplifiers [2, 3] have an offset beyond" in out
+    assert "sa_offsets_beyond_range = 2" in out
+
+
+def test_sense_offsets_in_range_run_one_search(capsys, monkeypatch):
+    monkeypatch.setattr(model, "SENSE_SAMPLES", 2)
+    run = FakeSense([0.02, -0.05])
+    offsets = run.sense_offsets("header.spice")
+    assert offsets == pytest.approx([0.02, -0.05], abs=1e-3)
+    assert len(run.runs) == model.SENSE_STEPS
+    assert "sa_offsets_beyond_range = 0" in capsys.readouterr().out
+
+
+def test_sense_offsets_count_one_that_never_flips_at_the_supply(capsys, monkeypatch):
+    monkeypatch.setattr(model, "SENSE_SAMPLES", 3)
+    run = FakeSense([0.01, -0.02, 5.0])
+    offsets = run.sense_offsets("header.spice")
+    assert offsets[2] == VDD
+    assert "[2] never flip within the supply" in capsys.readouterr().out
+    _, sigma = model.mean_sigma(offsets, "x")
+    assert sigma > 0.5
+
+
+def test_sense_deck_holds_the_higher_input_at_vdd():
+    deck = model.model_decks.sense_offsets([0.03, -0.02], 3.0)
+    assert "Vbl0 bl_src0 0 {vdd-(0.000000e+00)}" in deck
+    assert "Vblb0 blb_src0 0 {vdd-(3.000000e-02)}" in deck
+    assert "Vbl1 bl_src1 0 {vdd-(2.000000e-02)}" in deck
+    assert "Vblb1 blb_src1 0 {vdd-(0.000000e+00)}" in deck
+    assert deck.count("sense_amp\n") == 2
+    assert ".meas tran q_volts1 find v(q1) at=3n" in deck
+    assert ".meas tran done_volts1 find v(done1) at=3n" in deck
 
 
 def test_decisions_follow_q_and_garbled_fails():
-    assert model.decisions([VDD, 0.02, VDD / 2 + 0.01], VDD).tolist() == [True, False, True]
-    assert model.decisions([0.02, VDD], VDD).tolist() == [False, True]
+    ones, undecided = model.decisions([VDD, 0.02, VDD / 2 + 0.01], [VDD, VDD, VDD], VDD)
+    assert ones.tolist() == [True, False, True]
+    assert undecided.tolist() == [False, False, True]
+    ones, _ = model.decisions([0.02, VDD], [VDD, VDD], VDD)
+    assert ones.tolist() == [False, True]
     with pytest.raises(MeasError):
-        model.decisions([VDD, float("nan")], VDD)
+        model.decisions([VDD, float("nan")], [VDD, VDD], VDD)
+    with pytest.raises(MeasError):
+        model.decisions([VDD, 0.0], [VDD, float("nan")], VDD)
+    with pytest.raises(MeasError, match="2 sense amplifier outputs but 1"):
+        model.decisions([VDD, 0.0], [VDD], VDD)
+
+
+def offset_log_decisions(text):
+    q = tuple(f"q_volts{index}" for index in range(32))
+    done = tuple(f"done_volts{index}" for index in range(32))
+    values = model.figures(text, q + done, "sense_offset_0.log")
+    return model.decisions([values[name] for name in q], [values[name] for name in done], VDD)
+
+
+def test_offset_log_at_zero_differential():
+    # the first step of the tt run, every differential 0, so a 1 is a negative offset
+    text = (CASES / "sense_offset_0.log").read_text()
+    ones, undecided = offset_log_decisions(text)
+    assert ones.sum() == 11
+    assert ones[0] and not ones[1]
+    assert not undecided.any()
+
+
+def test_offset_log_without_a_done_flag_fails():
+    text = (CASES / "sense_offset_0.log").read_text()
+    garbled = "\n".join(line for line in text.splitlines() if not line.startswith("done_volts7 "))
+    with pytest.raises(MeasError, match="done_volts7"):
+        offset_log_decisions(garbled)
+
+
+def test_decisions_flag_an_amplifier_whose_done_is_low():
+    ones, undecided = model.decisions([0.0, 0.0], [0.05, VDD], VDD)
+    assert ones.tolist() == [False, False]
+    assert undecided.tolist() == [True, False]
 
 
 # access time and its error

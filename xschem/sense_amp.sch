@@ -161,65 +161,73 @@ N 2530 900 2510 900 {lab=outp}
 N 2220 1060 2290 1060 {lab=VSS}
 N 2180 1160 2160 1160 {lab=outp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 120 0 0 {name=P1
-l=0.13u
-w=0.5u
+l=0.25u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 620 70 0 0 {name=l1 sig_type=std_logic lab=VDDP}
-T {0.5 um cross-coupled pair} 500 100 0 1 0.2 0.2 {}
+T {6 x 0.25 um, area for its own
+offset and the pull-up that
+leaves mid-rail} 500 100 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=N1
-l=0.13u
-w=0.5u
+l=0.25u
+w=12u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {0.5 um cross-coupled pair} 500 240 0 1 0.2 0.2 {}
+T {12 x 0.25 um, wide so that the
+input pair, in triode at a vdd
+input, does not gain up its offset} 500 240 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=I1
-l=0.5u
-w=1.0u
+l=0.36u
+w=2.8u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {input pair 1.0 x 0.5 um,
-0.5 um2 for an offset
-sigma near 10 mV} 500 380 0 1 0.2 0.2 {}
+T {input pair 2.8 x 0.36 um,
+1 um2 holds its own offset
+sigma near 6 mV} 500 380 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 120 0 1 {name=P2
-l=0.13u
-w=0.5u
+l=0.25u
+w=6u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 980 70 0 1 {name=l2 sig_type=std_logic lab=VDDP}
-T {0.5 um cross-coupled pair} 1100 100 0 0 0.2 0.2 {}
+T {6 x 0.25 um, area for its own
+offset and the pull-up that
+leaves mid-rail} 1100 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 260 0 1 {name=N2
-l=0.13u
-w=0.5u
+l=0.25u
+w=12u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {0.5 um cross-coupled pair} 1100 240 0 0 0.2 0.2 {}
+T {12 x 0.25 um, wide so that the
+input pair, in triode at a vdd
+input, does not gain up its offset} 1100 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 1 {name=I2
-l=0.5u
-w=1.0u
+l=0.36u
+w=2.8u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {input pair 1.0 x 0.5 um,
-0.5 um2 for an offset
-sigma near 10 mV} 1100 380 0 0 0.2 0.2 {}
+T {input pair 2.8 x 0.36 um,
+1 um2 holds its own offset
+sigma near 6 mV} 1100 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 560 0 0 {name=T
 l=0.13u
 w=2.0u

@@ -117,7 +117,7 @@ Leaf cells are xschem schematics in xschem/, with the reason for each size besid
 | bitcell | xschem/bitcell.sch | 6T cell, pull-down 0.30 um, pass gate 0.20 um, pull-up 0.15 um, with both storage nodes q and qb as ports |
 | precharge | xschem/precharge.sch | two pull-ups and an equaliser on VDDP |
 | write_driver | xschem/write_driver.sch | 1 um NMOS stacks on bl and blb, enabled by wen |
-| sense_amp | xschem/sense_amp.sch | StrongARM latch with a 1.0 x 0.5 um input pair, NAND output latch cleared by iso_n while sae is low, done output |
+| sense_amp | xschem/sense_amp.sch | StrongARM latch with a 2.8 x 0.36 um input pair and a 12 x 0.25 um cross-coupled NMOS pair, NAND output latch cleared by iso_n while sae is low, done output |
 | wl_driver | xschem/wl_driver.sch | NAND2 and wordline inverter, NMOS clamp gated by wl_clamp from VDD |
 | rbl_inverter | xschem/rbl_inverter.sch | inverter between the two replica halves |
 | sae_driver | xschem/sae_driver.sch | five-stage inverter chain from the second replica bitline to sae |
