@@ -23,18 +23,7 @@ def read_columns(path, names):
         if header.count(name) != 1:
             raise MeasError(f"{path}: expected one column for {name}, found {header.count(name)}")
 
-    rows = []
-    for number, line in lines[1:]:
-        fields = line.split()
-        if len(fields) != len(header):
-            raise MeasError(f"{path}:{number}: {len(fields)} fields where the header has {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasError(f"{path}:{number}: non-finite value in {line.strip()!r}")
-        rows.append(row)
+    rows = waves.numbers(path, lines[1:], len(header))
     if len(rows) < 2:
         raise MeasError(f"{path}: fewer than two points")
 

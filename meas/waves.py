@@ -70,6 +70,23 @@ class Waves:
         return times
 
 
+def numbers(path, lines, width):
+    """The rows of (line number, text) pairs as floats, each of exactly width finite values."""
+    rows = []
+    for number, line in lines:
+        fields = line.split()
+        if len(fields) != width:
+            raise MeasError(f"{path}:{number}: {len(fields)} fields where the header has {width}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise MeasError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise MeasError(f"{path}:{number}: non-finite value in {line.strip()!r}")
+        rows.append(row)
+    return rows
+
+
 def read(path):
     path = Path(path)
     if not path.is_file():
@@ -86,20 +103,10 @@ def read(path):
         if names.count(name) > 1:
             raise MeasError(f"{path}: net {name} appears in more than one column")
 
-    rows = []
-    for number, line in lines[1:]:
-        fields = line.split()
-        if len(fields) != len(columns):
-            raise MeasError(f"{path}:{number}: {len(fields)} fields where the header has {len(columns)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise MeasError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise MeasError(f"{path}:{number}: non-finite value in {line.strip()!r}")
-        if rows and row[0] < rows[-1][0]:
+    rows = numbers(path, lines[1:], len(columns))
+    for (number, _), row, before in zip(lines[2:], rows[1:], rows):
+        if row[0] < before[0]:
             raise MeasError(f"{path}:{number}: time goes backwards")
-        rows.append(row)
     if len(rows) < 2:
         raise MeasError(f"{path}: fewer than two time points")
 

@@ -1,0 +1,231 @@
+sram16x16 datasheet
+===================
+
+sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2, built from sg13_lv devices. It serves as register-file and buffer storage that can be powered down while keeping its data. The array stays on the always-on supply VDD, and the periphery runs on VDDP, which a PMOS header switches off in power-down.
+
+The sense amplifiers are fired by a cascade replica bitline. A first replica bitline of eight rows is discharged by one replica cell, an inverter then starts a second replica bitline of eight rows, and the discharge of the second fires sense-enable (sae) through a five-stage driver. Each half sees half the bitline swing of a conventional 16-row replica bitline of equal mean delay, so the spread that the replica cells add to the sense-enable time is smaller. The headline figure of the macro is this spread under mismatch, given as the ratio of the sigma of the cascade's sense-enable delay to that of a conventional reference of equal mean delay.
+
+Every figure in this datasheet names the run that made it and whether it comes from the real-number model, from the schematic, or from a netlist in which the drawn replica core is extracted. The replica core (both replica bitlines, the inverter and the SAE driver) is drawn and extracted, and every other block is simulated from its schematic with estimated wire loads, so the full-macro figures are labelled "drawn core extracted, rest schematic".
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 9 9 68
+
+   * - Port
+     - Direction
+     - Supply
+     - Function
+   * - clk
+     - in
+     - VDD, VDDP
+     - clock, 100 MHz, every input is sampled at its rising edge
+   * - addr[3:0]
+     - in
+     - VDDP
+     - word address
+   * - din[15:0]
+     - in
+     - VDDP
+     - write data
+   * - we
+     - in
+     - VDDP
+     - 1 writes, 0 reads
+   * - ce
+     - in
+     - VDDP
+     - 1 starts an access; ignored at an edge that samples pd high and while ready is 0
+   * - pd
+     - in
+     - VDD
+     - power-down, synchronous to clk; must be 1 while VDD ramps and for two rising edges after
+   * - dout[15:0]
+     - out
+     - VDD
+     - read data, held until the next read; 0 from the edge that enters OFF or WAKE until the first read after the wake-up
+   * - ready
+     - out
+     - VDD
+     - 1 when a read issued at the next rising edge returns valid data; 0 while pd is 1
+   * - VDD, VSS
+     - supply
+     -
+     - 1.08 V to 1.32 V, -40 C to 125 C
+
+Operation
+---------
+
+Read
+~~~~
+
+A read is issued by ce = 1 and we = 0 at a rising edge of clk. The address is registered at that edge, the wordline and the replica wordline rwl1 rise together through matched gates, and sae fires when the second replica bitline has discharged. The wordline falls as soon as sae rises. dout changes once, to the word read, within the access time after the edge, and holds it until the next read. The bitlines are precharged again after the far sense amplifier reports that it has resolved.
+
+::
+
+    clk     __/^^^^^\_____/^^^^^\_____
+    ce, we  --<read >-----------------
+    addr    --< A   >-----------------
+    wl[A]   ____/^^^\_________________
+    rwl1    ____/^^^\_________________
+    sae     _______/^^^^^\____________
+    dout    ----------<  word A  >----
+              |<- tAC ->|
+
+Write
+~~~~~
+
+A write is issued by ce = 1 and we = 1 at a rising edge. The write drivers are enabled (wen) with the wordline, and both fall when the access registers are cleared after the falling edge of clk, so a write takes one cycle and dout is not changed.
+
+::
+
+    clk     __/^^^^^\_____/^^^^^\_____
+    ce, we  --<write>-----------------
+    addr    --< A   >-----------------
+    din     --< D   >-----------------
+    wl[A]   ____/^^^^^\_______________
+    wen     ____/^^^^^\_______________
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+A power-down sequencer on VDD samples pd at the rising edge and has four states:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - State
+     - Entered
+     - Effect
+   * - ON
+     - from WAKE at the falling edge after its rising edge, with pd low
+     - accesses allowed; ready is 1 while pd is 0
+   * - DRAIN
+     - from ON at an edge that samples pd high, or from WAKE
+     - the access of the previous cycle completes; no new access starts; dout is held
+   * - OFF
+     - from DRAIN at a second edge that samples pd high
+     - header open, VDDP pulled down, wordlines clamped low from VDD, access registers held cleared, dout forced to 0, sequencer clock stopped
+   * - WAKE
+     - from OFF or DRAIN at an edge that samples pd low
+     - header closed, VDDP recharges; clamps released at the next falling edge
+
+A pd pulse of one edge (ON, DRAIN, WAKE) never opens the header but does clear dout, as the wake-up after a long power-down does. The array keeps its data in OFF. ready rises when a read issued at the next rising edge returns valid data; the time from the falling pd (at the sampling edge) to ready is the wake-up time tWAKE.
+
+::
+
+    clk     _/^\_/^\_/^\_/^\_ ... _/^\_/^\_/^\_/^\_
+    pd      ^^^^^^^^^^^^^\____ ... ________________
+    state   OFF     | WAKE         | ON
+    VDDP    ________/^^^^^^^^ ... ^^^^^^^^^^^^^^^^
+    ready   _______________________/^^^^^^^^^^^^^^
+            |<------- tWAKE ------->|
+
+Power-up
+~~~~~~~~
+
+pd must be 1 while VDD ramps and for two rising edges after it. The two edges take the sequencer to OFF from whatever state its flip-flops power up in, and the next edge with pd low wakes the macro. The macro contains no feedback amplifier and no self-biased block, so it has no start-up circuit to check beyond this sequence. A transistor run of the power-up (``make power-up``, VDD ramped over 40 ns) at tt reached ready 15.03 ns after the release of pd and read the written word back. At ss and sf at -40 C it stops with "timestep too small" while all 256 cells leave mid-rail together, so the power-up on transistors stands at tt, ff and fs only.
+
+Electrical characteristics
+--------------------------
+
+The table below holds every row of the sign-off configurations with its limit, the corner of its worst value and where the figure comes from. Limits marked in the specification are the specification's; the others are the project's own rows, and a stretch row gates nothing. signoff marks the rows of a configuration of kind models "on the schematic" because most of its cells are schematics, while the drawn replica core is extracted in every bench that contains it, which the Source column states.
+
+.. include:: results.rst
+
+The corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, worst-case passives), ff (1.32 V, -40 C, best-case passives), sf (1.08 V, -40 C) and fs (1.08 V, 125 C). The access time is also run at ss and 125 C, the wake-up at ss at both temperature ends.
+
+.. image:: read_ss_cold.png
+
+A read at ss, 1.08 V and -40 C (read bench, @@READ_RUN@@). The wordline and rwl1 rise together, sae fires after both replica halves have discharged, the wordline falls at sae, and dout changes once.
+
+.. image:: wake.png
+
+A wake-up at ss, 1.08 V and -40 C after a long power-down (wake bench, @@WAKE_RUN@@). VDDP recharges once the header closes, and ready rises at the falling edge that ends WAKE.
+
+Sense-enable timing under mismatch
+----------------------------------
+
+.. image:: sae_histogram.png
+
+The sense bench places the replica core and the conventional 16-row reference side by side, each timed from its own rwl1 and each loaded by a full row of 16 sense amplifiers on its sae. The reference carries the fixed loads of both cascade halves and a wire load that matches its mean delay to the cascade's within 1 %. Both share the seeds of each mismatch sample. @@SENSE_TEXT@@
+
+.. image:: bl_differential.png
+
+The nominal bitline differential at sense-enable at every corner and at 0.9 V (sense bench, @@SENSE_RUN@@), against the project's floor of 100 mV, which catches a loss of tracking between the replica path and the array, and the specification's 60 mV.
+
+Real-number model
+-----------------
+
+model/sram16x16.sv describes the read path by its equations and instantiates the sequencer's RTL, so that ready and power-down behave as on transistors. The wordline and rwl1 rise after the registered access (t_wl, t_rwl). Each replica half discharges its bitline from VDD to the trip of the stage that it drives at the slope measured on transistors, INV1 and the SAE driver add their delays, and sae fires. The bitline differential at sae is the cell read current times the time from the wordline to sae over the bitline capacitance, at most the supply, and a read fails when that differential is below the sense amplifier's offset. The sense and output delays complete the access time.
+
+The command bench ``model`` makes every parameter at the corner that it is given: the trip points of INV1 and the SAE driver, the replica slopes, the stage delays and the bitline slope from one block run of the read path, the array cell's read current and its sigma from 64 mismatch samples, the sense amplifier's offset mean and sigma from 32 mismatch samples, and the transistor access time from one short full-macro read. It then runs the model and prints access_error_pct, the model's access time against that transistor read.
+
+@@MODEL_TABLE@@
+
+The read-failure rate comes from the model alone. At ss, 1.08 V and -40 C the model draws a cell current and an offset for each of 10^6 reads with a fixed seed and counts the reads whose bitline differential at sense-enable falls below the offset draw. @@MC_TEXT@@ A Monte Carlo of 10^6 reads with no failure bounds the rate at 3 x 10^-6 a read (95 % upper bound) and says nothing below that, and the normal draws of the model do not describe the tails of the transistor distributions beyond about five sigma.
+
+Bitcell static margins
+----------------------
+
+The margins bench takes one bitcell instance for each mismatch sample. The read and hold noise margins come from the butterfly of its two half-cell transfer curves, with the wordline high and both bitlines at VDD (read) or the wordline low (hold), as the side of the largest square in the smaller lobe. The write margin is the bl level at which a stored 1 flips as bl is swept down from VDD with the wordline high and blb at VDD. The rows hold every sample to at least 10 % of the supply (read and write) and 20 % (hold).
+
+@@MARGINS_TABLE@@
+
+Power-down current
+------------------
+
+The power-down current is bound at typical only, 2 uA at 1.2 V and 27 C, where the power bench gives @@PD_TT@@. An integrator budgets the worst case. ``make crossings`` measured it at the hot corners by part, from a copy of the top level with each part of VDD fed through its own ammeter (commit 4767f0d, before the sense amplifier was resized, which does not draw from VDD in power-down):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Point
+     - Array and replica, uA
+     - Header, uA
+     - Sequencer, uA
+     - Isolation gates, uA
+     - Total, uA
+   * - tt, 1.20 V, 27 C
+     - 0.0044
+     - 0.0017
+     - 0.0158
+     - 0.0025
+     - 0.0247
+   * - ss, 1.08 V, 125 C
+     - 0.0190
+     - 0.0154
+     - 0.0268
+     - 0.0075
+     - 0.0691
+   * - fs, 1.32 V, 125 C
+     - 0.296
+     - 0.043
+     - 0.126
+     - 0.018
+     - 0.482
+   * - ff, 1.32 V, 125 C
+     - 1.59
+     - 0.50
+     - 0.59
+     - 0.25
+     - 2.94
+
+At ff and 125 C the current exceeds the typical bound of 2 uA (2.52 uA at 1.08 V, 2.94 uA at 1.32 V), and the always-on array and replica core draw 54 % of it.
+
+Crossings and long runs
+-----------------------
+
+``make crossings`` ran the sense, control, read and power benches at the crossings of the specification's ranges (ss with best-case passives, ff at 1.08 V and 125 C, ff with worst-case passives), on commit 4767f0d. Every block worked at every crossing, and the access time was at most 2.851 ns. The sense amplifier was resized after that run, which the CI figures above include.
+
+``make sense-long`` ran the sense bench with 1,000 mismatch samples at ss on commit 4767f0d: sigma 32.7 ps for the cascade and 47.3 ps for the reference, a ratio of 0.692 with an upper 95 % bound of 0.729 from a paired bootstrap, against the specification's 0.8. @@LONG_TEXT@@
+
+Layout
+------
+
+.. image:: replica_core_layout.png
+
+The replica core is drawn in Magic by layout/replica_core.tcl. One bitcell of 3.75 x 3.25 um is drawn once and placed in 16 rows of one column, mirrored in pairs as in an array. Rows 0 to 7 form rbl1 and rows 8 to 15 rbl2, and the replica cell is row 1 of each half, so that both replica cells sit between alike dummy rows. The precharge devices, the inverter at the junction of the halves and the SAE driver sit beside the column. The rest of the macro is not drawn.

@@ -86,8 +86,9 @@ make test   # every test, then signoff run on each configuration in signoff/
 | KLayout 0.30 with its Python module | the kit's DRC deck (through signoff), the project's own layout rule script and the layout plot |
 | Netgen | LVS (through signoff) |
 | Yosys (with read_slang) | synthesises the sequencer onto the kit's standard cells |
-| Icarus Verilog | the sequencer testbench, on the RTL and on the synthesised netlist |
-| Python 3.11 with numpy and pytest | measurement scripts, stimulus generator, tests |
+| Icarus Verilog | the sequencer testbench on the RTL, on the synthesised netlist and around the real-number model |
+| Python 3.11 with numpy, pytest and matplotlib | measurement scripts, stimulus generator, tests, datasheet plots |
+| OpenROAD and the OpenROAD flow scripts (ORFS) with the kit's ihp-sg13g2 platform | places and routes the sequencer (flow/run.sh) |
 | IHP SG13G2 kit under PDK_ROOT | devices, standard cells, models and rule decks |
 
 The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in signoff/pending with its reason, and the macro is not signed off while any row stands there.
@@ -130,6 +131,7 @@ Leaf cells are xschem schematics in xschem/, with the reason for each size besid
 | access_control | spice/sram16x16.spice | periphery clock buffer, ce gated by pd, the access decoded ahead of three kit flip-flops (act, rd, wr), and the control |
 | sequencer | rtl/sequencer.sv | power-down state machine, synthesised to kit cells (build/spice/sequencer.spice is generated from the Yosys netlist by scripts/sequencer_spice.py) |
 | sram16x16 | spice/sram16x16.spice | top level with kit flip-flops as address and data registers, output isolation and the blocks above |
+| model | model/sram16x16.sv | real-number model of the read path, with the sequencer's RTL inside, run by Icarus (model/run_model.sh) |
 
 A read starts at the rising edge, when the registered rd and act rise. The control raises wl_en and rwl_en straight from them, and the replica wordline rwl1 is driven through the same gates as a wordline. A pulse after every falling edge clears the three access registers, as prst does in power-down, so at a rising edge they can only rise and no delayed clock races the access of the previous cycle. sae stays high until the replica bitlines are precharged after the falling edge, the wordline falls as soon as sae rises, and the bitlines are precharged again once the far sense amplifier reports done. A write raises wen with the wordline, and both fall when the registers are cleared after the falling edge.
 
@@ -159,9 +161,21 @@ Benches are plain ngspice decks in bench/. The full-macro benches include bench/
 | control | wen_spurious, rwl_en_spurious, wl_en_spurious, sae_width_ns | access_control and the sequencer with their real loads (replica path, predecoders and a wordline driver, 16 precharge and write drivers, the far sense amplifier) through read-to-read, read-to-write, write-to-idle and write-to-pd, from WAKE |
 | replica (replica_core.toml) | sae_delay_ns | the drawn core from rwl1 to sae, with 16 sense amplifiers on sae |
 | layout_rules (replica_core.toml) | lu_b, wide_metal_space | violation counts of the project's own rule script on the GDS |
-| sequencer | failures, reset_unknowns | the Icarus testbench of the sequencer on RTL and on the synthesised netlist |
+| sequencer | failures, reset_unknowns | the Icarus testbench of the sequencer on RTL and on the synthesised netlist (tb/sequencer_tb.sv), and the self-checking bench around the model (tb/model_tb.sv): power-down entry in every state, release at several clock phases, a one-edge pd pulse, an access at the pd edge and reads right after ready |
+| model | access_error_pct, sa_offset_sigma_mv, sa_offset_mean_mv, read_fail_log10_upper | at the corner given: the trip points, replica slopes and stage delays from one block run of the read path, the array cell's read current from 64 mismatch samples, the sense amplifier's offset from 32 mismatch samples (a bisection with one input at VDD), one short full-macro read on transistors, then the model; at ss also 10^6 model reads with mismatch draws (meas/model.py) |
+| margins | read_snm_mv, hold_snm_mv, write_margin_mv | one bitcell instance a mismatch sample: the two half-cell curves of the butterfly with the bitlines at VDD (read) or the wordline low (hold), and bl swept down until a stored 1 flips (meas/margins.py) |
+| flow | setup_slack_ns, hold_slack_ns, route_violations | the synthesised sequencer netlist, with tie cells on its constant resets, through ORFS at the kit's slow and fast Liberty corners with a 5 % derate (flow/run.sh) |
 
-The project's own rows in signoff/sram16x16.toml hold the spurious enable levels to at most 0.1 of the supply at every corner, the sae pulse to at least 1.0 ns at ff, the mean delays of cascade and reference within 1 % at ss over 200 samples, the nominal bitline differential at sense-enable to at least 100 mV at every corner and at 0.9 V, and record the nominal mean delay ratio at every corner (stretch, 0.95 to 1.05). Two planted faults check that the rows catch a slip: tests/faults/control_clear_undelayed.patch (the clear pulse without its delay, caught by wen_spurious) and tests/faults/rwl2_via_missing.patch (a via left out between the inverter and rwl2, caught by LVS).
+The project's own rows in signoff/sram16x16.toml hold the spurious enable levels to at most 0.1 of the supply at every corner, the sae pulse to at least 1.0 ns at ff, the mean delays of cascade and reference within 1 % at ss over 200 samples, the nominal bitline differential at sense-enable to at least 100 mV at every corner and at 0.9 V, and record the nominal mean delay ratio at every corner (stretch, 0.95 to 1.05). They also hold the sense amplifier's offset sigma to at most 10 mV at every corner and its mean within 10 mV at ss, so that six sigma of offset fit inside the specification's 60 mV, the model's read-failure rate at ss to a 95 % upper bound of at most 10^-5 a read, and the bitcell's static margins (read and hold noise margin at fs and 125 C, write margin at sf and -40 C, all three at tt and 0.9 V, every one of 16 mismatch samples at least 10 % of the supply, the hold margin 20 %).
+
+Four planted faults check that the rows catch a slip, each a patch applied to a copy:
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| tests/faults/control_clear_undelayed.patch | the clear pulse of the access registers without its delay | row wen_spurious |
+| tests/faults/rwl2_via_missing.patch | a via left out between the inverter and rwl2 in the drawn core | LVS of replica_core.toml |
+| tests/faults/sequencer_wake_ignores_pd.patch | WAKE goes on to ON whatever pd is | row sequencer_bench |
+| tests/faults/sense_amp_input_narrow.patch | one input device of the sense amplifier drawn at 0.15 um | row sense_offset_mean, a figure of the model bench |
 
 meas/ holds the measurement scripts that the benches call after each run, with their tests in tests/.
 
@@ -172,6 +186,9 @@ meas/ holds the measurement scripts that the benches call after each run, with t
 | `make sense-long` | the sense bench with 1,000 mismatch samples at ss; fails unless the upper 95 % bound of the sigma ratio is at most 0.8 |
 | `make crossings` | crossings/crossings.toml: the sense, control, read and power benches at the crossings of the specification's ranges, power-down current by part at the hot points, and the read current of array and replica cells |
 | `make power-up` | VDD ramped from 0 V over 40 ns with pd high and no initial state, then the release of pd, a write and a read, at tt |
+| `make flow` | the sequencer through ORFS alone, in build/flow |
+| `make model-check` | the model on the parameter file tests/cases/model/params_tt.txt with 1,000 reads |
+| `make plots RUN=... WAVES=...` | the datasheet's plots in doc/ from a run folder (scripts/plots.py) |
 
 The figures below are from `make crossings` and `make power-up`, run on commit 4767f0d on this machine (nominal, drawn core extracted, the rest schematic; about 78 CPU minutes). Every block works at every crossing. The one limit missed is the power-down current at ff and 125 C, which the specification binds at typical only: 2.52 uA at 1.08 V and 2.94 uA at 1.32 V, listed in signoff/pending for the integrator.
 
