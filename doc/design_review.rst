@@ -137,3 +137,8 @@ The plan of the macro was reviewed against its specification before the first cu
      - moderate
      - The flow places and routes build/synth/sequencer.v, with kit tie cells on the constant resets that the router would otherwise take for a supply. The kit has OpenRCX rules for one corner, so both Liberty corners read the same SPEF.
      - flow bench: rows flow_setup_slack, flow_hold_slack and flow_violations
+   * - R25
+     - The sense amplifier's offset sigma was 40 to 52 mV against the plan's 10 mV, which six sigma of offset inside the specification's 60 mV floor need. Its bench fed both inputs below VDD and sampled q before slow amplifiers had resolved.
+     - serious
+     - The bench holds one input at VDD, samples q at 3 ns and counts an amplifier that never flips at the supply bound. The cross-coupled NMOS pair, which set 94 % of the variance, is 12 x 0.25 um, the input pair 2.8 x 0.36 um and the PMOS pair 6 x 0.25 um. The access time at ss rose by 0.34 ns to 3.2 ns, inside 4 ns.
+     - model bench: project rows sense_offset_sigma (every corner) and sense_offset_mean (ss); planted fault sense_amp_input_narrow; read bench row access_time

@@ -237,3 +237,9 @@ The planted fault sequencer_wake_ignores_pd was caught by the sequencer testbenc
 Flow on its own synthesis
 -------------------------
 The first flow let ORFS synthesise the RTL itself, so the layout that was timed was not the netlist that the transistor benches simulate. Given build/synth/sequencer.v instead, the detailed router stopped with DRT-0305, because the flip-flops' RESET_B pins are tied to a constant, which the router takes for a supply net. flow/run.sh now adds kit tie cells (sg13g2_tiehi) to a copy of that netlist, and ORFS places and routes it. ``signoff sim`` of the flow bench then gave a setup slack of 1.984 ns at the slow corner, a hold slack of 0.119 ns at the fast corner and no routing violation.
+
+Sense amplifier offset four times its budget
+--------------------------------------------
+The plan sized the sense amplifier's input pair at 0.5 um2 for an offset sigma of at most 10 mV. The model bench's first offset run at tt gave 40.1 mV over 32 mismatch samples, and at ss eleven of the 32 amplifiers did not flip within the +-100 mV search, so the bench stopped. Two faults of the bench hid part of the picture. It fed both inputs at VDD - 0.1 V, while at sense-enable one bitline is still at VDD, and it read q at 1.2 ns, before slow amplifiers had resolved, so at ss an unresolved amplifier counted as a 0. With one input at VDD and q read at 3 ns the first design gave 48.7 mV at tt and 51.2 mV at ss. Runs with the mismatch of one device group at a time (scratch decks at tt) put 94 % of the variance in the cross-coupled NMOS pair N1 and N2 (0.5 x 0.13 um): with both gates starting at VDD the input pair works in triode, so the threshold mismatch of N1 and N2 reaches the input at full weight. The input pair is now 2.8 x 0.36 um, N1 and N2 12 x 0.25 um and P1 and P2 6 x 0.25 um, with the tail and reset devices unchanged so that the load on sae stays the same. The model bench then gave 7.65 to 8.26 mV over the five corners. The larger latch is slower: access at ss rose from 2.851 to 3.195 ns at -40 C and from 2.786 to 3.105 ns at 125 C (read bench, schematic with the drawn core extracted), within the specification's 4 ns, and the input pair adds about 2 fF to each bitline.
+
+The planted fault that draws one input device at 0.15 um moved the mean offset to -672 mV while the sigma stayed near 6 mV, so the sigma row could not catch it. A row on the mean (within 10 mV at ss) now does, since a systematic offset takes from the same 60 mV as the spread.
