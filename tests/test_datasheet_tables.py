@@ -17,8 +17,14 @@ def at_root(monkeypatch):
 
 
 def table(tmp_path, run, config="config.toml"):
+    # run folders hold spec/, which the repository ignores, so each is built here
+    folder = tmp_path / run
+    case = ROOT / CASES / f"table_{run}.md"
+    if case.is_file():
+        (folder / "spec").mkdir(parents=True)
+        (folder / "spec" / "table.md").write_text(case.read_text())
     out = tmp_path / "results.rst"
-    code = datasheet_tables.main(["--run", str(CASES / run), "--config", str(CASES / config),
+    code = datasheet_tables.main(["--run", str(folder), "--config", str(CASES / config),
                                   "--label", "run of a test", "--out", str(out)])
     return code, out.read_text() if out.exists() else ""
 
