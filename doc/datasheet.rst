@@ -151,7 +151,7 @@ Sense-enable timing under mismatch
 
 .. image:: sae_histogram.png
 
-The sense bench places the replica core and the conventional 16-row reference side by side, each timed from its own rwl1 and each loaded by a full row of 16 sense amplifiers on its sae. The reference carries the fixed loads of both cascade halves and a wire load that matches its mean delay to the cascade's within 1 %. Both share the seeds of each mismatch sample. @@SENSE_TEXT@@
+The sense bench places the replica core and the conventional 16-row reference side by side, each timed from its own rwl1 and each loaded by a full row of 16 sense amplifiers on its sae. The reference carries the fixed loads of both cascade halves and a wire load that matches its mean delay to the cascade's within 1 %. Both share the seeds of each mismatch sample. In @@RUN@@ the 200 mismatch samples at ss, 1.08 V and -40 C give a sigma of 32.0 ps for the cascade and 48.7 ps for the reference, a ratio of 0.656 against the specification's 0.8 and the stretch bound of 0.75, with mean delays 1.0057 apart. The bitline differential at sense-enable, mean minus three sigma over the same samples, is 1,098 mV against the specification's 60 mV.
 
 .. image:: bl_differential.png
 
@@ -164,21 +164,123 @@ model/sram16x16.sv describes the read path by its equations and instantiates the
 
 The command bench ``model`` makes every parameter at the corner that it is given: the trip points of INV1 and the SAE driver, the replica slopes, the stage delays and the bitline slope from one block run of the read path, the array cell's read current and its sigma from 64 mismatch samples, the sense amplifier's offset mean and sigma from 32 mismatch samples, and the transistor access time from one short full-macro read. It then runs the model and prints access_error_pct, the model's access time against that transistor read.
 
-@@MODEL_TABLE@@
+The figures below are from the model bench in @@RUN@@ (transistors with the drawn core extracted, the rest schematic, and the model on the parameters of the same run).
 
-The read-failure rate comes from the model alone. At ss, 1.08 V and -40 C the model draws a cell current and an offset for each of 10^6 reads with a fixed seed and counts the reads whose bitline differential at sense-enable falls below the offset draw. @@MC_TEXT@@ A Monte Carlo of 10^6 reads with no failure bounds the rate at 3 x 10^-6 a read (95 % upper bound) and says nothing below that, and the normal draws of the model do not describe the tails of the transistor distributions beyond about five sigma.
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Transistor access, ns
+     - Model access, ns
+     - Error, %
+     - Offset sigma, mV
+     - Offset mean, mV
+     - dv at sae, transistors, mV
+     - dv at sae, model, mV
+   * - tt
+     - 1.880
+     - 1.750
+     - 6.9
+     - 7.77
+     - 2.08
+     - 1220
+     - 1200
+   * - ss
+     - 3.191
+     - 2.923
+     - 8.4
+     - 8.26
+     - -0.34
+     - 1128
+     - 1080
+   * - ff
+     - 1.200
+     - 1.133
+     - 5.6
+     - 8.11
+     - 3.78
+     - 1332
+     - 1320
+   * - sf
+     - 2.445
+     - 2.267
+     - 7.3
+     - 8.02
+     - 0.81
+     - 1110
+     - 1080
+   * - fs
+     - 2.440
+     - 2.283
+     - 6.5
+     - 7.67
+     - 2.00
+     - 1091
+     - 1080
+
+The model is faster than the transistor read at every corner, by 5.6 to 8.4 %, inside the specification's 10 %. The block run of the read path that gives the stage delays feeds VDDP from a source, while the macro read goes through the header, which may account for part of it; this was not traced. The transistor access of the model bench is that of one read of word 15, and the read bench's worst case, which reads word 0 and word 15 with every bit changing both ways, is the access time of the table above.
+
+The read-failure rate comes from the model alone. At ss, 1.08 V and -40 C the model draws a cell current and an offset for each of 10^6 reads with a fixed seed and counts the reads whose bitline differential at sense-enable falls below the offset draw. In @@RUN@@ none of the 10^6 reads failed, so the rate is at most 3.0 x 10^-6 a read at 95 % confidence (read_fail_log10_upper = -5.52, against the project's row of -5). The nominal bitline differential at sense-enable (1,080 mV in the model, 1,128 mV on transistors) lies 131 sigma of the combined offset and cell-current spread above the mean offset. A Monte Carlo of 10^6 reads with no failure bounds the rate at 3 x 10^-6 a read (95 % upper bound) and says nothing below that, and the normal draws of the model do not describe the tails of the transistor distributions beyond about five sigma.
 
 Bitcell static margins
 ----------------------
 
 The margins bench takes one bitcell instance for each mismatch sample. The read and hold noise margins come from the butterfly of its two half-cell transfer curves, with the wordline high and both bitlines at VDD (read) or the wordline low (hold), as the side of the largest square in the smaller lobe. The write margin is the bl level at which a stored 1 flips as bl is swept down from VDD with the wordline high and blb at VDD. The rows hold every sample to at least 10 % of the supply (read and write) and 20 % (hold).
 
-@@MARGINS_TABLE@@
+The figures below are from the margins bench in @@RUN@@ (bitcell schematic, 16 fixed-seed mismatch samples each).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Margin
+     - Condition
+     - Floor, mV
+     - Mean, mV
+     - Smallest, mV
+     - Sigma, mV
+   * - read noise margin
+     - fs, 1.08 V, 125 C
+     - 108
+     - 152.1
+     - 126.7
+     - 11.9
+   * - read noise margin
+     - tt, 0.9 V, 27 C
+     - 90
+     - 180.0
+     - 150.8
+     - 12.9
+   * - hold noise margin
+     - fs, 1.08 V, 125 C
+     - 216
+     - 394.7
+     - 383.6
+     - 7.3
+   * - hold noise margin
+     - tt, 0.9 V, 27 C
+     - 180
+     - 378.7
+     - 368.3
+     - 6.4
+   * - write margin
+     - sf, 1.08 V, -40 C
+     - 108
+     - 235.5
+     - 180.6
+     - 29.7
+   * - write margin
+     - tt, 0.9 V, 27 C
+     - 90
+     - 231.5
+     - 175.6
+     - 30.1
+
+Sixteen samples show the spread of the margins but not their tails. The smallest read margin at fs and 125 C lies 2.1 sigma below its mean, and a floor of 108 mV sits 3.7 sigma below it.
 
 Power-down current
 ------------------
 
-The power-down current is bound at typical only, 2 uA at 1.2 V and 27 C, where the power bench gives @@PD_TT@@. An integrator budgets the worst case. ``make crossings`` measured it at the hot corners by part, from a copy of the top level with each part of VDD fed through its own ammeter (commit 4767f0d, before the sense amplifier was resized, which does not draw from VDD in power-down):
+The power-down current is bound at typical only, 2 uA at 1.2 V and 27 C, where the power bench gives 0.0202 uA (@@RUN@@). An integrator budgets the worst case. ``make crossings`` measured it at the hot corners by part, from a copy of the top level with each part of VDD fed through its own ammeter (commit 4767f0d, before the sense amplifier was resized, which does not draw from VDD in power-down):
 
 .. list-table::
    :header-rows: 1
@@ -221,7 +323,7 @@ Crossings and long runs
 
 ``make crossings`` ran the sense, control, read and power benches at the crossings of the specification's ranges (ss with best-case passives, ff at 1.08 V and 125 C, ff with worst-case passives), on commit 4767f0d. Every block worked at every crossing, and the access time was at most 2.851 ns. The sense amplifier was resized after that run, which the CI figures above include.
 
-``make sense-long`` ran the sense bench with 1,000 mismatch samples at ss on commit 4767f0d: sigma 32.7 ps for the cascade and 47.3 ps for the reference, a ratio of 0.692 with an upper 95 % bound of 0.729 from a paired bootstrap, against the specification's 0.8. @@LONG_TEXT@@
+``make sense-long`` ran the sense bench with 1,000 mismatch samples at ss on commit 4767f0d: sigma 32.7 ps for the cascade and 47.3 ps for the reference, a ratio of 0.692 with an upper 95 % bound of 0.729 from a paired bootstrap, against the specification's 0.8. The resize of the sense amplifier after that run left the load on sae unchanged, and the 200-sample sigmas in CI moved by less than 0.1 % (32.0 and 48.7 ps before and after).
 
 Layout
 ------

@@ -140,5 +140,5 @@ The plan of the macro was reviewed against its specification before the first cu
    * - R25
      - The sense amplifier's offset sigma was 40 to 52 mV against the plan's 10 mV, which six sigma of offset inside the specification's 60 mV floor need. Its bench fed both inputs below VDD and sampled q before slow amplifiers had resolved.
      - serious
-     - The bench holds one input at VDD, samples q at 3 ns and counts an amplifier that never flips at the supply bound. The cross-coupled NMOS pair, which set 94 % of the variance, is 12 x 0.25 um, the input pair 2.8 x 0.36 um and the PMOS pair 6 x 0.25 um. The access time at ss rose by 0.34 ns to 3.2 ns, inside 4 ns.
+     - The bench holds one input at VDD, samples q at 3 ns and counts an amplifier that never flips at the supply bound. The cross-coupled NMOS pair, which set 94 % of the variance, is 12 x 0.25 um, the input pair 2.8 x 0.36 um and the PMOS pair 6 x 0.25 um. The access time at ss rose by 0.34 ns to 3.2 ns, inside 4 ns, and the read current at tt from 0.232 to 0.395 mA, inside 0.5 mA.
      - model bench: project rows sense_offset_sigma (every corner) and sense_offset_mean (ss); planted fault sense_amp_input_narrow; read bench row access_time

@@ -240,6 +240,10 @@ The first flow let ORFS synthesise the RTL itself, so the layout that was timed 
 
 Sense amplifier offset four times its budget
 --------------------------------------------
-The plan sized the sense amplifier's input pair at 0.5 um2 for an offset sigma of at most 10 mV. The model bench's first offset run at tt gave 40.1 mV over 32 mismatch samples, and at ss eleven of the 32 amplifiers did not flip within the +-100 mV search, so the bench stopped. Two faults of the bench hid part of the picture. It fed both inputs at VDD - 0.1 V, while at sense-enable one bitline is still at VDD, and it read q at 1.2 ns, before slow amplifiers had resolved, so at ss an unresolved amplifier counted as a 0. With one input at VDD and q read at 3 ns the first design gave 48.7 mV at tt and 51.2 mV at ss. Runs with the mismatch of one device group at a time (scratch decks at tt) put 94 % of the variance in the cross-coupled NMOS pair N1 and N2 (0.5 x 0.13 um): with both gates starting at VDD the input pair works in triode, so the threshold mismatch of N1 and N2 reaches the input at full weight. The input pair is now 2.8 x 0.36 um, N1 and N2 12 x 0.25 um and P1 and P2 6 x 0.25 um, with the tail and reset devices unchanged so that the load on sae stays the same. The model bench then gave 7.65 to 8.26 mV over the five corners. The larger latch is slower: access at ss rose from 2.851 to 3.195 ns at -40 C and from 2.786 to 3.105 ns at 125 C (read bench, schematic with the drawn core extracted), within the specification's 4 ns, and the input pair adds about 2 fF to each bitline.
+The plan sized the sense amplifier's input pair at 0.5 um2 for an offset sigma of at most 10 mV. The model bench's first offset run at tt gave 40.1 mV over 32 mismatch samples, and at ss eleven of the 32 amplifiers did not flip within the +-100 mV search, so the bench stopped. Two faults of the bench hid part of the picture. It fed both inputs at VDD - 0.1 V, while at sense-enable one bitline is still at VDD, and it read q at 1.2 ns, before slow amplifiers had resolved, so at ss an unresolved amplifier counted as a 0. With one input at VDD and q read at 3 ns the first design gave 48.7 mV at tt and 51.2 mV at ss. Runs with the mismatch of one device group at a time (scratch decks at tt) put 94 % of the variance in the cross-coupled NMOS pair N1 and N2 (0.5 x 0.13 um): with both gates starting at VDD the input pair works in triode, so the threshold mismatch of N1 and N2 reaches the input at full weight. The input pair is now 2.8 x 0.36 um, N1 and N2 12 x 0.25 um and P1 and P2 6 x 0.25 um, with the tail and reset devices unchanged so that the load on sae stays the same. The model bench then gave 7.65 to 8.26 mV over the five corners. The larger latch is slower: access at ss rose from 2.851 to 3.195 ns at -40 C and from 2.786 to 3.105 ns at 125 C (read bench, schematic with the drawn core extracted), within the specification's 4 ns, and the input pair adds about 2 fF to each bitline. The larger latch nodes also raised the supply current of back-to-back reads at tt from 0.232 to 0.395 mA (power bench, CI runs before and after), within the specification's 0.5 mA but with 21 % of margin left in place of 54 %.
 
 The planted fault that draws one input device at 0.15 um moved the mean offset to -672 mV while the sigma stayed near 6 mV, so the sigma row could not catch it. A row on the mean (within 10 mV at ss) now does, since a systematic offset takes from the same 60 mV as the spread.
+
+Wake run stopped after the sense amplifier resize
+-------------------------------------------------
+The first CI run after the sense amplifier was resized (commit 431d41e) stopped the wake run at ss and -40 C with "timestep too small" on vdd at 121.4 ns, between the long power-down case and the pulse case, with gear steps of up to 1 ns between the clock edges. The same deck had passed on the first sense amplifier. Three runs of the wake bench at ss and -40 C on that commit (one each, this machine) all passed: steps of up to 0.5 ns gave a wake-up of 15.391 ns and a first valid dout at 22.589 ns (825 s of analysis), steps of up to 0.2 ns gave 15.391 and 22.590 ns (840 s), and 1 ns with a tolerance of 2.5e-4 gave 15.383 and 22.574 ns (1,067 s), with no read error in any. The wake deck now takes steps of up to 0.5 ns, whose figures lie within 0.01 % of those with 0.2 ns.

@@ -26,43 +26,17 @@ sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2 on s
 
 ## Results
 
-The replica core (both replica bitlines, the inverter and the SAE driver) is drawn and simulated from its extracted layout in every bench that contains it: sense, pattern, read, wake, power, control and the core's own bench. Every other block is simulated from its schematic: leaf cells as netlisted from xschem, upper levels as hand-written SPICE with estimated wire loads, and the sequencer as synthesised kit cells, all on transistors. No figure comes from the model, which is not built yet. signoff labels the rows of sram16x16.toml "on the schematic" because most of their cells are schematics. The figures are from `signoff run` on both configurations in the CI run of commit 4767f0d (2026-12-24, .ci/run on a clean clone), except where a row says otherwise.
+The replica core (both replica bitlines, the inverter and the SAE driver) is drawn and simulated from its extracted layout in every bench that contains it: sense, pattern, read, wake, power, control, model and the core's own bench. Every other block is simulated from its schematic: leaf cells as netlisted from xschem, upper levels as hand-written SPICE with estimated wire loads, and the sequencer as synthesised kit cells, all on transistors. The read-failure rate comes from the real-number model, whose parameters the model bench measures on transistors at the same corner. signoff labels the rows of sram16x16.toml "on the schematic" because most of their cells are schematics, so the Source column says what each bench simulates. The figures are from `signoff run` on both configurations in the CI run of commit @@COMMIT@@ (2026-12-24, .ci/run on a clean clone); doc/datasheet.rst gives them with their conditions, plots and the runs outside CI.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Source |
-|---|---|---|---|---|---|---|---|---|
-| checkerboard and inverse, bits read wrong, typical | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | drawn core extracted, rest schematic |
-| checkerboard and inverse, bits read wrong | at most 0 | 0 |  | tt | 0 | 0 | met on the schematic | drawn core extracted, rest schematic |
-| checkerboard and inverse at 0.9 V, bits read wrong | at most 0 | 0 |  | tt vdd=0.9 | 0 | 0 | met on the schematic (stretch) | drawn core extracted, rest schematic |
-| clock edge to valid data | at most 4 | 2.8509 | ns | ss temp=-40 | 2.7858 | 2.8509 | met on the schematic | drawn core extracted, rest schematic |
-| bitline differential at sense-enable, mean minus three sigma | at least 60 | 1124.7 | mV | ss, 3sigma of 200 samples | 1124.7 | 1139.4 | met on the schematic | drawn core extracted, rest schematic |
-| sigma of sense-enable delay, cascade replica path | no limit | 0.031989 | ns | ss, sigma of 200 samples | 0.031989 | 0.031989 | measured on the schematic (stretch) | drawn core extracted, rest schematic |
-| sigma of sense-enable delay, conventional reference | no limit | 0.048724 | ns | ss, sigma of 200 samples | 0.048724 | 0.048724 | measured on the schematic (stretch) | drawn core extracted, rest schematic |
-| mean sense-enable delay, cascade over conventional | at least 0.95, at most 1.05 | 1.0058 |  | ss, mean of 200 samples | 1.0058 | 1.0058 | met on the schematic | drawn core extracted, rest schematic |
-| power-down release to ready | at most 20 | 15.392 | ns | ss temp=-40 | 15.38 | 15.392 | met on the schematic | drawn core extracted, rest schematic |
-| bits read wrong after wake-up | at most 0 | 0 |  | ss temp=-40 | 0 | 0 | met on the schematic | drawn core extracted, rest schematic |
-| supply current, back-to-back reads of alternating data at 100 MHz | at most 0.5 | 0.2324 | mA | tt | 0.2324 | 0.2324 | met on the schematic | drawn core extracted, rest schematic |
-| power-down supply current | at most 2 | 0.020221 | uA | tt | 0.020221 | 0.020221 | met on the schematic | drawn core extracted, rest schematic |
-| model access time against the transistors | at most 10 |  | % |  |  |  | not measured | not built |
-| sequencer testbench failures | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and synthesised netlist |
-| unknown sequencer outputs after reset | at most 0 | 0 |  | tt | 0 | 0 | met | RTL and synthesised netlist |
-| sequencer worst setup slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured | RTL and synthesised netlist |
-| sequencer worst hold slack, slow and fast corners, 5 % derate | at least 0 |  | ns |  |  |  | not measured | RTL and synthesised netlist |
-| sequencer routing violations | at most 0 |  |  |  |  |  | not measured | RTL and synthesised netlist |
-| mean sense-enable delay, cascade over conventional, within 1 % | at least 0.99, at most 1.01 | 1.0058 |  | ss, mean of 200 samples | 1.0058 | 1.0058 | met on the schematic | drawn core extracted, rest schematic |
-| bitline differential at sense-enable, nominal, at every corner | at least 100 | 1116.1 | mV | fs | 1116.1 | 1368 | met on the schematic | drawn core extracted, rest schematic |
-| bitline differential at sense-enable, nominal, at 0.9 V | at least 100 | 951.47 | mV | tt vdd=0.9 | 951.47 | 951.47 | met on the schematic | drawn core extracted, rest schematic |
-| sense-enable delay, cascade over conventional, nominal, at every corner | at least 0.95, at most 1.05 | 1.0185 |  | fs | 0.99597 | 1.0185 | met on the schematic (stretch) | drawn core extracted, rest schematic |
-| wen swing outside writes, over read-to-read, write-to-idle and write-to-pd, fraction of the supply | at most 0.1 | 0.005953 |  | ff | 0.0034742 | 0.005953 | met on the schematic | drawn core extracted, rest schematic |
-| rwl_en swing outside reads, over read-to-write, write-to-idle and write-to-pd, fraction of the supply | at most 0.1 | 2.6472e-05 |  | ff | 1.5136e-05 | 2.6472e-05 | met on the schematic | drawn core extracted, rest schematic |
-| wl_en swing in idle and pd cycles after a write, fraction of the supply | at most 0.1 | 4.8669e-06 |  | fs | 1.6384e-06 | 4.8669e-06 | met on the schematic | drawn core extracted, rest schematic |
-| sae pulse width, shortest read | at least 1 | 4.819 | ns | ff | 4.819 | 4.819 | met on the schematic | drawn core extracted, rest schematic |
-| rwl1 at 50 % to sae at 50 %, sae loaded by 16 sense amplifiers (replica_core.toml) | at least 0.3, at most 1.5 | 1.041 | ns | ss | 0.385 | 1.041 | met | drawn core extracted |
+@@TABLE@@
 
-The pattern runs read all 512 bits right at tt, ss, ff, sf and fs and at 0.9 V at tt. The wake runs give 15.38 to 15.39 ns from the pd release to ready in each of the three cases (long power-down, one-edge pulse after a write, write issued at the pd edge), and 22.2 ns to the first valid dout (first_data_ns) at ss and -40 C.
+The pattern runs read all 512 bits right at tt, ss, ff, sf and fs and at 0.9 V at tt. @@WAKE_TEXT@@
 
-The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference, with their means matched within 1 % by the reference's wire load. The CI run gives sigma 32.0 ps for the cascade and 48.7 ps for the reference, a ratio of 0.657 from 200 samples, against the specification's 0.8 and the stretch bound of 0.75. `make sense-long` ran 1,000 samples of the same bench at ss with the drawn core extracted: sigma 32.7 ps for the cascade and 47.3 ps for the reference, a ratio of 0.692 with a paired-bootstrap upper 95 % bound of 0.729 (`scripts/sigma_ratio.py`, fixed seed), a mean delay ratio of 1.003, and a bitline differential at sense-enable of 1,125 mV at mean minus three sigma. With the core's schematic in place of its extraction (no wire loads on the replica nets), the same 200 seeds give a cascade sigma of 13.3 ps against 32.0 ps extracted, and 51.7 ps for the unchanged reference. The drawn wiring (5.5 fF on rbl1 and 6.6 fF on rbl2) nearly doubles the cascade's mean delay at ss, from 0.60 ns to 1.04 ns, so the schematic's cascade is not of equal mean delay and its ratio (0.26) does not stand for the design (`signoff sim signoff/sram16x16.toml sense --corner ss --schematic`).
+The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference, with their means matched within 1 % by the reference's wire load. The CI run gives sigma 32.0 ps for the cascade and 48.7 ps for the reference, a ratio of 0.656 from 200 samples, against the specification's 0.8 and the stretch bound of 0.75. `make sense-long` ran 1,000 samples of the same bench at ss on commit 4767f0d, before the sense amplifier was resized: sigma 32.7 ps for the cascade and 47.3 ps for the reference, a ratio of 0.692 with a paired-bootstrap upper 95 % bound of 0.729 (`scripts/sigma_ratio.py`, fixed seed), a mean delay ratio of 1.003, and a bitline differential at sense-enable of 1,125 mV at mean minus three sigma. The resize left the tail and reset devices, and so the load on sae, as they were, and the 200-sample sigmas of the CI runs before and after it differ by less than 0.1 % (32.0 and 48.7 ps in both). With the core's schematic in place of its extraction (no wire loads on the replica nets), the same 200 seeds gave a cascade sigma of 13.3 ps against 32.0 ps extracted, and 51.7 ps for the unchanged reference. The drawn wiring (5.5 fF on rbl1 and 6.6 fF on rbl2) nearly doubles the cascade's mean delay at ss, from 0.60 ns to 1.04 ns, so the schematic's cascade is not of equal mean delay and its ratio (0.26) does not stand for the design (`signoff sim signoff/sram16x16.toml sense --corner ss --schematic`, commit 4767f0d).
 
-signoff/pending lists the rows and parts that are not built or not met, and CI prints it. `signoff run signoff/sram16x16.toml` ends SIGNOFF OPEN: the model, the sequencer's OpenROAD flow and the last two planted faults are still to come. The list also holds the CPU time of a CI run, which is above its budget, the power-down current at ff and 125 C, and the power-up from a supply ramp at the slow corners when cold. `signoff run signoff/replica_core.toml` ends SIGNOFF PASS.
+The model agrees with the transistor read within 5.6 % (ff) to 8.4 % (ss), and is faster at every corner. Its 10^6 reads at ss gave no failure, so the read-failure rate is below 3 x 10^-6 a read (95 % upper bound), with the nominal bitline differential 131 sigma of the offset and cell-current spread above the mean offset. The sense amplifier's offset sigma is 7.7 to 8.3 mV over the five corners.
+
+signoff/pending lists what is not met, and CI prints it. @@VERDICT@@ The list holds the CPU time of a CI run, which is above its budget, the power-down current at ff and 125 C, and the power-up from a supply ramp at the slow corners when cold. @@RELEASE@@
 
 ## Setting up and running
 
