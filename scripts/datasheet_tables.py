@@ -32,6 +32,12 @@ SOURCES = {
     "layout_rules": "drawn core GDS",
 }
 
+# rows whose figure the model bench measures on transistors, not in the model
+ROW_SOURCES = {
+    "sense_offset_sigma": "transistors, sense amplifier schematic (model bench)",
+    "sense_offset_mean": "transistors, sense amplifier schematic (model bench)",
+}
+
 COLUMNS = ("Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status")
 
 
@@ -84,7 +90,8 @@ def sourced(table, rows):
         name, bench = rows[about]
         if bench not in SOURCES:
             raise TableError(f"row {name}: no source known for bench {bench}")
-        yield [about, entry["Limit"], entry["Worst"], entry["Unit"], entry["Where"], entry["Status"], SOURCES[bench]]
+        source = ROW_SOURCES.get(name, SOURCES[bench])
+        yield [about, entry["Limit"], entry["Worst"], entry["Unit"], entry["Where"], entry["Status"], source]
 
 
 def render_markdown(table, rows, label):

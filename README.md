@@ -26,17 +26,61 @@ sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2 on s
 
 ## Results
 
-The replica core (both replica bitlines, the inverter and the SAE driver) is drawn and simulated from its extracted layout in every bench that contains it: sense, pattern, read, wake, power, control, model and the core's own bench. Every other block is simulated from its schematic: leaf cells as netlisted from xschem, upper levels as hand-written SPICE with estimated wire loads, and the sequencer as synthesised kit cells, all on transistors. The read-failure rate comes from the real-number model, whose parameters the model bench measures on transistors at the same corner. signoff labels the rows of sram16x16.toml "on the schematic" because most of their cells are schematics, so the Source column says what each bench simulates. The figures are from `signoff run` on both configurations in the CI run of commit @@COMMIT@@ (2026-12-24, .ci/run on a clean clone); doc/datasheet.rst gives them with their conditions, plots and the runs outside CI.
+The replica core (both replica bitlines, the inverter and the SAE driver) is drawn and simulated from its extracted layout in every bench that contains it: sense, pattern, read, wake, power, control, model and the core's own bench. Every other block is simulated from its schematic: leaf cells as netlisted from xschem, upper levels as hand-written SPICE with estimated wire loads, and the sequencer as synthesised kit cells, all on transistors. The read-failure rate comes from the real-number model, whose parameters the model bench measures on transistors at the same corner. signoff labels the rows of sram16x16.toml "on the schematic" because most of their cells are schematics, so the Source column says what each bench simulates. The figures are from `signoff run` on both configurations in the CI run of commit f5fe19c (2026-12-24, .ci/run on a clean clone); doc/datasheet.rst gives them with their conditions, plots and the runs outside CI.
 
-@@TABLE@@
+| Row | Limit | Worst | Unit | Where | Status | Source |
+|---|---|---|---|---|---|---|
+| checkerboard and inverse, bits read wrong, typical | at most 0 | 0 |  | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
+| checkerboard and inverse, bits read wrong | at most 0 | 0 |  | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
+| checkerboard and inverse at 0.9 V, bits read wrong | at most 0 | 0 |  | tt vdd=0.9 | met on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
+| clock edge to valid data | at most 4 | 3.1946 | ns | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
+| bitline differential at sense-enable, mean minus three sigma | at least 60 | 1098.2 | mV | ss, 3sigma of 200 samples | met on the schematic | transistors, drawn core extracted, rest schematic |
+| sigma of sense-enable delay, cascade replica path | no limit | 0.031976 | ns | ss, sigma of 200 samples | measured on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
+| sigma of sense-enable delay, conventional reference | no limit | 0.048708 | ns | ss, sigma of 200 samples | measured on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
+| mean sense-enable delay, cascade over conventional | at least 0.95, at most 1.05 | 1.0057 |  | ss, mean of 200 samples | met on the schematic | transistors, drawn core extracted, rest schematic |
+| power-down release to ready | at most 20 | 15.391 | ns | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
+| bits read wrong after wake-up | at most 0 | 0 |  | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
+| supply current, back-to-back reads of alternating data at 100 MHz | at most 0.5 | 0.39548 | mA | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
+| power-down supply current | at most 2 | 0.020228 | uA | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
+| model access time against the transistors | at most 10 | 8.3858 | % | ss | met on the schematic | model against one transistor read (drawn core extracted, rest schematic) |
+| sequencer testbench failures | at most 0 | 0 |  | tt | met | RTL, synthesised netlist and model in Icarus |
+| unknown sequencer outputs after reset | at most 0 | 0 |  | tt | met | RTL, synthesised netlist and model in Icarus |
+| sequencer worst setup slack, slow and fast corners, 5 % derate | at least 0 | 1.9844 | ns | tt | met | OpenROAD layout of the sequencer, kit Liberty |
+| sequencer worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.1194 | ns | tt | met | OpenROAD layout of the sequencer, kit Liberty |
+| sequencer routing violations | at most 0 | 0 |  | tt | met | OpenROAD layout of the sequencer, kit Liberty |
+| mean sense-enable delay, cascade over conventional, within 1 % | at least 0.99, at most 1.01 | 1.0057 |  | ss, mean of 200 samples | met on the schematic | transistors, drawn core extracted, rest schematic |
+| bitline differential at sense-enable, nominal, at every corner | at least 100 | 1094.4 | mV | fs | met on the schematic | transistors, drawn core extracted, rest schematic |
+| bitline differential at sense-enable, nominal, at 0.9 V | at least 100 | 986.78 | mV | tt vdd=0.9 | met on the schematic | transistors, drawn core extracted, rest schematic |
+| sense-enable delay, cascade over conventional, nominal, at every corner | at least 0.95, at most 1.05 | 1.0186 |  | fs | met on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
+| wen swing outside writes, over read-to-read, write-to-idle and write-to-pd, fraction of the supply | at most 0.1 | 0.0059271 |  | ff | met on the schematic | transistors, drawn core extracted, rest schematic |
+| rwl_en swing outside reads, over read-to-write, write-to-idle and write-to-pd, fraction of the supply | at most 0.1 | 2.6471e-05 |  | ff | met on the schematic | transistors, drawn core extracted, rest schematic |
+| wl_en swing in idle and pd cycles after a write, fraction of the supply | at most 0.1 | 4.8686e-06 |  | fs | met on the schematic | transistors, drawn core extracted, rest schematic |
+| sae pulse width, shortest read | at least 1 | 4.8189 | ns | ff | met on the schematic | transistors, drawn core extracted, rest schematic |
+| model read-failure rate, log10 of its 95 % upper bound per read | at most -5 | -5.5229 |  | ss | met on the schematic | model, parameters from block runs (drawn core extracted, rest schematic) |
+| sense amplifier input offset sigma, 32 fixed-seed mismatch samples | at most 10 | 8.2559 | mV | ss | met on the schematic | transistors, sense amplifier schematic (model bench) |
+| sense amplifier input offset mean, 32 fixed-seed mismatch samples | at least -10, at most 10 | -0.3418 | mV | ss | met on the schematic | transistors, sense amplifier schematic (model bench) |
+| read static noise margin, butterfly, bitlines at VDD, smallest of 16 samples | at least 108 | 126.72 | mV | fs sample 9 | met on the schematic | transistors, bitcell schematic |
+| read static noise margin at 0.9 V, smallest of 16 samples | at least 90 | 150.76 | mV | tt vdd=0.9 sample 9 | met on the schematic | transistors, bitcell schematic |
+| hold static noise margin, wordline low, smallest of 16 samples | at least 216 | 383.58 | mV | fs sample 5 | met on the schematic | transistors, bitcell schematic |
+| hold static noise margin at 0.9 V, smallest of 16 samples | at least 180 | 368.29 | mV | tt vdd=0.9 sample 5 | met on the schematic | transistors, bitcell schematic |
+| write margin, bl level at which a stored 1 flips, smallest of 16 samples | at least 108 | 180.61 | mV | sf sample 4 | met on the schematic | transistors, bitcell schematic |
+| write margin at 0.9 V, smallest of 16 samples | at least 90 | 175.6 | mV | tt vdd=0.9 sample 4 | met on the schematic | transistors, bitcell schematic |
 
-The pattern runs read all 512 bits right at tt, ss, ff, sf and fs and at 0.9 V at tt. @@WAKE_TEXT@@
+signoff/replica_core.toml (kind analog), the drawn core alone:
+
+| Row | Limit | Worst | Unit | Where | Status | Source |
+|---|---|---|---|---|---|---|
+| rwl1 at 50 % to sae at 50 %, sae loaded by 16 sense amplifiers | at least 0.3, at most 1.5 | 0.38504 | ns | ff | met | transistors, drawn core extracted |
+| N+ areas outside NWell farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | tt | met | drawn core GDS |
+| spaces beside wide metal lines under the kit's wide-metal rules | at most 0 | 0 |  | tt | met | drawn core GDS |
+
+The pattern runs read all 512 bits right at tt, ss, ff, sf and fs and at 0.9 V at tt. The wake runs give 15.38 to 15.39 ns from the pd release to ready in each of the three cases (long power-down, one-edge pulse after a write, write issued at the pd edge) at both temperature ends, and 22.6 ns to the first valid dout (first_data_ns) at ss and -40 C. The read current at tt is 0.395 mA, up from 0.232 mA before the sense amplifier was resized for its offset (doc/failures.rst, "Sense amplifier offset four times its budget").
 
 The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference, with their means matched within 1 % by the reference's wire load. The CI run gives sigma 32.0 ps for the cascade and 48.7 ps for the reference, a ratio of 0.656 from 200 samples, against the specification's 0.8 and the stretch bound of 0.75. `make sense-long` ran 1,000 samples of the same bench at ss on commit 4767f0d, before the sense amplifier was resized: sigma 32.7 ps for the cascade and 47.3 ps for the reference, a ratio of 0.692 with a paired-bootstrap upper 95 % bound of 0.729 (`scripts/sigma_ratio.py`, fixed seed), a mean delay ratio of 1.003, and a bitline differential at sense-enable of 1,125 mV at mean minus three sigma. The resize left the tail and reset devices, and so the load on sae, as they were, and the 200-sample sigmas of the CI runs before and after it differ by less than 0.1 % (32.0 and 48.7 ps in both). With the core's schematic in place of its extraction (no wire loads on the replica nets), the same 200 seeds gave a cascade sigma of 13.3 ps against 32.0 ps extracted, and 51.7 ps for the unchanged reference. The drawn wiring (5.5 fF on rbl1 and 6.6 fF on rbl2) nearly doubles the cascade's mean delay at ss, from 0.60 ns to 1.04 ns, so the schematic's cascade is not of equal mean delay and its ratio (0.26) does not stand for the design (`signoff sim signoff/sram16x16.toml sense --corner ss --schematic`, commit 4767f0d).
 
 The model agrees with the transistor read within 5.6 % (ff) to 8.4 % (ss), and is faster at every corner. Its 10^6 reads at ss gave no failure, so the read-failure rate is below 3 x 10^-6 a read (95 % upper bound), with the nominal bitline differential 131 sigma of the offset and cell-current spread above the mean offset. The sense amplifier's offset sigma is 7.7 to 8.3 mV over the five corners.
 
-signoff/pending lists what is not met, and CI prints it. @@VERDICT@@ The list holds the CPU time of a CI run, which is above its budget, the power-down current at ff and 125 C, and the power-up from a supply ramp at the slow corners when cold. @@RELEASE@@
+signoff/pending lists what is not met, and CI prints it. In the CI run `signoff run` ends SIGNOFF PASS on both signoff/sram16x16.toml and signoff/replica_core.toml: every row of the specification and of the project is met and the four planted faults are caught. The list holds the CPU time of a CI run, which is above its budget, the power-down current at ff and 125 C, and the power-up from a supply ramp at the slow corners when cold. @@RELEASE@@
 
 ## Setting up and running
 
@@ -238,21 +282,24 @@ The power-up run ramps VDD and the driver supply from 0 V over 40 ns with pd hig
 
 ## CPU time
 
-The CI run of commit 4767f0d took 40 minutes of wall time on this machine's 8 cores, and .ci/run counted 196.5 CPU minutes for itself and every process that it waited for. `make crossings`, with two runs at a time, shared the machine during it. That is above the 160 CPU minutes that fit a two-core runner within the 120-minute limit of a CI run, so signoff/pending lists it (ci_cpu_time). The table gives each bench's runs as ngspice reports them at the end of each log (`python3 scripts/cpu_times.py build/signoff/sram16x16`). That count is analysis time, which a loaded machine stretches, so it adds up to more than the CPU time.
+The CI run of commit f5fe19c took 42 minutes of wall time on this machine's 8 cores, with nothing else running, and .ci/run counted 248.5 CPU minutes for itself and every process that it waited for. That is above the 180 CPU minutes that fit a two-core runner within the 120-minute limit of a CI run, and on two cores the run would take about two hours, so signoff/pending lists it (ci_cpu_time). The CI run of commit 4767f0d, before the model bench, the margins bench, the flow and the last two planted faults, counted 196.5 CPU minutes. The table gives each bench's runs as ngspice reports them at the end of each log (`python3 scripts/cpu_times.py build/signoff/sram16x16`, and the sums of the model bench's and the faults' logs).
 
 | Bench | Runs | ngspice s |
 |---|---|---|
-| pattern | tt, ss, ff, sf, fs, tt at 0.9 V | 1543, 1660, 1548, 1573, 1452, 1519 |
-| wake | ss at -40 and 125 C | 690, 637 |
-| read | ss at -40 and 125 C | 321, 304 |
-| power | tt | 360 |
-| sense | 200 samples at ss | 1599 (8.0 a sample) |
-| sense | nominal at five corners and at 0.9 V | 43 |
-| control | five corners, and five with the planted fault | 235 |
-| replica (replica_core.toml) | tt, ss, ff | 6 |
+| pattern | tt, ss, ff, sf, fs, tt at 0.9 V | 1517, 1502, 1465, 1484, 1355, 1447 |
+| wake | ss at -40 and 125 C | 756, 698 |
+| read | ss at -40 and 125 C | 305, 268 |
+| power | tt | 371 |
+| sense | 200 samples at ss | 1395 (7.0 a sample) |
+| sense | nominal at five corners and at 0.9 V | 33 |
+| model | tt, ss, ff, sf, fs (each about 140 s of it the short full-macro read) | 264, 251, 271, 249, 237 |
+| control | five corners | about 120 |
+| faults | control, sense amplifier and logic faults, each row rerun at its corners | 418 |
+| margins | 48 bitcell samples (dc sweeps) | about 55 CPU s in all |
+| flow (not ngspice) | one ORFS run and two timing sessions | about 60 CPU s |
 
-The macro has about 3,600 transistors on PSP models, and model evaluation takes over 90 % of a run (221 of 238 s in a read run at ss), so the cost follows the Newton iterations. The pattern, read and wake decks take gear steps of up to 1 ns between the clock edges, which cut about 11 % of the iterations, every stimulus starts with two pd edges instead of three, and the wake bench starts from a stored array, which removed 16 of its cycles. The trapezoidal rule with 1 ns steps cut a third of the pattern run's iterations, but stopped with "timestep too small" at tt and 0.9 V and at ff, and looser tolerances failed to converge or moved access by 1 to 3 %. doc/failures.rst ("CPU time of the full-macro benches") has every setting tried with its iterations and figures. No block, load or bench case was dropped to save time.
+The macro has about 3,600 transistors on PSP models, and model evaluation takes over 90 % of a run (221 of 238 s in a read run at ss), so the cost follows the Newton iterations. The pattern and read decks take gear steps of up to 1 ns between the clock edges and the wake deck 0.5 ns, which cut about 11 % of the iterations, every stimulus starts with two pd edges instead of three, and the wake bench starts from a stored array, which removed 16 of its cycles. The trapezoidal rule with 1 ns steps cut a third of the pattern run's iterations, but stopped with "timestep too small" at tt and 0.9 V and at ff, and looser tolerances failed to converge or moved access by 1 to 3 %. doc/failures.rst ("CPU time of the full-macro benches") has the three groups of settings tried with their iterations and figures. No block, load or bench case was dropped to save time, so the six pattern runs, which the specification's rows on the main function need at every corner and at 0.9 V, remain 60 % of the total.
 
 ## Documents
 
-doc/design_review.rst holds the reviews of the plan and of the first cut with the run that covers each finding, and doc/failures.rst the design failures met so far.
+doc/datasheet.rst is the macro's reference manual: ports, timing, operating modes, every figure with its limit, corner and source, the model and its read-failure rate, the bitcell's static margins, the power-down current by part, and the plots (doc/*.png, written by `make plots` from a run folder, and the layout image by layout/plot.py). Its table of figures, doc/results.rst, is generated from the CI run by scripts/datasheet_tables.py. doc/design_review.rst holds the reviews of the plan, of the first cut and of the model and flow, with the run that covers each finding, and doc/failures.rst the design failures met so far.
