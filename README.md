@@ -80,7 +80,7 @@ The sigma ratio is the headline figure: the spread of sense-enable delay of the 
 
 The model agrees with the transistor read within 5.6 % (ff) to 8.4 % (ss), and is faster at every corner. Its 10^6 reads at ss gave no failure, so the read-failure rate is below 3 x 10^-6 a read (95 % upper bound), with the nominal bitline differential 131 sigma of the offset and cell-current spread above the mean offset. The sense amplifier's offset sigma is 7.7 to 8.3 mV over the five corners.
 
-signoff/pending lists what is not met, and CI prints it. In the CI run `signoff run` ends SIGNOFF PASS on both signoff/sram16x16.toml and signoff/replica_core.toml: every row of the specification and of the project is met and the four planted faults are caught. The list holds the CPU time of a CI run, which is above its budget, the power-down current at ff and 125 C, and the power-up from a supply ramp at the slow corners when cold. `signoff run --release` was run on both configurations on this machine (sram16x16.toml on commit 7a4ef37, whose circuits and benches are those of f5fe19c, and replica_core.toml on commit 8e97152, whose drawn core is the same): both ended SIGNOFF PASS, with the lock compared against the locked limits file and every planted fault caught. The project's own pending rows above are outside signoff's checks, so a release still waits on them.
+signoff/pending lists what is not met, and CI prints it. In the CI run `signoff run` ends SIGNOFF PASS on both signoff/sram16x16.toml and signoff/replica_core.toml: every row of the specification and of the project is met and the four planted faults are caught. The list holds the CPU time of a CI run, which is above its budget, the power-down current at ff and 125 C, and the power-up from a supply ramp at the slow corners when cold. `signoff run --release` was run on both configurations on this machine (sram16x16.toml on commit f5fe19c, replica_core.toml on commit a4e86e2, whose circuits and benches are those of f5fe19c): both ended SIGNOFF PASS, with the lock compared against the locked limits file and every planted fault caught. The project's own pending rows above are outside signoff's checks, so a release still waits on them.
 
 ## Setting up and running
 
