@@ -127,7 +127,7 @@ A pd pulse of one edge (ON, DRAIN, WAKE) never opens the header but does clear d
 Power-up
 ~~~~~~~~
 
-pd must be 1 while VDD ramps and for two rising edges after it. The two edges take the sequencer to OFF from whatever state its flip-flops power up in, and the next edge with pd low wakes the macro. The macro contains no feedback amplifier and no self-biased block, so it has no start-up circuit to check beyond this sequence. A transistor run of the power-up (``make power-up``, VDD ramped over 40 ns) at tt reached ready 15.03 ns after the release of pd and read the written word back. At ss and sf at -40 C it stops with "timestep too small" while all 256 cells leave mid-rail together, so the power-up on transistors stands at tt, ff and fs only.
+pd must be 1 while VDD ramps and for two rising edges after it. The two edges take the sequencer to OFF from whatever state its flip-flops power up in, and the next edge with pd low wakes the macro. The macro contains no feedback amplifier and no self-biased block, so it has no start-up circuit to check beyond this sequence. A transistor run of the power-up (``make power-up`` on commit 4767f0d, before the sense amplifier resize, drawn core extracted, rest schematic, VDD ramped over 40 ns) at tt reached ready 15.03 ns after the release of pd and read the written word back. At ss and sf at -40 C it stops with "timestep too small" while all 256 cells leave mid-rail together, so the power-up on transistors stands at tt, ff and fs only.
 
 Electrical characteristics
 --------------------------
