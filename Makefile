@@ -98,7 +98,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 
 layout: $(LAYOUT)
 
-$(LAYOUT): layout/replica_core.tcl
+$(LAYOUT): layout/replica_core.tcl layout/bitcell.tcl
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/replica_core.tcl < /dev/null
 	test -s $@
