@@ -25,14 +25,48 @@ Xload vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
 .include spice/sense_row.spice
 .include spice/replica_core.spice
 
-.save v(rwl1) v(sae)
+* probes on the replica bitlines inside the core; no current flows in them
+* during the transient
+Iprobe1 0 probe1 dc 0 ac 1
+Vprobe1 probe1 xdut.rbl1 dc 0
+Iprobe2 0 probe2 dc 0 ac 1
+Vprobe2 probe2 xdut.rbl2 dc 0
+
+.save v(rwl1) v(sae) v(xdut.rbl1) v(xdut.rwl2) v(xdut.rbl2) v(probe1) v(probe2)
 .meas tran t_rwl1 when v(rwl1)='vdd/2' rise=1 td=1.2n
 .meas tran t_sae when v(sae)='vdd/2' rise=1 td=1.2n
 .meas tran sae_delay_ns param='1e9*(t_sae-t_rwl1)'
+
+* each half from its wordline at 50 % to its bitline at 50 %
+.meas tran t_rbl1 when v(xdut.rbl1)='vdd/2' fall=1 td=1.2n
+.meas tran t_rwl2 when v(xdut.rwl2)='vdd/2' rise=1 td=1.2n
+.meas tran t_rbl2 when v(xdut.rbl2)='vdd/2' fall=1 td=1.2n
+.meas tran half1_ns param='1e9*(t_rbl1-t_rwl1)'
+.meas tran half2_ns param='1e9*(t_rbl2-t_rwl2)'
+.meas tran half_ratio param='half2_ns/half1_ns'
 
 .tran 20p 3.5n uic
 
 .control
 set num_threads=1
+
+* capacitance of each replica bitline in the idle core (precharge on, rwl1 low),
+* from the imaginary part of its admittance at 1 GHz with the other probe off,
+* and over its 8 rows.
+* The batch run measures only the transient, so this runs here.
+alter iprobe2 acmag = 0
+ac lin 1 1e9 1e9
+let rbl1_ff = 1e15 * imag(1 / v(probe1)) / (2 * pi * 1e9)
+let rbl1_row_ff = rbl1_ff / 8
+echo rbl1_ff = $&rbl1_ff
+echo rbl1_row_ff = $&rbl1_row_ff
+
+alter iprobe1 acmag = 0
+alter iprobe2 acmag = 1
+ac lin 1 1e9 1e9
+let rbl2_ff = 1e15 * imag(1 / v(probe2)) / (2 * pi * 1e9)
+let rbl2_row_ff = rbl2_ff / 8
+echo rbl2_ff = $&rbl2_ff
+echo rbl2_row_ff = $&rbl2_row_ff
 .endc
 .end
