@@ -103,5 +103,10 @@ $(LAYOUT): layout/replica_core.tcl layout/bitcell.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/replica_core.tcl < /dev/null
 	test -s $@
 
+# outside CI: bitline and wordline capacitance of the drawn bitcell against the schematic array
+.PHONY: array-loads
+array-loads: netlists
+	python3 scripts/array_loads.py
+
 clean:
 	rm -rf build
