@@ -247,3 +247,9 @@ The planted fault that draws one input device at 0.15 um moved the mean offset t
 Wake run stopped after the sense amplifier resize
 -------------------------------------------------
 The first CI run after the sense amplifier was resized (commit 431d41e) stopped the wake run at ss and -40 C with "timestep too small" on vdd at 121.4 ns, between the long power-down case and the pulse case, with gear steps of up to 1 ns between the clock edges. The same deck had passed on the first sense amplifier. Three runs of the wake bench at ss and -40 C on that commit (one each, this machine) all passed: steps of up to 0.5 ns gave a wake-up of 15.391 ns and a first valid dout at 22.589 ns (825 s of analysis), steps of up to 0.2 ns gave 15.391 and 22.590 ns (840 s), and 1 ns with a tolerance of 2.5e-4 gave 15.383 and 22.574 ns (1,067 s), with no read error in any. The wake deck now takes steps of up to 0.5 ns, whose figures lie within 0.01 % of those with 0.2 ns.
+
+Replica halves unequal after the redraw
+---------------------------------------
+In the first drawn core the SAE driver's input stage sat farthest from the column, so rbl2 carried 6.66 fF of extracted wiring against 5.51 fF on rbl1, and rwl2 to rbl2 took 0.237 ns against 0.192 ns for rwl1 to rbl1 at ss. The core was redrawn with INV1 and the first driver stage beside the column, each behind an identical strap with its precharge device, and the rest of the driver packed beside the second half. The extraction then gave 4.84 fF of wiring on rbl1 and 4.85 fF on rbl2, and the core's bench gave 7.39 and 7.40 fF on the idle bitlines at ss. The halves still differ in delay: rwl1 to rbl1 takes 0.179 ns and rwl2 to rbl2 0.211 ns at ss (ratio 1.18; 1.16 at tt and 1.13 at ff). With equal loads the difference comes from the wordline edge, because rwl1 is driven by a wordline driver and rwl2 by INV1 (0.45 um pull-up), whose slow edge turns the replica cell on later after its 50 % point. No fix is made yet. A stronger INV1 needs a change of the rbl_inverter schematic and a new match of the reference.
+
+The redraw also made the cascade faster: rwl1 to sae fell from 1.042 to 1.008 ns at ss (``signoff run signoff/replica_core.toml``), and the nominal sense bench at ss gave a mean delay of the cascade over the conventional reference of 0.969 (``signoff sim`` of the sense bench at ss with no mismatch), outside the project's 1 % band, because the reference's wire load (match_load) was matched to the first drawn core. It must be matched again to the new extraction.
