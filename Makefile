@@ -37,9 +37,12 @@ check-stimulus:
 	python3 scripts/stimulus.py --out build/stimulus
 	for file in build/stimulus/*; do cmp $$file bench/$$(basename $$file); done
 
-# the main job: a write and read of the macro at typical
-write-read: netlists sequencer
-	signoff sim $(CONFIG) read --corner tt
+# the main job: a write and read of the macro at tt, 1.2 V and 27 C
+WRITE_READ := build/write_read
+
+write-read: netlists sequencer layout
+	signoff sim $(CONFIG) read --corner tt --at temp=27 --out $(WRITE_READ)
+	python3 scripts/write_read.py $(WRITE_READ)
 
 test: netlists sequencer check-stimulus pytest sequencer-bench signoff
 

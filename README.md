@@ -87,11 +87,13 @@ signoff/pending lists what is not met, and CI prints it. In the CI run `signoff 
 On a machine with the tools below, two commands build and check everything from source:
 
 ```
-make        # builds the netlists and runs the read bench of the macro at typical
+make        # builds the netlists, the sequencer and the drawn core, then writes and reads the macro at tt, 1.2 V and 27 C
 make test   # every test, then signoff run on each configuration in signoff/
 ```
 
-`.ci/run` installs the Python packages, checks that every tool is present, runs `make test` from a clean build, prints signoff/pending and prints its own CPU time.
+`make` runs the read bench once at tt, 1.2 V and 27 C into build/write_read. The bench writes 0xFFFF to word 15 and 0x0000 to word 0, reads both, then writes the inverse words and reads them again, so every bit of both words changes both ways. scripts/write_read.py then prints each read with the word expected and the word sampled on dout ahead of the next edge, the access time from the clock edge to the last dout crossing, and whether every read came back right. It exits non-zero when a read is wrong or the run left no waveform.
+
+`.ci/run` installs the Python packages, checks that every tool is present, runs `make` and then `make test` from a clean build, prints signoff/pending and prints its own CPU time.
 
 ## Tools
 
