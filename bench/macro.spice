@@ -1,9 +1,11 @@
 * macro under test with its supplies, input drivers and output loads
 
-* the macro's own supply, fed through 1 ohm, and a separate driver supply
+* the macro's own supply, fed through 1 ohm, and separate supplies for the
+* input drivers and the output loads
 Vsupply vdd_src 0 {vdd}
 Rsupply vdd_src vdd 1
 Vdriver vdrv 0 {vdd}
+Vload vload 0 {vdd}
 
 * The sequencer outputs start at OFF, but its flip-flops can settle in
 * another state, so every stimulus begins with two pd edges, which reach OFF
@@ -47,23 +49,23 @@ Xdut clk pd ce we addr0 addr1 addr2 addr3
 + ready vdd 0 sram16x16
 
 * each output drives a buffer input and 15 fF of wire
-Xload_ready load_ready ready vdrv 0 sg13g2_buf_1
-Xload_dout0 load_dout0 dout0 vdrv 0 sg13g2_buf_1
-Xload_dout1 load_dout1 dout1 vdrv 0 sg13g2_buf_1
-Xload_dout2 load_dout2 dout2 vdrv 0 sg13g2_buf_1
-Xload_dout3 load_dout3 dout3 vdrv 0 sg13g2_buf_1
-Xload_dout4 load_dout4 dout4 vdrv 0 sg13g2_buf_1
-Xload_dout5 load_dout5 dout5 vdrv 0 sg13g2_buf_1
-Xload_dout6 load_dout6 dout6 vdrv 0 sg13g2_buf_1
-Xload_dout7 load_dout7 dout7 vdrv 0 sg13g2_buf_1
-Xload_dout8 load_dout8 dout8 vdrv 0 sg13g2_buf_1
-Xload_dout9 load_dout9 dout9 vdrv 0 sg13g2_buf_1
-Xload_dout10 load_dout10 dout10 vdrv 0 sg13g2_buf_1
-Xload_dout11 load_dout11 dout11 vdrv 0 sg13g2_buf_1
-Xload_dout12 load_dout12 dout12 vdrv 0 sg13g2_buf_1
-Xload_dout13 load_dout13 dout13 vdrv 0 sg13g2_buf_1
-Xload_dout14 load_dout14 dout14 vdrv 0 sg13g2_buf_1
-Xload_dout15 load_dout15 dout15 vdrv 0 sg13g2_buf_1
+Xload_ready load_ready ready vload 0 sg13g2_buf_1
+Xload_dout0 load_dout0 dout0 vload 0 sg13g2_buf_1
+Xload_dout1 load_dout1 dout1 vload 0 sg13g2_buf_1
+Xload_dout2 load_dout2 dout2 vload 0 sg13g2_buf_1
+Xload_dout3 load_dout3 dout3 vload 0 sg13g2_buf_1
+Xload_dout4 load_dout4 dout4 vload 0 sg13g2_buf_1
+Xload_dout5 load_dout5 dout5 vload 0 sg13g2_buf_1
+Xload_dout6 load_dout6 dout6 vload 0 sg13g2_buf_1
+Xload_dout7 load_dout7 dout7 vload 0 sg13g2_buf_1
+Xload_dout8 load_dout8 dout8 vload 0 sg13g2_buf_1
+Xload_dout9 load_dout9 dout9 vload 0 sg13g2_buf_1
+Xload_dout10 load_dout10 dout10 vload 0 sg13g2_buf_1
+Xload_dout11 load_dout11 dout11 vload 0 sg13g2_buf_1
+Xload_dout12 load_dout12 dout12 vload 0 sg13g2_buf_1
+Xload_dout13 load_dout13 dout13 vload 0 sg13g2_buf_1
+Xload_dout14 load_dout14 dout14 vload 0 sg13g2_buf_1
+Xload_dout15 load_dout15 dout15 vload 0 sg13g2_buf_1
 Xwire_ready ready 0 cparasitic c=15f
 Xwire_dout0 dout0 0 cparasitic c=15f
 Xwire_dout1 dout1 0 cparasitic c=15f

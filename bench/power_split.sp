@@ -11,6 +11,7 @@ Visolation vdd vdd_isolation 0
 Vdecap vdd vdd_decap 0
 Vperiphery vddp_header vddp 0
 Vdriver vdrv 0 {vdd}
+Vload vload 0 {vdd}
 
 * starts in OFF with the array stored, as the macro bench does
 .ic v(xdut.header_on)=0 v(xdut.xseq.a)=0 v(xdut.xseq.i)=0 v(xdut.xseq.n)=0 v(xdut.xseq.pd_prev)=0
@@ -30,23 +31,23 @@ Xdut clk pd low low low low low low
 + ready vdd_array vdd_header vdd_sequencer vdd_isolation vdd_decap vddp_header vddp 0 sram16x16_split
 
 * each output drives a buffer input and 15 fF of wire
-Xload_ready load_ready ready vdrv 0 sg13g2_buf_1
-Xload_dout0 load_dout0 dout0 vdrv 0 sg13g2_buf_1
-Xload_dout1 load_dout1 dout1 vdrv 0 sg13g2_buf_1
-Xload_dout2 load_dout2 dout2 vdrv 0 sg13g2_buf_1
-Xload_dout3 load_dout3 dout3 vdrv 0 sg13g2_buf_1
-Xload_dout4 load_dout4 dout4 vdrv 0 sg13g2_buf_1
-Xload_dout5 load_dout5 dout5 vdrv 0 sg13g2_buf_1
-Xload_dout6 load_dout6 dout6 vdrv 0 sg13g2_buf_1
-Xload_dout7 load_dout7 dout7 vdrv 0 sg13g2_buf_1
-Xload_dout8 load_dout8 dout8 vdrv 0 sg13g2_buf_1
-Xload_dout9 load_dout9 dout9 vdrv 0 sg13g2_buf_1
-Xload_dout10 load_dout10 dout10 vdrv 0 sg13g2_buf_1
-Xload_dout11 load_dout11 dout11 vdrv 0 sg13g2_buf_1
-Xload_dout12 load_dout12 dout12 vdrv 0 sg13g2_buf_1
-Xload_dout13 load_dout13 dout13 vdrv 0 sg13g2_buf_1
-Xload_dout14 load_dout14 dout14 vdrv 0 sg13g2_buf_1
-Xload_dout15 load_dout15 dout15 vdrv 0 sg13g2_buf_1
+Xload_ready load_ready ready vload 0 sg13g2_buf_1
+Xload_dout0 load_dout0 dout0 vload 0 sg13g2_buf_1
+Xload_dout1 load_dout1 dout1 vload 0 sg13g2_buf_1
+Xload_dout2 load_dout2 dout2 vload 0 sg13g2_buf_1
+Xload_dout3 load_dout3 dout3 vload 0 sg13g2_buf_1
+Xload_dout4 load_dout4 dout4 vload 0 sg13g2_buf_1
+Xload_dout5 load_dout5 dout5 vload 0 sg13g2_buf_1
+Xload_dout6 load_dout6 dout6 vload 0 sg13g2_buf_1
+Xload_dout7 load_dout7 dout7 vload 0 sg13g2_buf_1
+Xload_dout8 load_dout8 dout8 vload 0 sg13g2_buf_1
+Xload_dout9 load_dout9 dout9 vload 0 sg13g2_buf_1
+Xload_dout10 load_dout10 dout10 vload 0 sg13g2_buf_1
+Xload_dout11 load_dout11 dout11 vload 0 sg13g2_buf_1
+Xload_dout12 load_dout12 dout12 vload 0 sg13g2_buf_1
+Xload_dout13 load_dout13 dout13 vload 0 sg13g2_buf_1
+Xload_dout14 load_dout14 dout14 vload 0 sg13g2_buf_1
+Xload_dout15 load_dout15 dout15 vload 0 sg13g2_buf_1
 Xwire_ready ready 0 cparasitic c=15f
 Xwire_dout0 dout0 0 cparasitic c=15f
 Xwire_dout1 dout1 0 cparasitic c=15f
@@ -74,7 +75,7 @@ Xwire_dout15 dout15 0 cparasitic c=15f
 .include build/spice/sequencer.spice
 .include build/spice/sram16x16_split.spice
 
-.save i(Vsupply) i(Varray) i(Vheader) i(Vsequencer) i(Visolation) i(Vdecap) i(Vperiphery) v(vddp)
+.save i(Vsupply) i(Vdriver) i(Varray) i(Vheader) i(Vsequencer) i(Visolation) i(Vdecap) i(Vperiphery) v(vddp)
 .tran 100p 80n
 
 * four whole cycles, after the start has settled
@@ -86,6 +87,7 @@ Xwire_dout15 dout15 0 cparasitic c=15f
 .meas tran decap_amps avg i(Vdecap) from=40n to=80n
 .meas tran periphery_amps avg i(Vperiphery) from=40n to=80n
 .meas tran vddp_volts avg v(vddp) from=40n to=80n
+.meas tran input_amps avg i(Vdriver) from=40n to=80n
 .meas tran idd_pd_ua param='-1e6*total_amps'
 .meas tran array_ua param='1e6*array_amps'
 .meas tran header_ua param='1e6*header_amps'
@@ -94,6 +96,7 @@ Xwire_dout15 dout15 0 cparasitic c=15f
 .meas tran decap_ua param='1e6*decap_amps'
 .meas tran periphery_ua param='1e6*periphery_amps'
 .meas tran vddp_mv param='1e3*vddp_volts'
+.meas tran idd_in_pd_ua param='-1e6*input_amps'
 .meas tran parts_ua param='array_ua+header_ua+sequencer_ua+isolation_ua+decap_ua'
 
 .control
