@@ -17,8 +17,9 @@ Xdrv_pd pd pd_src vdrv 0 sg13g2_buf_2
 Xdrv_ce ce ce_src vdrv 0 sg13g2_buf_2
 Xdrv_we we we_src vdrv 0 sg13g2_buf_2
 
-Xseq clk pd header_on discharge wl_clamp prst iso_n ready vdd 0 sequencer
-Xaccess clk pd ce we prst sae done clkb wl_en rwl_en pre_n rpre_n wen vddp 0 access_control
+Xseq clk pd header_on discharge wl_clamp prst iso_n ready clock_enable vdd 0 sequencer
+Xclk_gate clk_periphery clk clock_enable vdd 0 sg13g2_and2_1
+Xaccess clk_periphery pd ce we prst sae done clkb wl_en rwl_en pre_n rpre_n wen vddp 0 access_control
 
 * the address and data registers as their clock pins, 75 fF for the 20 of
 * them in a charge run at tt

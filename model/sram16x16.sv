@@ -287,7 +287,10 @@ module sram16x16 (
 
   localparam real NS_PER_S = 1.0e9;
 
-  wire header_on, discharge, wl_clamp, prst, iso_n;
+  wire header_on, discharge, wl_clamp, prst, iso_n, clock_enable;
+
+  // the periphery's registers are clocked through the gate on VDD
+  wire clk_periphery = clk & clock_enable;
 
   // always-on array, and one mismatch value per cell and sense amplifier
   logic [15:0] memory [16];
@@ -305,14 +308,15 @@ module sram16x16 (
   event        read_start;
 
   sequencer sequencer (
-    .clk       (clk),
-    .pd        (pd),
-    .header_on (header_on),
-    .discharge (discharge),
-    .wl_clamp  (wl_clamp),
-    .prst      (prst),
-    .iso_n     (iso_n),
-    .ready     (ready)
+    .clk          (clk),
+    .pd           (pd),
+    .header_on    (header_on),
+    .discharge    (discharge),
+    .wl_clamp     (wl_clamp),
+    .prst         (prst),
+    .iso_n        (iso_n),
+    .ready        (ready),
+    .clock_enable (clock_enable)
   );
 
   initial begin
@@ -341,7 +345,7 @@ module sram16x16 (
 
   // input registers: ce is gated by pd, and prst holds the access registers
   // clear until the sequencer is ON
-  always @(posedge clk) begin
+  always @(posedge clk_periphery) begin
     if (ce === 1'b1 && pd === 1'b0 && prst === 1'b0) begin
       if (!loaded) begin
         $display("model error at %0.3f ns: access before the parameters were loaded", $realtime);

@@ -6,7 +6,8 @@ module sequencer (
   output logic wl_clamp,
   output logic prst,
   output logic iso_n,
-  output logic ready
+  output logic ready,
+  output logic clock_enable
 );
 
   // state codes {a, i, h}
@@ -58,6 +59,17 @@ module sequencer (
       n <= a;
 
   assign on = a & n;
+
+  // periphery clock enable, for an AND gate outside on VDD. It changes only
+  // at a falling edge, while clk is low, so the gate never cuts a pulse: it
+  // rises at the falling edge in WAKE, ahead of the first access, and falls
+  // at the falling edge in DRAIN. The header's fall clears it on any entry
+  // to OFF, because gclk has no falling edge there.
+  always_ff @(negedge gclk or negedge h)
+    if (!h)
+      clock_enable <= 1'b0;
+    else
+      clock_enable <= a;
 
   // outputs
   assign header_on = h;

@@ -22,7 +22,7 @@ NAME = "sram16x16_split"
 PARTS = (
     ("VDD_ARRAY", r"xarray|xreplica"),
     ("VDD_HEADER", r"xheader"),
-    ("VDD_SEQUENCER", r"xseq"),
+    ("VDD_SEQUENCER", r"xseq|xclk_gate"),
     ("VDD_ISOLATION", r"xiso\d+"),
     ("VDD_DECAP", r"xdecap_vdd"),
 )

@@ -4,7 +4,13 @@
 + ready VDD VSS
 
 * always-on domain
-Xseq clk pd header_on discharge wl_clamp prst iso_n ready VDD VSS sequencer
+Xseq clk pd header_on discharge wl_clamp prst iso_n ready clock_enable VDD VSS sequencer
+
+* The periphery clock is gated on VDD, so that no clock edge reaches the
+* collapsed VDDP in OFF, where the running clock pumped the inputs' charge
+* through the clock buffer into the VDDP pull-down. clock_enable changes
+* only while clk is low.
+Xclk_gate clk_periphery clk clock_enable VDD VSS sg13g2_and2_1
 Xheader VDD VDDP header_on discharge VSS header
 
 * decoupling on both supplies, kit MIM capacitors over the array
@@ -12,7 +18,7 @@ Xdecap_vdd VDD VSS cap_cmim w=25u l=25u
 Xdecap_vddp VDDP VSS cap_cmim w=20u l=20u
 
 * access registers and pulse generation
-Xaccess clk pd ce we prst sae done clkb wl_en rwl_en pre_n rpre_n wen VDDP VSS access_control
+Xaccess clk_periphery pd ce we prst sae done clkb wl_en rwl_en pre_n rpre_n wen VDDP VSS access_control
 
 * address registers
 Xreg_a0 a0 a0n clkb addr0 VDDP VDDP VSS sg13g2_dfrbp_1

@@ -12,7 +12,7 @@ Vclk clk 0 PULSE(0 1.2 4.975n 50p 50p 4.95n 10n)
 * release 0.5 ns after the third edge, then a pulse that spans only the edge at 55 ns
 Vpd pd 0 PWL(0 0 1n 1.2 25.475n 1.2 25.525n 0 51.975n 0 52.025n 1.2 55.475n 1.2 55.525n 0)
 
-Xdut clk pd header_on discharge wl_clamp prst iso_n ready vdd vss sequencer
+Xdut clk pd header_on discharge wl_clamp prst iso_n ready clock_enable vdd vss sequencer
 
 Cheader header_on 0 5f
 Cdischarge discharge 0 5f

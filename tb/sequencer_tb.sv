@@ -13,7 +13,10 @@ module sequencer_tb;
 
   logic clk = 1'b0;
   logic pd  = 1'b1;
-  wire  header_on, discharge, wl_clamp, prst, iso_n, ready;
+  wire  header_on, discharge, wl_clamp, prst, iso_n, ready, clock_enable;
+
+  // the periphery clock gate on VDD
+  wire  clk_periphery = clk & clock_enable;
 
   int failures       = 0;
   int reset_unknowns = 0;
@@ -21,6 +24,7 @@ module sequencer_tb;
   bit watch_header = 1'b0;
   bit watch_iso    = 1'b0;
   bit watch_gclk   = 1'b0;
+  bit watch_gate   = 1'b0;
 
   realtime ready_rise = -1.0;
   realtime iso_fall   = -1.0;
@@ -29,14 +33,15 @@ module sequencer_tb;
   logic [5:0] sampled;
 
   sequencer dut (
-    .clk       (clk),
-    .pd        (pd),
-    .header_on (header_on),
-    .discharge (discharge),
-    .wl_clamp  (wl_clamp),
-    .prst      (prst),
-    .iso_n     (iso_n),
-    .ready     (ready)
+    .clk          (clk),
+    .pd           (pd),
+    .header_on    (header_on),
+    .discharge    (discharge),
+    .wl_clamp     (wl_clamp),
+    .prst         (prst),
+    .iso_n        (iso_n),
+    .ready        (ready),
+    .clock_enable (clock_enable)
   );
 
   always #(PERIOD / 2) clk = ~clk;
@@ -71,6 +76,19 @@ module sequencer_tb;
     if (watch_gclk)
       fail($sformatf("gclk moved to %b while stopped in OFF", dut.gclk));
 
+  // periphery clock gate, from the first known state on
+  always @(clock_enable)
+    if (watch_gate && clk !== 1'b0)
+      fail($sformatf("clock_enable went to %b while clk was high", clock_enable));
+
+  always @(posedge clk_periphery)
+    if (watch_gate && header_on !== 1'b1)
+      fail("a clock edge reached the periphery with the header off");
+
+  always @(posedge clk)
+    if (watch_gate && ready === 1'b1 && clock_enable !== 1'b1)
+      fail("a clock edge with ready high did not reach the periphery");
+
   // wait for the falling edge that ends WAKE and check that ready rose exactly there
   task automatic expect_ready_at_falling_edge(input string label);
     ready_rise = -1.0;
@@ -101,6 +119,9 @@ module sequencer_tb;
       if ($isunknown(sampled[bit_index]))
         reset_unknowns++;
     check("OFF after two edges with pd high", OUT_OFF);
+    if (clock_enable !== 1'b0)
+      fail($sformatf("clock_enable is %b in OFF", clock_enable));
+    watch_gate = 1'b1;
 
     // clock stays stopped in OFF
     watch_gclk = 1'b1;
