@@ -247,3 +247,13 @@ The planted fault that draws one input device at 0.15 um moved the mean offset t
 Wake run stopped after the sense amplifier resize
 -------------------------------------------------
 The first CI run after the sense amplifier was resized (commit 431d41e) stopped the wake run at ss and -40 C with "timestep too small" on vdd at 121.4 ns, between the long power-down case and the pulse case, with gear steps of up to 1 ns between the clock edges. The same deck had passed on the first sense amplifier. Three runs of the wake bench at ss and -40 C on that commit (one each, this machine) all passed: steps of up to 0.5 ns gave a wake-up of 15.391 ns and a first valid dout at 22.589 ns (825 s of analysis), steps of up to 0.2 ns gave 15.391 and 22.590 ns (840 s), and 1 ns with a tolerance of 2.5e-4 gave 15.383 and 22.574 ns (1,067 s), with no read error in any. The wake deck now takes steps of up to 0.5 ns, whose figures lie within 0.01 % of those with 0.2 ns.
+
+Main command on a clean clone
+-----------------------------
+On a clean clone with an empty home folder, ``make`` stopped at once. Its target built the netlists and the sequencer but not the drawn core, so ``signoff sim`` of the read bench found no build/layout/replica_core.gds. It would also have run the read at -40 and 125 C, the temperatures of the access row, in place of one read at typical. The main target now builds the drawn core too, runs the read bench once at tt, 1.2 V and 27 C and prints each read, the access time and whether every word read back right (scripts/write_read.py). .ci/run calls ``make`` on its clean clone before ``make test``, so a broken main command fails CI.
+
+VDDP current of the power-down split at the start of the bench
+--------------------------------------------------------------
+The split bench gave -0.877 uA from the periphery into the header's VDDP pin at tt over 40 to 80 ns, 36 times its VDD total of 0.024 uA, and this current had been read as charge that the running clock pumps from the input drivers into VDDP. A copy of the deck that also wrote VDDP showed otherwise (``signoff sim`` of the power_split bench of crossings/crossings.toml at tt, commit 074cafe). The operating point had left the sequencer's flip-flops out of OFF, as in "First access after a wake at the first edge", so the header opened at the start and VDDP reached 1.198 V by 2 ns. The first edge closed it, and the window then caught the tail of the periphery's discharge through the VDDP pull-down, which fell to 0.425, 0.279 and 0.207 uA in the next three 40 ns windows. The same circuit with ammeters on the input pins and on the supply pins of the clock buffer solved its operating point in OFF. It kept VDDP within 1.8 mV of VSS and gave -0.5 nA from the periphery, and no input pin averaged more than 3 nA.
+
+The power bench now prints the current that the input drivers' supply delivers in power-down (idd_in_pd_ua), with the output loads on a supply of their own, and that figure does not depend on how VDDP starts. Most of it is the clock driver charging its own and the clk pin's capacitance every cycle. The periphery clock is now gated on VDD by an AND gate whose enable, a sequencer output, changes only at falling edges, so that no edge reaches the collapsed domain in OFF. At tt idd_in_pd_ua went from 3.146 to 3.016 uA and idd_pd_ua from 0.0202 to 0.0175 uA (power bench, before and after the gate). The split bench still starts from whatever state its operating point gives, so its VDDP column is not a figure of the design.

@@ -148,14 +148,14 @@ Leaf cells are xschem schematics in xschem/, with the reason for each size besid
 | replica_core | spice/replica_core.spice, layout/replica_core.tcl | two 8-row replica bitlines, one replica cell and seven dummies each, every cell the array bitcell holding a hardwired 0 (qb at VDD) so that its own pull-down carries the replica current, a precharge device on each, the inverter and the SAE driver; drawn and simulated extracted |
 | replica_conventional | spice/replica_conventional.spice | the 16-row reference of the sense bench, with the fixed loads of both halves and a wire load (match_load) that matches its mean delay; its wires are plain capacitors, because the extracted core's do not follow the cap corner either |
 | decoder | spice/decoder.spice | 2-to-4 predecoders from kit gates and 16 wordline drivers |
-| access_control | spice/sram16x16.spice | periphery clock buffer, ce gated by pd, the access decoded ahead of three kit flip-flops (act, rd, wr), and the control |
+| access_control | spice/sram16x16.spice | periphery clock buffer (fed by the clock gate on VDD), ce gated by pd, the access decoded ahead of three kit flip-flops (act, rd, wr), and the control |
 | sequencer | rtl/sequencer.sv | power-down state machine, synthesised to kit cells (build/spice/sequencer.spice is generated from the Yosys netlist by scripts/sequencer_spice.py) |
 | sram16x16 | spice/sram16x16.spice | top level with kit flip-flops as address and data registers, output isolation and the blocks above |
 | model | model/sram16x16.sv | real-number model of the read path, with the sequencer's RTL inside, run by Icarus (model/run_model.sh) |
 
 A read starts at the rising edge, when the registered rd and act rise. The control raises wl_en and rwl_en straight from them, and the replica wordline rwl1 is driven through the same gates as a wordline. A pulse after every falling edge clears the three access registers, as prst does in power-down, so at a rising edge they can only rise and no delayed clock races the access of the previous cycle. sae stays high until the replica bitlines are precharged after the falling edge, the wordline falls as soon as sae rises, and the bitlines are precharged again once the far sense amplifier reports done. A write raises wen with the wordline, and both fall when the registers are cleared after the falling edge.
 
-The sequencer samples pd at the rising edge. ON goes to DRAIN on a sampled pd, DRAIN goes to OFF on a second one or back to WAKE, OFF opens the header, and WAKE closes the header and becomes ON at the next falling edge, when the clamps and prst are released. iso_n is low in OFF and in WAKE. ready is ON and not pd. In OFF with pd high the sequencer clock is held by an OR gate, so a running clock costs one gate input.
+The sequencer samples pd at the rising edge. ON goes to DRAIN on a sampled pd, DRAIN goes to OFF on a second one or back to WAKE, OFF opens the header, and WAKE closes the header and becomes ON at the next falling edge, when the clamps and prst are released. iso_n is low in OFF and in WAKE. ready is ON and not pd. In OFF with pd high the sequencer clock is held by an OR gate, so a running clock costs one gate input. The periphery's clock passes an AND gate on VDD, enabled by the sequencer's clock_enable, which changes only at falling edges. It rises at the falling edge in WAKE and falls at the falling edge in DRAIN, so the periphery sees every edge from the first access after ready to the edge that enters DRAIN, and none in OFF.
 
 The macro holds no feedback amplifier and no self-biased block, so it has no stability or start-up row. The power-up run (`make power-up`, below) is its start-up evidence.
 
