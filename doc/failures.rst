@@ -253,3 +253,13 @@ Replica halves unequal after the redraw
 In the first drawn core the SAE driver's input stage sat farthest from the column, so rbl2 carried 6.66 fF of extracted wiring against 5.51 fF on rbl1, and rwl2 to rbl2 took 0.237 ns against 0.192 ns for rwl1 to rbl1 at ss. The core was redrawn with INV1 and the first driver stage beside the column, each behind an identical strap with its precharge device, and the rest of the driver packed beside the second half. The extraction then gave 4.84 fF of wiring on rbl1 and 4.85 fF on rbl2, and the core's bench gave 7.39 and 7.40 fF on the idle bitlines at ss. The halves still differ in delay: rwl1 to rbl1 takes 0.179 ns and rwl2 to rbl2 0.211 ns at ss (ratio 1.18; 1.16 at tt and 1.13 at ff). With equal loads the difference comes from the wordline edge, because rwl1 is driven by a wordline driver and rwl2 by INV1 (0.45 um pull-up), whose slow edge turns the replica cell on later after its 50 % point. No fix is made yet. A stronger INV1 needs a change of the rbl_inverter schematic and a new match of the reference.
 
 The redraw also made the cascade faster: rwl1 to sae fell from 1.042 to 1.008 ns at ss (``signoff run signoff/replica_core.toml``), and the nominal sense bench at ss gave a mean delay of the cascade over the conventional reference of 0.969 (``signoff sim`` of the sense bench at ss with no mismatch), outside the project's 1 % band, because the reference's wire load (match_load) was matched to the first drawn core. It must be matched again to the new extraction.
+
+Main command on a clean clone
+-----------------------------
+On a clean clone with an empty home folder, ``make`` stopped at once. Its target built the netlists and the sequencer but not the drawn core, so ``signoff sim`` of the read bench found no build/layout/replica_core.gds. It would also have run the read at -40 and 125 C, the temperatures of the access row, in place of one read at typical. The main target now builds the drawn core too, runs the read bench once at tt, 1.2 V and 27 C and prints each read, the access time and whether every word read back right (scripts/write_read.py). .ci/run calls ``make`` on its clean clone before ``make test``, so a broken main command fails CI.
+
+VDDP current of the power-down split at the start of the bench
+--------------------------------------------------------------
+The split bench gave -0.877 uA from the periphery into the header's VDDP pin at tt over 40 to 80 ns, 36 times its VDD total of 0.024 uA, and this current had been read as charge that the running clock pumps from the input drivers into VDDP. A copy of the deck that also wrote VDDP showed otherwise (``signoff sim`` of the power_split bench of crossings/crossings.toml at tt, commit 074cafe). The operating point had left the sequencer's flip-flops out of OFF, as in "First access after a wake at the first edge", so the header opened at the start and VDDP reached 1.198 V by 2 ns. The first edge closed it, and the window then caught the tail of the periphery's discharge through the VDDP pull-down, which fell to 0.425, 0.279 and 0.207 uA in the next three 40 ns windows. The same circuit with ammeters on the input pins and on the supply pins of the clock buffer solved its operating point in OFF. It kept VDDP within 1.8 mV of VSS and gave -0.5 nA from the periphery, and no input pin averaged more than 3 nA.
+
+The power bench now prints the current that the input drivers' supply delivers in power-down (idd_in_pd_ua), with the output loads on a supply of their own, and that figure does not depend on how VDDP starts. Most of it is the clock driver charging its own and the clk pin's capacitance every cycle. The periphery clock is now gated on VDD by an AND gate whose enable, a sequencer output, changes only at falling edges, so that no edge reaches the collapsed domain in OFF. At tt idd_in_pd_ua went from 3.146 to 3.016 uA and idd_pd_ua from 0.0202 to 0.0175 uA (power bench, before and after the gate). The split bench still starts from whatever state its operating point gives, so its VDDP column is not a figure of the design.
