@@ -36,7 +36,8 @@ Xwire_low2 low2 0 cparasitic c=4f
 Xwire_low3 low3 0 cparasitic c=4f
 Xwire_wl_en wl_en 0 cparasitic c=4f
 Xwl0 wl0 low0 vddp wl_clamp vddp 0 wl_driver
-Xwire_wl0 wl0 0 cparasitic c=13f
+* word 0's 16 cells (7.8 fF of gates) and wire of spice/array.spice (14 fF)
+Xwire_wl0 wl0 0 cparasitic c=22f
 
 * rwl_en and rpre_n drive the replica wordline gate, driver and core
 Xrwl_gate rwl_low rwl_en vddp vddp vddp 0 sg13g2_and3_1

@@ -31,16 +31,16 @@ Xcolumn1 bl1 blb1 wl0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n 0 0 vdd vddp 0 column
 Xsense bl0 blb0 bl1 blb1 vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
 + sae rst_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done vddp 0 sense_row
 
-* gates of the 14 columns left out, and the wordline wire
-Xwire_wl0 wl0 0 cparasitic c=12f
+* gates of the 14 columns left out (6.8 fF) and the wordline wire of spice/array.spice (14 fF)
+Xwire_wl0 wl0 0 cparasitic c=21f
 
 * the reference drives an equal row of sense amplifiers
 Xref_load vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
 + sae_ref rst_n ref_q0 ref_q1 ref_q2 ref_q3 ref_q4 ref_q5 ref_q6 ref_q7 ref_q8 ref_q9 ref_q10 ref_q11 ref_q12 ref_q13 ref_q14 ref_q15 ref_done vddp 0 sense_row
 
-* word 0 holds 0 in column 0 and 1 in column 1. The run starts from these
-* states with no operating point, which fails to converge in some mismatch
-* samples, and every other node settles before the precharge is released.
+* Word 0 holds 0 in column 0 and 1 in column 1. The run starts from the
+* operating point with these states held, so the bitlines start at VDD as
+* after a precharge that has settled.
 .ic v(xcolumn0.q0)=0 v(xcolumn0.qb0)=1.0
 .ic v(xcolumn0.q1)=1.0 v(xcolumn0.qb1)=0
 .ic v(xcolumn0.q2)=0 v(xcolumn0.qb2)=1.0
@@ -91,11 +91,13 @@ Xref_load vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp 
 .meas tran low1 find v(blb1) when v(sae)='vdd/2' rise=1 td=1.2n
 .meas tran dv1 param='high1-low1'
 .meas tran dv_mv param='1000*min(dv0,dv1)'
+* the same differential as a share of the supply, held from above
+.meas tran dv_of_supply param='min(dv0,dv1)/vdd'
 .meas tran sae_cascade_ns param='1e9*(t_sae-t_rwl1)'
 .meas tran sae_conventional_ns param='1e9*(t_sae_ref-t_rwl1_ref)'
 .meas tran sae_delay_ratio param='sae_cascade_ns/sae_conventional_ns'
 
-.tran 20p 3.6n uic
+.tran 20p 3.6n
 
 .control
 set num_threads=1

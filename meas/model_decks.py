@@ -53,7 +53,7 @@ Xgate_wl wl_low enable vddp vddp vddp 0 sg13g2_and3_1
 Xdrv_wl wl0 wl_low vddp 0 vddp 0 wl_driver
 Xgate_rwl rwl_low enable vddp vddp vddp 0 sg13g2_and3_1
 Xdrv_rwl rwl1 rwl_low vddp 0 vddp 0 wl_driver
-Xwire_wl0 wl0 0 cparasitic c=12f
+Xwire_wl0 wl0 0 cparasitic c=21f
 
 Xreplica rwl1 pre_n sae vdd vddp 0 replica_core
 
@@ -109,7 +109,7 @@ Vwl wl_src 0 PWL(0 0 1.0n 0 1.1n {vdd})
     # one wordline buffer for every 16 cells, as a row has
     for group in range((count + 15) // 16):
         lines.append(f"Xdrv_wl{group} wl{group} wl_src vdrv 0 sg13g2_buf_4")
-        lines.append(f"Xwire_wl{group} wl{group} 0 cparasitic c=5f")
+        lines.append(f"Xwire_wl{group} wl{group} 0 cparasitic c=14f")
     # the bitline sources serve as ammeters
     for index in range(count):
         lines.append(f"Vbl{index} bl{index} 0 {{vdd}}")

@@ -23,23 +23,25 @@ Xsense bl0 blb0 bl1 blb1 bl2 blb2 bl3 blb3 bl4 blb4 bl5 blb5 bl6 blb6 bl7 blb7
 + bl8 blb8 bl9 blb9 bl10 blb10 bl11 blb11 bl12 blb12 bl13 blb13 bl14 blb14 bl15 blb15
 + sae rst_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done VDDP VSS sense_row
 
-* wordline wire, about 30 um of Metal1 each
-Xwire_wl0 wl0 VSS cparasitic c=5f
-Xwire_wl1 wl1 VSS cparasitic c=5f
-Xwire_wl2 wl2 VSS cparasitic c=5f
-Xwire_wl3 wl3 VSS cparasitic c=5f
-Xwire_wl4 wl4 VSS cparasitic c=5f
-Xwire_wl5 wl5 VSS cparasitic c=5f
-Xwire_wl6 wl6 VSS cparasitic c=5f
-Xwire_wl7 wl7 VSS cparasitic c=5f
-Xwire_wl8 wl8 VSS cparasitic c=5f
-Xwire_wl9 wl9 VSS cparasitic c=5f
-Xwire_wl10 wl10 VSS cparasitic c=5f
-Xwire_wl11 wl11 VSS cparasitic c=5f
-Xwire_wl12 wl12 VSS cparasitic c=5f
-Xwire_wl13 wl13 VSS cparasitic c=5f
-Xwire_wl14 wl14 VSS cparasitic c=5f
-Xwire_wl15 wl15 VSS cparasitic c=5f
+* Wordline wire, 16 drawn cells (60 um), with the drawn cell's coupling to
+* the gates: 14 fF brings the row to the extracted drawn row's 1.36 fF a cell
+* (make array-loads, tt)
+Xwire_wl0 wl0 VSS cparasitic c=14f
+Xwire_wl1 wl1 VSS cparasitic c=14f
+Xwire_wl2 wl2 VSS cparasitic c=14f
+Xwire_wl3 wl3 VSS cparasitic c=14f
+Xwire_wl4 wl4 VSS cparasitic c=14f
+Xwire_wl5 wl5 VSS cparasitic c=14f
+Xwire_wl6 wl6 VSS cparasitic c=14f
+Xwire_wl7 wl7 VSS cparasitic c=14f
+Xwire_wl8 wl8 VSS cparasitic c=14f
+Xwire_wl9 wl9 VSS cparasitic c=14f
+Xwire_wl10 wl10 VSS cparasitic c=14f
+Xwire_wl11 wl11 VSS cparasitic c=14f
+Xwire_wl12 wl12 VSS cparasitic c=14f
+Xwire_wl13 wl13 VSS cparasitic c=14f
+Xwire_wl14 wl14 VSS cparasitic c=14f
+Xwire_wl15 wl15 VSS cparasitic c=14f
 
 * precharge and write enables across the 16 columns
 Xwire_pre pre_n VSS cparasitic c=8f

@@ -23,7 +23,9 @@ Xc13 bl blb wl13 q13 qb13 VDD VSS bitcell
 Xc14 bl blb wl14 q14 qb14 VDD VSS bitcell
 Xc15 bl blb wl15 q15 qb15 VDD VSS bitcell
 
-* bitline wire, about 40 um of Metal2
-Xwire_bl bl VSS cparasitic c=6f
-Xwire_blb blb VSS cparasitic c=6f
+* Bitline wire, 16 drawn rows (52 um of Metal2), with what the drawn cell
+* adds to the pass-gate drain over these junctions: 8.9 fF brings the column to
+* the extracted drawn column's 0.73 fF a row (make array-loads, tt)
+Xwire_bl bl VSS cparasitic c=8.9f
+Xwire_blb blb VSS cparasitic c=8.9f
 .ends
