@@ -7,10 +7,10 @@ proc setting {name default} {
 }
 
 # replica cells a half, at rows 1 to k of each half
-set replica_cells [setting REPLICA_CELLS 1]
+set replica_cells [setting REPLICA_CELLS 6]
 
 # INV1, then the SAE driver stages from rbl2 to sae: P width, P fingers, N width, N fingers
-set stages [setting REPLICA_STAGES {{0.45 1 0.15 1} {0.45 1 0.15 1} {0.6 1 0.3 1} {1.5 1 0.75 1} {4.0 2 2.0 1} {10.0 4 5.0 2}}]
+set stages [setting REPLICA_STAGES {{1.2 2 0.3 1} {1.2 2 0.3 1} {1.6 2 3.2 4} {16.0 8 2.0 2}}]
 set precharge_width [setting REPLICA_PRECHARGE 0.5]
 
 proc fail {message} {

@@ -1,13 +1,13 @@
-.subckt replica_conventional rwl1 rpre_n sae VDD VDDP VSS match_load=9.68f
+.subckt replica_conventional rwl1 rpre_n sae VDD VDDP VSS match_load=25.108f
 
-* one replica cell on rwl1, fifteen dummies, each a hardwired 0 as in the
+* six replica cells on rwl1, ten dummies, each a hardwired 0 as in the
 * cascade
 Xr_0 rbl VDD rwl1 q_r_0 VDD VDD VSS bitcell
-Xd_1 rbl VDD VSS q_d_1 VDD VDD VSS bitcell
-Xd_2 rbl VDD VSS q_d_2 VDD VDD VSS bitcell
-Xd_3 rbl VDD VSS q_d_3 VDD VDD VSS bitcell
-Xd_4 rbl VDD VSS q_d_4 VDD VDD VSS bitcell
-Xd_5 rbl VDD VSS q_d_5 VDD VDD VSS bitcell
+Xr_1 rbl VDD rwl1 q_r_1 VDD VDD VSS bitcell
+Xr_2 rbl VDD rwl1 q_r_2 VDD VDD VSS bitcell
+Xr_3 rbl VDD rwl1 q_r_3 VDD VDD VSS bitcell
+Xr_4 rbl VDD rwl1 q_r_4 VDD VDD VSS bitcell
+Xr_5 rbl VDD rwl1 q_r_5 VDD VDD VSS bitcell
 Xd_6 rbl VDD VSS q_d_6 VDD VDD VSS bitcell
 Xd_7 rbl VDD VSS q_d_7 VDD VDD VSS bitcell
 Xd_8 rbl VDD VSS q_d_8 VDD VDD VSS bitcell

@@ -20,26 +20,26 @@ N 20 80 40 80 {lab=out}
 N -20 80 -40 80 {lab=in}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=P
 l=0.13u
-w=0.45u
-ng=1
+w=1.2u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 -50 0 0 {name=l1 sig_type=std_logic lab=VDDP}
-T {0.45 um pull-up, trips early
-on the falling replica bitline} 160 -20 0 0 0.2 0.2 {}
+T {pull-up four times the pull-down, so it
+trips high on the falling replica bitline} 160 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=N
 l=0.13u
-w=0.15u
+w=0.3u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 210 0 0 {name=l2 sig_type=std_logic lab=VSS}
-T {total gate 0.6 um, within 15 %
-of the 8-row bitline load} 160 140 0 0 0.2 0.2 {}
+T {pulls rwl2 down only between
+reads, so kept small} 160 140 0 0 0.2 0.2 {}
 C {lab_pin.sym} 40 80 0 1 {name=l3 sig_type=std_logic lab=out}
 C {lab_pin.sym} -40 80 0 0 {name=l4 sig_type=std_logic lab=in}
 C {ipin.sym} -300 -150 0 0 {name=p1 lab=in}
