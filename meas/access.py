@@ -20,7 +20,7 @@ def clock_edge(wave, clock_rises, near, where):
     return float(nearest)
 
 
-def measure(wave_path, reads_path):
+def measure(wave_path, reads_path, column=None):
     wave = waves.read(wave_path)
     rows = waves.read_table(reads_path, ("edge_ns", "data", "previous"))
     threshold = wave.threshold()
@@ -68,15 +68,36 @@ def measure(wave_path, reads_path):
         if value is None:
             change = "0 to 1" if name == "access_rise_ns" else "1 to 0"
             raise MeasError(f"{reads_path}: no bit goes {change} in any read, so {name} is undefined")
-    return list(worst.items())
+    figures = list(worst.items())
+    if column is not None:
+        figures += differential_at_sae(wave, clock_rises, rows, reads_path, column)
+    return figures
+
+
+def differential_at_sae(wave, clock_rises, rows, reads_path, column):
+    """Bitline differential of one column where sae first rises through vdd/2 in each read."""
+    bitline, complement = f"xdut.xarray.bl{column}", f"xdut.xarray.blb{column}"
+    threshold = wave.threshold()
+    differentials = []
+    for number, row in rows:
+        where = f"{reads_path}:{number}"
+        edge = clock_edge(wave, clock_rises, waves.parse_time_ns(reads_path, number, row["edge_ns"]), where)
+        later = clock_rises[clock_rises > edge]
+        until = float(later[0]) if later.size else wave.end
+        fires = wave.crossings("xdut.sae", threshold, "rising", after=edge, until=until)
+        if fires.size == 0:
+            raise MeasError(f"{where}: sae never rises after the clk edge at {edge * 1e9:g} ns")
+        differentials.append(abs(wave.value(bitline, fires[0]) - wave.value(complement, fires[0])))
+    return [("dv_at_sae_mv", 1e3 * min(differentials)), ("dv_at_sae_max_mv", 1e3 * max(differentials))]
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="meas.access", description="Time clk edge to valid dout for reads.")
     parser.add_argument("--wave", required=True, help="ngspice wrdata file")
     parser.add_argument("--reads", required=True, help="CSV with edge_ns,data,previous")
+    parser.add_argument("--column", type=int, help="also the bitline differential of this column at sae")
     arguments = parser.parse_args(argv)
-    return measure(arguments.wave, arguments.reads)
+    return measure(arguments.wave, arguments.reads, arguments.column)
 
 
 if __name__ == "__main__":

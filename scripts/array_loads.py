@@ -6,8 +6,10 @@ settings of the replica core's sign-off extraction), and probes bl and wl of the
 cells and of the schematic (16 bitcells with the kit's junction areas and the
 cparasitic of spice/column.spice and spice/array.spice) by the imaginary part of
 their admittance at 1 GHz, at tt, 1.2 V and 27 C. Prints the capacitance a row
-of bl, a cell of wl, and the cparasitic values that match the schematic to the
-extraction. Exits 1 when a tool fails or a figure is missing.
+of bl, also of the whole bitline with its precharge, write driver and sense
+amplifier (to set beside the replica bench's figure), a cell of wl, and the
+cparasitic values that match the schematic to the extraction. Exits 1 when a
+tool fails or a figure is missing.
 """
 
 import argparse
@@ -150,6 +152,9 @@ def main():
                       f"X1 bl vdd {wordlines} vdd 0 0 vdd vdd 0 column\n" + states, "bl")
     bl_periphery = probe(folder, "bl_periphery", includes + supplies + f"Vprobe bl 0 dc {VDD} ac 1\n"
                          "X1 bl vdd vdd vdd precharge\nX2 bl vdd 0 0 vdd 0 write_driver\n", "bl")
+    sense_amp = ROOT / "build" / "xschem" / "sense_amp.spice"
+    bl_sense = probe(folder, "bl_sense", f".include {sense_amp}\n{supplies}Vprobe bl 0 dc {VDD} ac 1\n"
+                     "X1 bl vdd 0 vdd q done vdd 0 sense_amp\n", "bl")
     wire_bl = float(re.search(r"Xwire_bl bl VSS cparasitic c=([0-9.]+)f", (ROOT / "spice" / "column.spice").read_text()).group(1))
 
     # wordline of the drawn row: bitlines at VDD
@@ -168,6 +173,7 @@ def main():
         "bl_row_drawn_ff": bl_drawn / ROWS,
         "bl_row_schematic_ff": bl_schematic / ROWS,
         "bl_row_schematic_cells_ff": (bl_schematic - wire_bl) / ROWS,
+        "bl_row_whole_ff": (bl_column + bl_sense) / ROWS,
         "wl_cell_drawn_ff": wl_drawn / ROWS,
         "wl_cell_schematic_ff": wl_schematic / ROWS,
         "wl_cell_schematic_cells_ff": wl_cells / ROWS,

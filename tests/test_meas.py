@@ -52,6 +52,37 @@ def clock(t, first_rise_ns=5.0, period_ns=10.0, vdd=VDD):
     return digital(t, 0, changes, vdd)
 
 
+def sensed_bench(tmp_path, fires, slopes, column=3):
+    """Bitline bl<column> of each read falls from vdd at its slope (V/ns) from the edge; sae rises at edge + fire."""
+    def extra(t):
+        bitline = np.full_like(t, VDD)
+        sae_changes = []
+        for (edge, _, _), fire, slope in zip(ACCESS_ROWS, fires, slopes):
+            if fire is not None:
+                sae_changes += [(edge + fire, 1), (edge + fire + 2, 0)]
+            after = (t > edge * 1e-9) & (t <= (edge + 5) * 1e-9)
+            bitline[after] = VDD - slope * (t[after] * 1e9 - edge)
+        return {"xdut.sae": digital(t, 0, sae_changes), f"xdut.xarray.bl{column}": bitline,
+                f"xdut.xarray.blb{column}": np.full_like(t, VDD)}
+    return access_bench(tmp_path, ACCESS_ROWS, {}, extra=extra)
+
+
+@pytest.mark.parametrize("slopes, low, high", [((0.5, 0.8), 250.0, 400.0), ((0.8, 0.5), 250.0, 400.0)],
+                         ids=["first_smaller", "last_smaller"])
+def test_access_differential_at_sae(tmp_path, slopes, low, high):
+    wave, table = sensed_bench(tmp_path, (0.5, 0.5), slopes)
+    values = figures(run("access", "--wave", wave, "--reads", table, "--column", 3))
+    assert values["dv_at_sae_mv"] == pytest.approx(low, abs=5)
+    assert values["dv_at_sae_max_mv"] == pytest.approx(high, abs=5)
+
+
+def test_access_differential_needs_sae_and_column(tmp_path):
+    wave, table = sensed_bench(tmp_path, (0.5, None), (0.5, 0.5))
+    assert_fails(run("access", "--wave", wave, "--reads", table, "--column", 3))
+    wave, table = sensed_bench(tmp_path, (0.5, 0.5), (0.5, 0.5))
+    assert_fails(run("access", "--wave", wave, "--reads", table, "--column", 4))
+
+
 def word_nets(t, initial, changes):
     """Changes map a bit to its list of (time_ns, level)."""
     return {f"dout{index}": digital(t, (initial >> index) & 1, changes.get(index, ())) for index in range(BITS)}
@@ -61,7 +92,7 @@ def write_wave(path, t, nets, style="v({})"):
     names = ["time"] + [style.format(name) for name in nets]
     data = np.column_stack([t] + list(nets.values()))
     with open(path, "w") as handle:
-        handle.write(" " + "".join(f"{name:<16}" for name in names) + "\n")
+        handle.write(" " + "".join(f"{name:<15} " for name in names) + "\n")
         np.savetxt(handle, data, fmt="% .8e", delimiter=" ")
     return path
 
@@ -220,7 +251,7 @@ def test_pattern_rejects_bad_reads(tmp_path, reads):
 
 # access
 
-def access_bench(tmp_path, rows, delays, period_ns=10.0, stop_ns=40.0):
+def access_bench(tmp_path, rows, delays, period_ns=10.0, stop_ns=40.0, extra=None):
     """Rows are (edge_ns, previous, data), delays map (row, bit) to ns or to a list of (ns, level)."""
     t = timebase(stop_ns)
     changes = {}
@@ -232,6 +263,8 @@ def access_bench(tmp_path, rows, delays, period_ns=10.0, stop_ns=40.0):
                 changes.setdefault(index, []).extend((edge + when, level) for when, level in events)
     nets = {"clk": clock(t, 5, period_ns), "vdd": digital(t, 1)}
     nets.update(word_nets(t, rows[0][1], changes))
+    if extra:
+        nets.update(extra(t))
     wave = write_wave(tmp_path / "access.txt", t, nets)
     table = write_table(
         tmp_path / "reads.csv",
