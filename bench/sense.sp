@@ -5,13 +5,13 @@ Vvdd vdd 0 {vdd}
 Vvddp vddp 0 {vdd}
 Vdriver vdrv 0 {vdd}
 
-* precharge released at 1 ns, wordlines started at 1.2 ns
-Vpre pre_src 0 PWL(0 0 1.0n 0 1.1n {vdd})
+* precharge released at 0.6 ns, wordlines started at 0.8 ns
+Vpre pre_src 0 PWL(0 0 0.6n 0 0.7n {vdd})
 Xdrv_pre pre_n pre_src vdrv 0 sg13g2_buf_4
 * the output latches are cleared before the read
-Vrst rst_src 0 PWL(0 0 0.5n 0 0.6n {vdd})
+Vrst rst_src 0 PWL(0 0 0.1n 0 0.2n {vdd})
 Xdrv_rst rst_n rst_src vdrv 0 sg13g2_buf_4
-Ven en_src 0 PWL(0 0 1.2n 0 1.3n {vdd})
+Ven en_src 0 PWL(0 0 0.8n 0 0.9n {vdd})
 Xdrv_en enable en_src vdrv 0 sg13g2_buf_4
 
 * word 0, the cascade's rwl1 and the reference's rwl1 through matched gates
@@ -80,15 +80,15 @@ Xref_load vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp 
 .include spice/replica_conventional.spice
 
 
-.meas tran t_rwl1 when v(rwl1)='vdd/2' rise=1 td=1.2n
-.meas tran t_sae when v(sae)='vdd/2' rise=1 td=1.2n
-.meas tran t_rwl1_ref when v(rwl1_ref)='vdd/2' rise=1 td=1.2n
-.meas tran t_sae_ref when v(sae_ref)='vdd/2' rise=1 td=1.2n
-.meas tran high0 find v(blb0) when v(sae)='vdd/2' rise=1 td=1.2n
-.meas tran low0 find v(bl0) when v(sae)='vdd/2' rise=1 td=1.2n
+.meas tran t_rwl1 when v(rwl1)='vdd/2' rise=1 td=0.8n
+.meas tran t_sae when v(sae)='vdd/2' rise=1 td=0.8n
+.meas tran t_rwl1_ref when v(rwl1_ref)='vdd/2' rise=1 td=0.8n
+.meas tran t_sae_ref when v(sae_ref)='vdd/2' rise=1 td=0.8n
+.meas tran high0 find v(blb0) when v(sae)='vdd/2' rise=1 td=0.8n
+.meas tran low0 find v(bl0) when v(sae)='vdd/2' rise=1 td=0.8n
 .meas tran dv0 param='high0-low0'
-.meas tran high1 find v(bl1) when v(sae)='vdd/2' rise=1 td=1.2n
-.meas tran low1 find v(blb1) when v(sae)='vdd/2' rise=1 td=1.2n
+.meas tran high1 find v(bl1) when v(sae)='vdd/2' rise=1 td=0.8n
+.meas tran low1 find v(blb1) when v(sae)='vdd/2' rise=1 td=0.8n
 .meas tran dv1 param='high1-low1'
 .meas tran dv_mv param='1000*min(dv0,dv1)'
 * the same differential as a share of the supply, held from above
@@ -97,7 +97,7 @@ Xref_load vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp 
 .meas tran sae_conventional_ns param='1e9*(t_sae_ref-t_rwl1_ref)'
 .meas tran sae_delay_ratio param='sae_cascade_ns/sae_conventional_ns'
 
-.tran 20p 3.6n
+.tran 20p 2.8n
 
 .control
 set num_threads=1
