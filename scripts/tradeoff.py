@@ -213,6 +213,7 @@ def row(name):
 
 
 def main():
+    global POINTS
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = parser.add_subparsers(dest="command", required=True)
     make = sub.add_parser("build")
@@ -225,7 +226,10 @@ def main():
     simulate_point.add_argument("name")
     table = sub.add_parser("table")
     table.add_argument("names", nargs="+")
+    parser.add_argument("--points", type=pathlib.Path, help="folder of the design points (build/tradeoff)")
     arguments = parser.parse_args()
+    if arguments.points:
+        POINTS = arguments.points
 
     if arguments.command == "build":
         if len(arguments.driver) % 2 == 0:
