@@ -40,77 +40,76 @@ Xwl0 wl0 low0 vddp wl_clamp vddp 0 wl_driver
 Xwire_wl0 wl0 0 cparasitic c=22f
 
 * rwl_en and rpre_n drive the replica wordline gate, driver and core
-Xrwl_gate rwl_low rwl_en vddp vddp vddp 0 sg13g2_and3_1
-Xrwl_driver rwl1 rwl_low vddp wl_clamp vddp 0 wl_driver
+Xrwl rwl1 rwl_en wl_clamp vddp 0 replica_wordline
 Xreplica rwl1 rpre_n sae vdd vddp 0 replica_core
 
 * pre_n and wen drive the precharge and write driver of 16 columns, whose
-* data inputs hold the bits of 0x5555. Each bitline carries 6 fF of wire
-* and 5 fF for the drains of 16 cells.
+* data inputs hold the bits of 0x5555. Each bitline carries the 8.9 fF of
+* wire of spice/column.spice and 2.8 fF for the drains of 16 cells.
 Xpre0 bl0 blb0 pre_n vddp precharge
 Xwrite0 bl0 blb0 vddp wen vddp 0 write_driver
-Xwire_bl0 bl0 0 cparasitic c=11f
-Xwire_blb0 blb0 0 cparasitic c=11f
+Xwire_bl0 bl0 0 cparasitic c=12f
+Xwire_blb0 blb0 0 cparasitic c=12f
 Xpre1 bl1 blb1 pre_n vddp precharge
 Xwrite1 bl1 blb1 0 wen vddp 0 write_driver
-Xwire_bl1 bl1 0 cparasitic c=11f
-Xwire_blb1 blb1 0 cparasitic c=11f
+Xwire_bl1 bl1 0 cparasitic c=12f
+Xwire_blb1 blb1 0 cparasitic c=12f
 Xpre2 bl2 blb2 pre_n vddp precharge
 Xwrite2 bl2 blb2 vddp wen vddp 0 write_driver
-Xwire_bl2 bl2 0 cparasitic c=11f
-Xwire_blb2 blb2 0 cparasitic c=11f
+Xwire_bl2 bl2 0 cparasitic c=12f
+Xwire_blb2 blb2 0 cparasitic c=12f
 Xpre3 bl3 blb3 pre_n vddp precharge
 Xwrite3 bl3 blb3 0 wen vddp 0 write_driver
-Xwire_bl3 bl3 0 cparasitic c=11f
-Xwire_blb3 blb3 0 cparasitic c=11f
+Xwire_bl3 bl3 0 cparasitic c=12f
+Xwire_blb3 blb3 0 cparasitic c=12f
 Xpre4 bl4 blb4 pre_n vddp precharge
 Xwrite4 bl4 blb4 vddp wen vddp 0 write_driver
-Xwire_bl4 bl4 0 cparasitic c=11f
-Xwire_blb4 blb4 0 cparasitic c=11f
+Xwire_bl4 bl4 0 cparasitic c=12f
+Xwire_blb4 blb4 0 cparasitic c=12f
 Xpre5 bl5 blb5 pre_n vddp precharge
 Xwrite5 bl5 blb5 0 wen vddp 0 write_driver
-Xwire_bl5 bl5 0 cparasitic c=11f
-Xwire_blb5 blb5 0 cparasitic c=11f
+Xwire_bl5 bl5 0 cparasitic c=12f
+Xwire_blb5 blb5 0 cparasitic c=12f
 Xpre6 bl6 blb6 pre_n vddp precharge
 Xwrite6 bl6 blb6 vddp wen vddp 0 write_driver
-Xwire_bl6 bl6 0 cparasitic c=11f
-Xwire_blb6 blb6 0 cparasitic c=11f
+Xwire_bl6 bl6 0 cparasitic c=12f
+Xwire_blb6 blb6 0 cparasitic c=12f
 Xpre7 bl7 blb7 pre_n vddp precharge
 Xwrite7 bl7 blb7 0 wen vddp 0 write_driver
-Xwire_bl7 bl7 0 cparasitic c=11f
-Xwire_blb7 blb7 0 cparasitic c=11f
+Xwire_bl7 bl7 0 cparasitic c=12f
+Xwire_blb7 blb7 0 cparasitic c=12f
 Xpre8 bl8 blb8 pre_n vddp precharge
 Xwrite8 bl8 blb8 vddp wen vddp 0 write_driver
-Xwire_bl8 bl8 0 cparasitic c=11f
-Xwire_blb8 blb8 0 cparasitic c=11f
+Xwire_bl8 bl8 0 cparasitic c=12f
+Xwire_blb8 blb8 0 cparasitic c=12f
 Xpre9 bl9 blb9 pre_n vddp precharge
 Xwrite9 bl9 blb9 0 wen vddp 0 write_driver
-Xwire_bl9 bl9 0 cparasitic c=11f
-Xwire_blb9 blb9 0 cparasitic c=11f
+Xwire_bl9 bl9 0 cparasitic c=12f
+Xwire_blb9 blb9 0 cparasitic c=12f
 Xpre10 bl10 blb10 pre_n vddp precharge
 Xwrite10 bl10 blb10 vddp wen vddp 0 write_driver
-Xwire_bl10 bl10 0 cparasitic c=11f
-Xwire_blb10 blb10 0 cparasitic c=11f
+Xwire_bl10 bl10 0 cparasitic c=12f
+Xwire_blb10 blb10 0 cparasitic c=12f
 Xpre11 bl11 blb11 pre_n vddp precharge
 Xwrite11 bl11 blb11 0 wen vddp 0 write_driver
-Xwire_bl11 bl11 0 cparasitic c=11f
-Xwire_blb11 blb11 0 cparasitic c=11f
+Xwire_bl11 bl11 0 cparasitic c=12f
+Xwire_blb11 blb11 0 cparasitic c=12f
 Xpre12 bl12 blb12 pre_n vddp precharge
 Xwrite12 bl12 blb12 vddp wen vddp 0 write_driver
-Xwire_bl12 bl12 0 cparasitic c=11f
-Xwire_blb12 blb12 0 cparasitic c=11f
+Xwire_bl12 bl12 0 cparasitic c=12f
+Xwire_blb12 blb12 0 cparasitic c=12f
 Xpre13 bl13 blb13 pre_n vddp precharge
 Xwrite13 bl13 blb13 0 wen vddp 0 write_driver
-Xwire_bl13 bl13 0 cparasitic c=11f
-Xwire_blb13 blb13 0 cparasitic c=11f
+Xwire_bl13 bl13 0 cparasitic c=12f
+Xwire_blb13 blb13 0 cparasitic c=12f
 Xpre14 bl14 blb14 pre_n vddp precharge
 Xwrite14 bl14 blb14 vddp wen vddp 0 write_driver
-Xwire_bl14 bl14 0 cparasitic c=11f
-Xwire_blb14 blb14 0 cparasitic c=11f
+Xwire_bl14 bl14 0 cparasitic c=12f
+Xwire_blb14 blb14 0 cparasitic c=12f
 Xpre15 bl15 blb15 pre_n vddp precharge
 Xwrite15 bl15 blb15 0 wen vddp 0 write_driver
-Xwire_bl15 bl15 0 cparasitic c=11f
-Xwire_blb15 blb15 0 cparasitic c=11f
+Xwire_bl15 bl15 0 cparasitic c=12f
+Xwire_blb15 blb15 0 cparasitic c=12f
 Xwire_pre pre_n 0 cparasitic c=8f
 Xwire_wen wen 0 cparasitic c=8f
 
@@ -124,6 +123,7 @@ Xwire_sae sae 0 cparasitic c=10f
 Xwire_iso iso_n 0 cparasitic c=8f
 
 .include spice/sram16x16.spice
+.include spice/replica_wordline.spice
 .include spice/replica_core.spice
 .include build/spice/sequencer.spice
 

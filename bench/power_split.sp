@@ -68,6 +68,7 @@ Xwire_dout15 dout15 0 cparasitic c=15f
 
 .include spice/sram16x16.spice
 .include spice/decoder.spice
+.include spice/replica_wordline.spice
 .include spice/array.spice
 .include spice/column.spice
 .include spice/sense_row.spice

@@ -12,15 +12,20 @@ Xdrv_pre pre_n pre_src vdrv 0 sg13g2_buf_4
 Vrst rst_src 0 PWL(0 0 0.1n 0 0.2n {vdd})
 Xdrv_rst rst_n rst_src vdrv 0 sg13g2_buf_4
 Ven en_src 0 PWL(0 0 0.8n 0 0.9n {vdd})
-Xdrv_en enable en_src vdrv 0 sg13g2_buf_4
 
-* word 0, the cascade's rwl1 and the reference's rwl1 through matched gates
-Xgate_wl wl_low enable vddp vddp vddp 0 sg13g2_and3_1
-Xdrv_wl wl0 wl_low vddp 0 vddp 0 wl_driver
-Xgate_rwl rwl_low enable vddp vddp vddp 0 sg13g2_and3_1
-Xdrv_rwl rwl1 rwl_low vddp 0 vddp 0 wl_driver
-Xgate_ref ref_low enable vddp vddp vddp 0 sg13g2_and3_1
-Xdrv_ref rwl1_ref ref_low vddp 0 vddp 0 wl_driver
+* wl_en, rwl_en and the reference's rwl_en, each from its own buffer, as
+* wl_en and rwl_en come from their own gates in the macro
+Xdrv_wl_en wl_en en_src vdrv 0 sg13g2_buf_4
+Xdrv_rwl_en rwl_en en_src vdrv 0 sg13g2_buf_4
+Xdrv_ref_en ref_en en_src vdrv 0 sg13g2_buf_4
+
+* word 0 through the decoder, the cascade's rwl1 and the reference's rwl1
+* through the replica wordline path, as in the macro
+Xdecoder 0 vddp 0 vddp 0 vddp 0 vddp wl_en 0
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 decoder
+Xwire_wl_en wl_en 0 cparasitic c=4f
+Xrwl rwl1 rwl_en 0 vddp 0 replica_wordline
+Xrwl_ref rwl1_ref ref_en 0 vddp 0 replica_wordline
 
 Xreplica rwl1 pre_n sae vdd vddp 0 replica_core
 Xreference rwl1_ref pre_n sae_ref vdd vddp 0 replica_conventional
@@ -42,7 +47,7 @@ Xref_load vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp 
 * operating point with these states held, so the bitlines start at VDD as
 * after a precharge that has settled. The operating point failed in some
 * mismatch samples without the guesses below.
-.nodeset v(pre_n)=0 v(rst_n)=0 v(enable)=0 v(sae)=0 v(sae_ref)=0 v(rwl1)=0 v(rwl1_ref)=0 v(wl0)=0
+.nodeset v(pre_n)=0 v(rst_n)=0 v(wl_en)=0 v(rwl_en)=0 v(ref_en)=0 v(sae)=0 v(sae_ref)=0 v(rwl1)=0 v(rwl1_ref)=0 v(wl0)=0
 .nodeset v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd}
 .ic v(xcolumn0.q0)=0 v(xcolumn0.qb0)=1.0
 .ic v(xcolumn0.q1)=1.0 v(xcolumn0.qb1)=0
@@ -78,6 +83,8 @@ Xref_load vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp 
 .ic v(xcolumn1.q15)=0 v(xcolumn1.qb15)=1.0
 
 .include spice/column.spice
+.include spice/decoder.spice
+.include spice/replica_wordline.spice
 .include spice/sense_row.spice
 .include spice/replica_core.spice
 .include spice/replica_conventional.spice

@@ -206,7 +206,8 @@ class Run:
         names = ("t_rwl1", "rbl1_slope", "rbl2_slope", "t_inv1", "t_driver", "t_sense", "t_out", "bl_slope",
                  "t_rwl1_to_sae", "dv_at_sae")
         text = self.ngspice("read_path", model_decks.read_path(inv1_trip, driver_trip), "tran 20p 4n uic",
-                            extra=["spice/column.spice", "spice/sense_row.spice"], saves=model_decks.READ_PATH_SAVES)
+                            extra=["spice/column.spice", "spice/sense_row.spice", "spice/decoder.spice", "spice/replica_wordline.spice"],
+                            saves=model_decks.READ_PATH_SAVES)
         return figures(text, names, "read_path.log")
 
     def cell_currents(self, header, name, count):

@@ -46,13 +46,14 @@ Xdrv_pre pre_n pre_src vdrv 0 sg13g2_buf_4
 Vrst rst_src 0 PWL(0 0 0.5n 0 0.6n {{vdd}})
 Xdrv_rst rst_n rst_src vdrv 0 sg13g2_buf_4
 Ven en_src 0 PWL(0 0 1.2n 0 1.3n {{vdd}})
-Xdrv_en enable en_src vdrv 0 sg13g2_buf_4
+Xdrv_wl_en wl_en en_src vdrv 0 sg13g2_buf_4
+Xdrv_rwl_en rwl_en en_src vdrv 0 sg13g2_buf_4
 
-* word 0 and rwl1 through matched gates
-Xgate_wl wl_low enable vddp vddp vddp 0 sg13g2_and3_1
-Xdrv_wl wl0 wl_low vddp 0 vddp 0 wl_driver
-Xgate_rwl rwl_low enable vddp vddp vddp 0 sg13g2_and3_1
-Xdrv_rwl rwl1 rwl_low vddp 0 vddp 0 wl_driver
+* word 0 through the decoder and rwl1 through the replica wordline path
+Xdecoder 0 vddp 0 vddp 0 vddp 0 vddp wl_en 0
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 decoder
+Xwire_wl_en wl_en 0 cparasitic c=4f
+Xrwl rwl1 rwl_en 0 vddp 0 replica_wordline
 Xwire_wl0 wl0 0 cparasitic c=21f
 
 Xreplica rwl1 pre_n sae vdd vddp 0 replica_core

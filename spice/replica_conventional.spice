@@ -1,4 +1,4 @@
-.subckt replica_conventional rwl1 rpre_n sae VDD VDDP VSS match_load=25.108f
+.subckt replica_conventional rwl1 rpre_n sae VDD VDDP VSS match_load=24.488f
 
 * six replica cells on rwl1, ten dummies, each a hardwired 0 as in the
 * cascade

@@ -49,9 +49,8 @@ Xdecoder a0 a0n a1 a1n a2 a2n a3 a3n wl_en wl_clamp
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 VDDP VSS decoder
 Xwire_wl_en wl_en VSS cparasitic c=4f
 
-* the replica wordline goes through the same gates as a wordline
-Xrwl_gate rwl_low rwl_en VDDP VDDP VDDP VSS sg13g2_and3_1
-Xrwl_driver rwl1 rwl_low VDDP wl_clamp VDDP VSS wl_driver
+* the replica wordline goes through the same gates and loads as a wordline
+Xrwl rwl1 rwl_en wl_clamp VDDP VSS replica_wordline
 Xreplica rwl1 rpre_n sae VDD VDDP VSS replica_core
 
 Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15

@@ -48,8 +48,8 @@ N 320 270 340 270 {lab=sae_n}
 C {lab_pin.sym} 320 270 0 0 {name=l14 sig_type=std_logic lab=sae_n}
 N 460 250 480 250 {lab=wl_en}
 C {lab_pin.sym} 480 250 0 1 {name=l15 sig_type=std_logic lab=wl_en}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 400 450 0 0 {name=Xrwl VDD=VDDP VSS=VSS prefix=sg13g2_ }
-T {and2_1, one replica row, reads only} 350 500 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_and2_2.sym} 400 450 0 0 {name=Xrwl VDD=VDDP VSS=VSS prefix=sg13g2_ }
+T {and2_2 as for wl_en, whose fan-out\nthe replica wordline path copies; reads only} 350 500 0 0 0.2 0.2 {}
 N 320 430 340 430 {lab=rd}
 C {lab_pin.sym} 320 430 0 0 {name=l16 sig_type=std_logic lab=rd}
 N 320 470 340 470 {lab=sae_n}
