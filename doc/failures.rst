@@ -263,3 +263,19 @@ VDDP current of the power-down split at the start of the bench
 The split bench gave -0.877 uA from the periphery into the header's VDDP pin at tt over 40 to 80 ns, 36 times its VDD total of 0.024 uA, and this current had been read as charge that the running clock pumps from the input drivers into VDDP. A copy of the deck that also wrote VDDP showed otherwise (``signoff sim`` of the power_split bench of crossings/crossings.toml at tt, commit 074cafe). The operating point had left the sequencer's flip-flops out of OFF, as in "First access after a wake at the first edge", so the header opened at the start and VDDP reached 1.198 V by 2 ns. The first edge closed it, and the window then caught the tail of the periphery's discharge through the VDDP pull-down, which fell to 0.425, 0.279 and 0.207 uA in the next three 40 ns windows. The same circuit with ammeters on the input pins and on the supply pins of the clock buffer solved its operating point in OFF. It kept VDDP within 1.8 mV of VSS and gave -0.5 nA from the periphery, and no input pin averaged more than 3 nA.
 
 The power bench now prints the current that the input drivers' supply delivers in power-down (idd_in_pd_ua), with the output loads on a supply of their own, and that figure does not depend on how VDDP starts. Most of it is the clock driver charging its own and the clk pin's capacitance every cycle. The periphery clock is now gated on VDD by an AND gate whose enable, a sequencer output, changes only at falling edges, so that no edge reaches the collapsed domain in OFF. At tt idd_in_pd_ua went from 3.146 to 3.016 uA and idd_pd_ua from 0.0202 to 0.0175 uA (power bench, before and after the gate). The split bench still starts from whatever state its operating point gives, so its VDDP column is not a figure of the design.
+
+Sense-enable at the whole bitline swing
+---------------------------------------
+With one replica cell a half, a 0.45 um INV1 pull-up and a five-stage SAE driver, rwl1 to sae took 1.008 ns at ss, 1.08 V and -40 C, of which the driver alone took about 0.46 ns, while a read cell brings the array bitline to a 100 mV differential within 0.1 ns of its wordline. The bitline was therefore fully discharged at sae at every corner (1,046 mV at ss and 1,252 mV at ff on the array loads of the drawn cell), and the replica path timed gate delays rather than cells. Design points were built as copies of the project with the core redrawn at each point (scripts/tradeoff.py), and the smallest nominal differential that kept the sigma ratio under 0.75 came from six replica cells a half, an INV1 of 1.2 um over 0.3 um that trips high on the falling replica bitline, and a three-stage driver skewed for the rising sae. The table of points is in the README. The reference now carries the same six replica cells, as the specification's reference does, and a match_load of its own.
+
+Replica wordline ahead of the wordline
+--------------------------------------
+After the replica path was shortened, the read bench at ss and -40 C gave a bitline differential at sae of 228 to 246 mV on column 15, while the sense bench gave 467 mV at the same corner. In the macro, wl15 crossed half the supply 0.20 ns after rwl1 (1.472 against 1.271 ns after the clock edge). wl_en drives four low predecode gates, each low predecode line four wordline drivers, and each wordline 16 cells and 14 fF of wire, while rwl_en drove one gate, that gate one driver, and rwl1 six replica cells and the core's wiring. The sense bench had hidden this by driving word 0 and rwl1 through one gate and one driver each. With a 1 ns replica path the 0.2 ns had cost nothing visible. The replica wordline path (spice/replica_wordline.spice) now carries the loads of a decoded wordline: rwl_en comes from an and2_2 as wl_en does, with three dummy predecode gates and 4 fF, its predecode line has three dummy wordline drivers and 4 fF, and rwl1 carries 17 fF so that its load equals an array wordline's. The sense and model decks drive word 0 through the decoder. In the sense bench wl0 now crosses half the supply 10 ps before rwl1 (36 ps after it before), and the nominal differential at ss rose from 467 to 578 mV, 0.535 of the supply.
+
+Operating point of the sense bench in a mismatch sample
+-------------------------------------------------------
+Once the sense bench started from an operating point instead of initial conditions, one of 200 mismatch samples at ss stopped at two design points of the trade-off (sample 25 with two replica cells a half, sample 48 with three): gmin and source stepping failed and the transient operating point ended in "timestep too small" on pre_n. The bench now gives ngspice guesses for the control nets (low) and the bitlines (at the supply) with .nodeset. The same samples then converged, and the nominal figures at ss were unchanged in every printed digit (dv_mv 467.08, sae_delay_ratio 1.0014, one run each before and after). Because the operating point leaves nothing to settle, the read now starts 0.4 ns earlier and the run ends at 2.8 ns in place of 3.6 ns, which also left every printed figure at ss and at 0.9 V unchanged. At ss and 0.9 V, outside the rows, sae now fires after 2.8 ns, so that case gives no figure.
+
+Read run stopped at one design point
+------------------------------------
+The read bench at ss and -40 C stopped at 4.23 ns with "timestep too small" on vdd for the design point with four replica cells a half and the three-stage driver, while the points with two, three and six cells finished. It was not traced, since the chosen point is another. The trade-off table says that the run stopped.

@@ -187,10 +187,12 @@ def row(name):
     dv = sample_values(samples, "dv_mv")
     nominal = figures(samples / "ss" / "run.log")
     fast = figures(runs / "ff" / "spec" / "sense" / "ff" / "run.log")
-    read = list((runs / "read_ss" / "spec" / "read").glob("*/run.log"))
+    read = list((runs / "read_ss" / "spec" / "read").glob("*/post.log"))
     power = list((runs / "power_tt" / "spec" / "power").glob("*/run.log"))
-    if len(cascade) < 200 or not read or not power:
+    if len(cascade) < 200 or not power or not (runs / "read_ss" / "spec" / "read").is_dir():
         sys.exit(f"tradeoff: {name}: runs incomplete")
+    # a read run that stopped leaves no post.log, and the table says so
+    access = round(figures(read[0])["access_ns"], 3) if read else "stopped"
     sigma_cascade = statistics.pstdev(cascade)
     sigma_reference = statistics.pstdev(reference)
     return {
@@ -207,7 +209,7 @@ def row(name):
         "sigma_conventional_ps": round(1e3 * sigma_reference, 2),
         "sigma_ratio": round(sigma_cascade / sigma_reference, 3),
         "mean_ratio": round(statistics.mean(cascade) / statistics.mean(reference), 4),
-        "access_ss_cold_ns": round(figures(read[0]).get("access_ns", float("nan")), 3),
+        "access_ss_cold_ns": access,
         "read_current_tt_ma": round(figures(power[0]).get("idd_read_ma", float("nan")), 4),
     }
 
