@@ -220,8 +220,14 @@ class Run:
         q_names = tuple(f"q_volts{index}" for index in range(len(dv)))
         done_names = tuple(f"done_volts{index}" for index in range(len(dv)))
         # the run ends just after the sample, since a measure at its very last point fails
+        column = self.folder / "column_held.spice"
+        if not column.exists():
+            try:
+                column.write_text(model_decks.held_column((ROOT / "spice" / "column.spice").read_text()))
+            except ValueError as error:
+                raise MeasError(f"spice/column.spice: {error}") from error
         text = self.ngspice(name, model_decks.sense_offsets(dv, SENSE_SAMPLE_NS),
-                            f"tran 20p {SENSE_SAMPLE_NS + 0.05:g}n", header=header,
+                            f"tran 20p {SENSE_SAMPLE_NS + 0.05:g}n", header=header, extra=[column],
                             saves=[f"v(q{index})" for index in range(len(dv))]
                             + [f"v(done{index})" for index in range(len(dv))])
         values = figures(text, q_names + done_names, f"{name}.log")

@@ -1,3 +1,5 @@
+import re
+
 STDCELLS = "{pdk_root}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 
@@ -119,28 +121,69 @@ Vwl wl_src 0 PWL(0 0 1.0n 0 1.1n {vdd})
     return "\n".join(lines) + "\n"
 
 
+def held_column(text):
+    """The array column of spice/column.spice with each cell's storage nodes on its own supply pins."""
+    # The bitline sees a cell only through its off pass gates, so a held cell
+    # loads it as a stored one. Cells left bistable need an initial condition
+    # each, which makes the operating point of a deck of 32 columns about ten
+    # times slower.
+    match = re.search(r"^\.subckt\s+column\s.*?^\.ends\b", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise ValueError("no .subckt column in the column netlist")
+    lines = []
+    cells = 0
+    for line in match.group(0).splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            line = " ".join([words[0], "column_held"] + words[2:])
+        elif words and words[-1].lower() == "bitcell":
+            if len(words) != 9:
+                raise ValueError(f"bitcell instance with {len(words) - 2} pins: {line}")
+            vdd, vss = words[6], words[7]
+            words[4:6] = [vdd, vss] if cells % 2 else [vss, vdd]
+            line = " ".join(words)
+            cells += 1
+        lines.append(line)
+    if not cells:
+        raise ValueError("no bitcell in the column")
+    return "\n".join(lines) + "\n"
+
+
 def sense_offsets(offsets_v, sample_ns):
     lines = ["""
+Vvdd vdd 0 {vdd}
 Vvddp vddp 0 {vdd}
 Vdriver vdrv 0 {vdd}
 Vrst rst_src 0 PWL(0 0 0.1n 0 0.2n {vdd})
 Xdrv_rst rst_n rst_src vdrv 0 sg13g2_buf_4
 Vsae sae_src 0 PWL(0 0 0.5n 0 0.6n {vdd})
+Vset set_src 0 PWL(0 0 0.25n 0 0.35n {vdd})
+Xdrv_set set set_src vdrv 0 sg13g2_buf_4
+Xdrv_set_n set_n set_src vdrv 0 sg13g2_inv_4
 """]
     for group in range((len(offsets_v) + 15) // 16):
         lines.append(f"Xdrv_sae{group} sae{group} sae_src vdrv 0 sg13g2_buf_4")
         lines.append(f"Xwire_sae{group} sae{group} 0 cparasitic c=10f")
-    # the higher input stays at vdd and the other is lowered by the differential,
+
+    # the higher input starts at vdd and the other is lowered by the differential,
     # as on a precharged bitline pair when sae rises
     for index, dv in enumerate(offsets_v):
         lines.append(f"Vbl{index} bl_src{index} 0 {{vdd-({max(-dv, 0.0):.6e})}}")
         lines.append(f"Vblb{index} blb_src{index} 0 {{vdd-({max(dv, 0.0):.6e})}}")
-        lines.append(f"Xr_bl{index} bl_src{index} bl{index} 0 rppd w=0.5u l=5u")
-        lines.append(f"Xr_blb{index} blb_src{index} blb{index} 0 rppd w=0.5u l=5u")
-        lines.append(f"Xwire_bl{index} bl{index} 0 cparasitic c=15f")
-        lines.append(f"Xwire_blb{index} blb{index} 0 cparasitic c=15f")
         lines.append(f"Xsa{index} bl{index} blb{index} sae{index // 16} rst_n q{index} done{index} vddp 0 sense_amp")
         lines.append(f"Xload{index} out{index} q{index} vddp vddp 0 sg13g2_and2_1")
         lines.append(f".meas tran q_volts{index} find v(q{index}) at={sample_ns:g}n")
         lines.append(f".meas tran done_volts{index} find v(done{index}) at={sample_ns:g}n")
+
+    # Each input floats on a column of the array, wordlines low, precharge and
+    # write driver off, so that the amplifier's kickback moves its bitlines as
+    # in a read. Minimum transmission gates set the levels, low ones too in the
+    # wide search, and open before sae. They follow the amplifiers in the deck,
+    # so that the amplifiers draw the same mismatch as with fixed inputs.
+    for index in range(len(offsets_v)):
+        for line in ("bl", "blb"):
+            node, source = f"{line}{index}", f"{line}_src{index}"
+            lines.append(f"Xset_p_{node} {node} set {source} vdd sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1")
+            lines.append(f"Xset_n_{node} {node} set_n {source} 0 sg13_lv_nmos w=0.15u l=0.13u ng=1 m=1")
+        lines.append(f"Xcolumn{index} bl{index} blb{index} {' '.join(['0'] * 16)} vddp 0 0 vdd vddp 0 column_held")
     return "\n".join(lines) + "\n"

@@ -1,3 +1,4 @@
+import re
 from pathlib import Path
 
 import numpy as np
@@ -6,7 +7,8 @@ import pytest
 from meas import model, waves
 from meas.waves import MeasError
 
-CASES = Path(__file__).resolve().parent / "cases" / "model"
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "model"
 VDD = 1.2
 STEP = 10e-12
 
@@ -171,6 +173,60 @@ def test_sense_deck_holds_the_higher_input_at_vdd():
     assert deck.count("sense_amp\n") == 2
     assert ".meas tran q_volts1 find v(q1) at=3n" in deck
     assert ".meas tran done_volts1 find v(done1) at=3n" in deck
+
+
+def pwl_times(deck, source):
+    line = next(line for line in deck.splitlines() if line.startswith(f"{source} "))
+    points = re.search(r"PWL\((.*)\)", line).group(1).split()
+    return [float(point.rstrip("n")) for point in points[0::2]]
+
+
+def test_sense_deck_floats_each_input_on_its_own_column():
+    deck = model.model_decks.sense_offsets([0.03, -0.02], 3.0)
+    for index in range(2):
+        for line in ("bl", "blb"):
+            assert f"Xset_p_{line}{index} {line}{index} set {line}_src{index} vdd sg13_lv_pmos" in deck
+            assert f"Xset_n_{line}{index} {line}{index} set_n {line}_src{index} 0 sg13_lv_nmos" in deck
+        assert re.search(rf"^Xcolumn{index} bl{index} blb{index} (0 ){{16}}vddp 0 0 vdd vddp 0 column_held$", deck,
+                         re.MULTILINE)
+    assert not re.search(r"^X\S* bl\S* \S* 0 (rppd|cparasitic)", deck, re.MULTILINE)
+    # the switches are open, their gates high, before sae starts to rise
+    assert pwl_times(deck, "Vset")[-1] < pwl_times(deck, "Vsae")[1]
+
+
+def test_sense_deck_keeps_the_amplifiers_ahead_of_the_columns():
+    # the mismatch draws follow the order of the devices in the deck
+    deck = model.model_decks.sense_offsets([0.0] * 3, 3.0)
+    last_amplifier = deck.index("Xsa2 ")
+    assert last_amplifier < deck.index("Xset_p_bl0 ") < deck.index("Xcolumn0 ")
+
+
+def test_sense_deck_drives_both_gates_of_each_switch_from_one_source():
+    deck = model.model_decks.sense_offsets([0.5], 3.0)
+    assert "Xdrv_set set set_src vdrv 0 sg13g2_buf_4" in deck
+    assert "Xdrv_set_n set_n set_src vdrv 0 sg13g2_inv_4" in deck
+
+
+def test_held_column_ties_every_cell_and_keeps_the_rest():
+    text = (ROOT / "spice" / "column.spice").read_text()
+    held = model.model_decks.held_column(text)
+    assert held.startswith(".subckt column_held bl blb wl0 ")
+    cells = [line.split() for line in held.splitlines() if line.endswith(" bitcell")]
+    assert len(cells) == 16
+    for word, cell in enumerate(cells):
+        assert cell[1:4] == ["bl", "blb", f"wl{word}"]
+        assert cell[4:6] == (["VDD", "VSS"] if word % 2 else ["VSS", "VDD"])
+    others = [line for line in text.splitlines() if not line.endswith(" bitcell") and not line.startswith(".subckt")]
+    assert [line for line in held.splitlines() if not line.endswith(" bitcell")][1:] == others
+
+
+def test_held_column_without_the_subcircuit_or_with_odd_cells_fails():
+    with pytest.raises(ValueError, match="no .subckt column"):
+        model.model_decks.held_column(".subckt nokit a b\n.ends\n")
+    with pytest.raises(ValueError, match="no bitcell"):
+        model.model_decks.held_column(".subckt column bl blb\nXpre bl blb p VDDP precharge\n.ends\n")
+    with pytest.raises(ValueError, match="5 pins"):
+        model.model_decks.held_column(".subckt column bl blb\nXc0 bl blb wl0 q0 VDD bitcell\n.ends\n")
 
 
 def test_decisions_follow_q_and_garbled_fails():
