@@ -161,73 +161,79 @@ N 2530 900 2510 900 {lab=outp}
 N 2220 1060 2290 1060 {lab=VSS}
 N 2180 1160 2160 1160 {lab=outp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 600 120 0 0 {name=P1
-l=0.25u
-w=6u
+l=0.375u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 620 70 0 0 {name=l1 sig_type=std_logic lab=VDDP}
-T {6 x 0.25 um, area for its own
-offset and the pull-up that
-leaves mid-rail} 500 100 0 1 0.2 0.2 {}
+T {3 x 0.375 um, under half the area
+of N1, since its offset reaches
+the input at lower gain} 500 100 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 260 0 0 {name=N1
-l=0.25u
-w=12u
+l=0.375u
+w=6.6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {12 x 0.25 um, wide so that the
-input pair, in triode at a vdd
-input, does not gain up its offset} 500 240 0 1 0.2 0.2 {}
+T {6.6 x 0.375 um, most of the area,
+since the input pair is in triode
+at a vdd input and passes this
+offset at full weight} 500 240 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 600 400 0 0 {name=I1
 l=0.36u
-w=2.8u
+w=2.2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {input pair 2.8 x 0.36 um,
-1 um2 holds its own offset
-sigma near 6 mV} 500 380 0 1 0.2 0.2 {}
+T {input pair 2.2 x 0.36 um, 0.8 um2
+holds its own offset near 6 mV, and
+its channel charge, which kicks the
+bitlines when the x nodes fall,
+grows with the area} 500 380 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1000 120 0 1 {name=P2
-l=0.25u
-w=6u
+l=0.375u
+w=3u
 ng=1
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 980 70 0 1 {name=l2 sig_type=std_logic lab=VDDP}
-T {6 x 0.25 um, area for its own
-offset and the pull-up that
-leaves mid-rail} 1100 100 0 0 0.2 0.2 {}
+T {3 x 0.375 um, under half the area
+of N1, since its offset reaches
+the input at lower gain} 1100 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 260 0 1 {name=N2
-l=0.25u
-w=12u
+l=0.375u
+w=6.6u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {12 x 0.25 um, wide so that the
-input pair, in triode at a vdd
-input, does not gain up its offset} 1100 240 0 0 0.2 0.2 {}
+T {6.6 x 0.375 um, most of the area,
+since the input pair is in triode
+at a vdd input and passes this
+offset at full weight} 1100 240 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 400 0 1 {name=I2
 l=0.36u
-w=2.8u
+w=2.2u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {input pair 2.8 x 0.36 um,
-1 um2 holds its own offset
-sigma near 6 mV} 1100 380 0 0 0.2 0.2 {}
+T {input pair 2.2 x 0.36 um, 0.8 um2
+holds its own offset near 6 mV, and
+its channel charge, which kicks the
+bitlines when the x nodes fall,
+grows with the area} 1100 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 780 560 0 0 {name=T
 l=0.13u
 w=2.0u
@@ -237,8 +243,8 @@ model=sg13_lv_nmos
 spiceprefix=X
 }
 C {lab_pin.sym} 800 610 0 0 {name=l3 sig_type=std_logic lab=VSS}
-T {2 um tail, resolves in
-about 0.2 ns at ss} 940 570 0 0 0.2 0.2 {}
+T {2 um tail, sets the load
+on sae with R1 to R4} 940 570 0 0 0.2 0.2 {}
 C {lab_pin.sym} 640 190 0 1 {name=l4 sig_type=std_logic lab=outm}
 C {lab_pin.sym} 640 320 0 1 {name=l5 sig_type=std_logic lab=x1}
 C {lab_pin.sym} 560 190 0 0 {name=l6 sig_type=std_logic lab=outp}
@@ -255,8 +261,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 70 0 0 {name=l11 sig_type=std_logic lab=VDDP}
-T {0.3 um reset, light
-load on the latch} 160 100 0 0 0.2 0.2 {}
+T {0.3 um reset, light load
+on the latch and on sae} 160 100 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 400 0 0 {name=R3
 l=0.13u
 w=0.3u
@@ -266,8 +272,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 20 350 0 0 {name=l12 sig_type=std_logic lab=VDDP}
-T {0.3 um reset, light
-load on the latch} 160 380 0 0 0.2 0.2 {}
+T {0.3 um reset, light load
+on the latch and on sae} 160 380 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 120 0 1 {name=R2
 l=0.13u
 w=0.3u
@@ -277,8 +283,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1580 70 0 1 {name=l13 sig_type=std_logic lab=VDDP}
-T {0.3 um reset, light
-load on the latch} 1440 100 0 1 0.2 0.2 {}
+T {0.3 um reset, light load
+on the latch and on sae} 1440 100 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 400 0 1 {name=R4
 l=0.13u
 w=0.3u
@@ -288,8 +294,8 @@ model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 1580 350 0 1 {name=l14 sig_type=std_logic lab=VDDP}
-T {0.3 um reset, light
-load on the latch} 1440 380 0 1 0.2 0.2 {}
+T {0.3 um reset, light load
+on the latch and on sae} 1440 380 0 1 0.2 0.2 {}
 T {sr latch, q = nand(outm, qn)} -100 780 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 900 0 0 {name=SP1
 l=0.13u
@@ -315,14 +321,15 @@ T {0.3 um, light load
 on outm and outp} 510 880 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1060 0 0 {name=SN1
 l=0.13u
-w=0.3u
+w=0.18u
 ng=1
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-T {0.3 um, light load
-on outm and outp} -100 1040 0 1 0.2 0.2 {}
+T {0.18 um, q swings with outm
+alone, and this width evens
+the two latch loads} -100 1040 0 1 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1160 0 0 {name=SN2
 l=0.13u
 w=0.3u
