@@ -263,3 +263,9 @@ VDDP current of the power-down split at the start of the bench
 The split bench gave -0.877 uA from the periphery into the header's VDDP pin at tt over 40 to 80 ns, 36 times its VDD total of 0.024 uA, and this current had been read as charge that the running clock pumps from the input drivers into VDDP. A copy of the deck that also wrote VDDP showed otherwise (``signoff sim`` of the power_split bench of crossings/crossings.toml at tt, commit 074cafe). The operating point had left the sequencer's flip-flops out of OFF, as in "First access after a wake at the first edge", so the header opened at the start and VDDP reached 1.198 V by 2 ns. The first edge closed it, and the window then caught the tail of the periphery's discharge through the VDDP pull-down, which fell to 0.425, 0.279 and 0.207 uA in the next three 40 ns windows. The same circuit with ammeters on the input pins and on the supply pins of the clock buffer solved its operating point in OFF. It kept VDDP within 1.8 mV of VSS and gave -0.5 nA from the periphery, and no input pin averaged more than 3 nA.
 
 The power bench now prints the current that the input drivers' supply delivers in power-down (idd_in_pd_ua), with the output loads on a supply of their own, and that figure does not depend on how VDDP starts. Most of it is the clock driver charging its own and the clk pin's capacitance every cycle. The periphery clock is now gated on VDD by an AND gate whose enable, a sequencer output, changes only at falling edges, so that no edge reaches the collapsed domain in OFF. At tt idd_in_pd_ua went from 3.146 to 3.016 uA and idd_pd_ua from 0.0202 to 0.0175 uA (power bench, before and after the gate). The split bench still starts from whatever state its operating point gives, so its VDDP column is not a figure of the design.
+
+Systematic offset of the smaller sense amplifier
+------------------------------------------------
+The first cut of the resize for a wider bitline differential had N1 and N2 at 5.2 x 0.375 um, P1 and P2 at 2.4 x 0.375 um and the input pair at 2.2 x 0.36 um. At ss the offset search of the model bench gave 8.66 mV of sigma and a mean of 1.1 mV, but at tt it gave 9.31 mV and a mean of 8.2 mV, close to both limits (scratch runs of the search with the model bench's seed, inputs floating on held columns). The same search without mismatch placed the systematic offset between about 2 mV at ss and 13 mV at ff. It comes from the output latch. While q is low, qn = nand(outp, q, rst_n) stays high whatever outp does, so outp sees only a fixed gate load. q = nand(outm, qn) swings as soon as outm falls, and its Miller charge holds outm back. The smaller latch nodes let this asymmetry weigh more than before. With SN1 at 0.18 um in place of 0.3 um the systematic offset lies between -3 and +3.5 mV at the five corners. The offset sigma at tt came out 0.6 to 1 mV above ss for both sizes searched at both corners, and runs with a larger latch at tt showed that the latch pairs set more of the variance there than at ss, so N1 and N2 went up to 6.6 x 0.375 um and P1 and P2 to 3 x 0.375 um.
+
+The first cut also stopped the model bench at ss in its full-macro read, with "timestep too small" on vdd at 4.0 ns of the power-up, which the earlier sense amplifier passed. With the final sizes the same deck ran to its end (203 s).
