@@ -279,3 +279,9 @@ Once the sense bench started from an operating point instead of initial conditio
 Read run stopped at one design point
 ------------------------------------
 The read bench at ss and -40 C stopped at 4.23 ns with "timestep too small" on vdd for the design point with four replica cells a half and the three-stage driver, while the points with two, three and six cells finished. It was not traced, since the chosen point is another. The trade-off table says that the run stopped.
+
+Systematic offset of the smaller sense amplifier
+------------------------------------------------
+The first cut of the resize for a wider bitline differential had N1 and N2 at 5.2 x 0.375 um, P1 and P2 at 2.4 x 0.375 um and the input pair at 2.2 x 0.36 um. At ss the offset search of the model bench gave 8.66 mV of sigma and a mean of 1.1 mV, but at tt it gave 9.31 mV and a mean of 8.2 mV, close to both limits (scratch runs of the search with the model bench's seed, inputs floating on held columns). The same search without mismatch placed the systematic offset between about 2 mV at ss and 13 mV at ff. It comes from the output latch. While q is low, qn = nand(outp, q, rst_n) stays high whatever outp does, so outp sees only a fixed gate load. q = nand(outm, qn) swings as soon as outm falls, and its Miller charge holds outm back. The smaller latch nodes let this asymmetry weigh more than before. With SN1 at 0.18 um in place of 0.3 um the systematic offset lies between -3 and +3.5 mV at the five corners. The offset sigma at tt came out 0.6 to 1 mV above ss for both sizes searched at both corners, and runs with a larger latch at tt showed that the latch pairs set more of the variance there than at ss, so N1 and N2 went up to 6.6 x 0.375 um and P1 and P2 to 3 x 0.375 um.
+
+The first cut also stopped the model bench at ss in its full-macro read, with "timestep too small" on vdd at 4.0 ns of the power-up, which the earlier sense amplifier passed. With the final sizes the same deck ran to its end (203 s).
