@@ -285,3 +285,7 @@ Systematic offset of the smaller sense amplifier
 The first cut of the resize for a wider bitline differential had N1 and N2 at 5.2 x 0.375 um, P1 and P2 at 2.4 x 0.375 um and the input pair at 2.2 x 0.36 um. At ss the offset search of the model bench gave 8.66 mV of sigma and a mean of 1.1 mV, but at tt it gave 9.31 mV and a mean of 8.2 mV, close to both limits (scratch runs of the search with the model bench's seed, inputs floating on held columns). The same search without mismatch placed the systematic offset between about 2 mV at ss and 13 mV at ff. It comes from the output latch. While q is low, qn = nand(outp, q, rst_n) stays high whatever outp does, so outp sees only a fixed gate load. q = nand(outm, qn) swings as soon as outm falls, and its Miller charge holds outm back. The smaller latch nodes let this asymmetry weigh more than before. With SN1 at 0.18 um in place of 0.3 um the systematic offset lies between -3 and +3.5 mV at the five corners. The offset sigma at tt came out 0.6 to 1 mV above ss for both sizes searched at both corners, and runs with a larger latch at tt showed that the latch pairs set more of the variance there than at ss, so N1 and N2 went up to 6.6 x 0.375 um and P1 and P2 to 3 x 0.375 um.
 
 The first cut also stopped the model bench at ss in its full-macro read, with "timestep too small" on vdd at 4.0 ns of the power-up, which the earlier sense amplifier passed. With the final sizes the same deck ran to its end (203 s).
+
+Start-up of the full-macro runs at ss with steps of 1 ns
+--------------------------------------------------------
+With the final replica path and sense amplifier, the read bench at ss and -40 C stopped at 4.18 ns with "timestep too small" on vdd, and so did the model bench's macro read at ss, at the same time. A run of the read deck that saved every node up to 4.1 ns showed the cause: the operating point leaves the periphery's registers, latches and sense amplifier outputs near mid-rail, and they resolve together between 3 and 4.2 ns while the solver took steps of 0.2 to 0.3 ns. The same deck with steps of up to 0.5 ns ran to its end (access 2.917 ns, one run, 264 s of analysis under load), as the wake bench has since its own stop of this kind. The read, pattern and model benches' macro reads now take steps of up to 0.5 ns. No run with 1 ns finished on this design, so the two settings could not be compared on it.

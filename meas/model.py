@@ -295,7 +295,7 @@ class Run:
         nets = ["v(clk)", "v(pd)", "v(ready)", "v(vdd)", "v(xdut.rwl1)", "v(xdut.wl15)"]
         nets += [f"v(dout{index})" for index in range(16)]
         # the read needs at most half a cycle, so the run stops there
-        analysis = (f"tran 100p {read_edge + stimulus.PERIOD_NS / 2:.3f}n 0 1n\nset wr_singlescale\nset wr_vecnames\nrusage time\n"
+        analysis = (f"tran 100p {read_edge + stimulus.PERIOD_NS / 2:.3f}n 0 0.5n\nset wr_singlescale\nset wr_vecnames\nrusage time\n"
                     f"wrdata macro_read.dat {' '.join(nets)}")
         text = self.ngspice("macro_read", body, analysis, saves=nets)
         timing = figures(text, ("clk_to_rwl", "clk_to_wl"), "macro_read.log")

@@ -24,6 +24,7 @@ SOURCES = {
     "power": "transistors, drawn core extracted, rest schematic",
     "control": "transistors, drawn core extracted, rest schematic",
     "margins": "transistors, bitcell schematic",
+    "sense_amp": "transistors, sense amplifiers and column schematics",
     "model": "model, parameters from block runs (drawn core extracted, rest schematic)",
     "model_agreement": "model against one transistor read (drawn core extracted, rest schematic)",
     "sequencer": "RTL, synthesised netlist and model in Icarus",
