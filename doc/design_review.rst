@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed against its specification before the first cut was built, once more afterwards by a second reading of the plan, a third time on the netlists and waveforms of the first cut (R14 to R20), and a fourth time on the first cuts of the model, its bench, the sequencer's flow and the planted faults (R21 onwards). Every finding below was accepted, and the fix stands in the design or in the benches. No limit was eased. The last column names the run or test that covers the case, and says where that part is not built yet.
+The plan of the macro was reviewed against its specification before the first cut was built, once more afterwards by a second reading of the plan, a third time on the netlists and waveforms of the first cut (R14 to R20), and a fourth time on the first cuts of the model, its bench, the sequencer's flow and the planted faults (R21 to R25), and a fifth time on the design that first ended SIGNOFF PASS on both configurations, from its netlists and the waveforms of the sense bench at every corner and of the read bench at ss and -40 C (R26 to R32). R33 was found while R30 was checked. Every finding below was accepted, and the fix stands in the design or in the benches. No limit of the specification was eased. The one project floor that the shorter replica path crossed, replica_delay, was set again by its own rule (R26). The last column names the run or test that covers the case, and says where that part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,43 @@ The plan of the macro was reviewed against its specification before the first cu
      - serious
      - The bench holds one input at VDD, samples q at 3 ns and counts an amplifier that never flips at the supply bound. The cross-coupled NMOS pair, which set 94 % of the variance, is 12 x 0.25 um, the input pair 2.8 x 0.36 um and the PMOS pair 6 x 0.25 um. The access time at ss rose by 0.34 ns to 3.2 ns, inside 4 ns, and the read current at tt from 0.232 to 0.395 mA, inside 0.5 mA.
      - model bench: project rows sense_offset_sigma (every corner) and sense_offset_mean (ss); planted fault sense_amp_input_narrow; read bench row access_time
+   * - R26
+     - At ss the array bitline reached a 100 mV differential 0.093 ns after the wordline and sae fired 1.007 ns after it, so the differential at sae was the whole supply at every corner and the replica path timed gate delays, not cells.
+     - serious
+     - Design points of replica cells a half, INV1 and SAE driver stages were built as copies of the project with the core redrawn at each (scripts/tradeoff.py), and the README gives their table. The point with the smallest nominal differential that kept the sigma ratio under 0.75 extracted has six replica cells a half, an INV1 of 1.2 over 0.3 um that trips high, and a three-stage driver skewed for the rising sae. The reference carries the same six cells. A ceiling of 0.65 of the supply on the nominal differential at sae holds the choice from above at every corner and at 0.9 V. The core's floor replica_delay moved from 0.3 to 0.125 ns by its rule of 20 % under the fastest extracted corner (0.156 ns at ff).
+     - sense bench at every corner and 200 samples at ss; project rows bl_differential_ceiling and bl_differential_ceiling_0v9; planted fault replica_cells_lost; replica core bench row replica_delay
+   * - R27
+     - The sense amplifier was sized for an 8 mV offset that it never sees: sae to done took 0.64 ns at ss, the 16 latches drew 41 % of the read current, and the input pair kicked the high bitline down by 340 to 360 mV while the wordline was on.
+     - serious
+     - The offset is measured with the inputs floating on held array columns, set through transmission gates that open before sae, so that kickback counts. The cross-coupled NMOS pair is 6.6 x 0.375 um, the PMOS pair 3 x 0.375 um and the input pair 2.2 x 0.36 um, and the output latch's first NMOS is 0.18 um so that the two latch outputs carry even loads. The offset rows of 10 mV stay. The short bench gives 0.376 ns from sae to done at ss (0.418 before), 282 to 453 mV of kickback (325 to 512), and 131 to 209 uA for the row (177 to 272). The read current at tt fell from 0.395 to 0.360 mA.
+     - sense_amp bench: project rows sense_resolve_ss, sense_kickback and sense_current; model bench: rows sense_offset_sigma and sense_offset_mean; planted fault sense_amp_input_narrow
+   * - R28
+     - The replica bitlines carried more capacitance a row than the array bitline, whose schematic had 6 fF of wire for 52 um of drawn Metal2, and the wordline's 5 fF stood for 60 um of drawn cells.
+     - serious
+     - A 16-row column and a 16-cell row of the drawn bitcell are extracted and probed (make array-loads): the bitline wire is now 8.9 fF and the wordline wire 14 fF, which bring the schematic to the drawn 0.73 fF a row and 1.36 fF a cell. The whole array bitline, with its precharge, write driver and sense amplifier input, is 1.07 fF a row at tt, and each replica bitline 1.02 fF a row extracted.
+     - make array-loads (outside CI); replica core bench figures rbl1_row_ff and rbl2_row_ff
+   * - R29
+     - The drawn core's wiring dominated both replica bitlines and differed between them (6.66 against 5.51 fF), because rbl2 ran over the SAE driver, and the core covered 1,074 um2 for 195 um2 of cells.
+     - moderate
+     - INV1 and the first driver stage sit against the column behind identical straps, and the rest of the driver is packed beside the second half. Both bitlines carry 4.84 and 4.85 fF of wiring in the redraw, and the core covers 762 um2 with the larger driver. The core's bench gives the delay of each half: 0.066 and 0.076 ns at ss. The second half is slower because INV1 drives rwl2 with a slower edge than the wordline driver gives rwl1.
+     - replica core bench figures half1_ns, half2_ns and half_ratio; LVS and DRC of signoff/replica_core.toml
+   * - R30
+     - The sense bench measured its differential on bitlines 39 to 53 mV above the supply, from initial conditions with about 1 ns of precharge.
+     - moderate
+     - The sense bench starts from an operating point with the cell states held and guesses for the control nets and bitlines. The high bitline then sits 33 mV above the supply at sae at ss, which is the precharge gates' feedthrough that the macro shows too. The read bench prints the differential of column 15 at sae: 599 to 608 mV at ss and -40 C against 604 mV in the sense bench at ss (one run each, commit c6ab78f).
+     - sense bench at every corner; read bench figures dv_at_sae_mv and dv_at_sae_max_mv
+   * - R31
+     - The README's first command, make, stopped on a fresh clone, because its target built no drawn core, and it read at -40 and 125 C in place of once at typical.
+     - serious
+     - The main target builds the netlists, the sequencer and the drawn core, reads once at tt, 1.2 V and 27 C, and prints each read and the access time. .ci/run calls make on its clean clone before make test.
+     - .ci/run on a clean clone
+   * - R32
+     - About 0.58 uA seemed to flow from the inputs into the collapsed VDDP in power-down with the clock running.
+     - minor
+     - Traced to the split bench's start, whose operating point left the sequencer outside OFF, so the header opened for the first edge. The periphery clock is now gated on VDD by an enable that changes at falling edges, and the power bench prints the current of the input drivers in power-down (idd_in_pd_ua), 3.0 uA at tt, most of it the clock driver charging the clk pin.
+     - power bench figure idd_in_pd_ua; sequencer testbench checks of the clock gate
+   * - R33
+     - In the macro, wl15 crossed half the supply 0.20 ns after rwl1 at ss and -40 C, because wl_en and the predecode line drive four gates each and the wordline 22 fF, while the replica wordline path drove one gate each and about 5 fF. The sense bench, which drove both through one gate each, gave 467 mV where the macro read gave 228 mV.
+     - serious
+     - The replica wordline path carries the loads of a decoded wordline: rwl_en from an and2_2 with three dummy predecode gates, its predecode line with three dummy wordline drivers, and 17 fF more on rwl1. The sense and model decks drive word 0 through the decoder.
+     - read bench figure dv_at_sae_mv against the sense bench's dv_mv at ss

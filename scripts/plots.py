@@ -32,6 +32,7 @@ SIGMA_GOAL = "sae_sigma_ratio"
 BAR_RUNS = ("tt", "ss", "ff", "sf", "fs", "tt_vdd_0.9")
 BAR_ROWS = ("bl_differential_floor", "bl_differential_floor_0v9")
 FLOOR_ROW = "bl_differential_floor"
+CEILING_ROW = "bl_differential_ceiling"
 SPEC_ROW = "bl_differential"
 
 READ_RUN = ("read", "ss_temp_-40")
@@ -256,22 +257,28 @@ def plot_bars(run, out, config):
     values = read_values(run)
     floor = bound(config, "spec", FLOOR_ROW, "min")
     limit = bound(config, "spec", SPEC_ROW, "min")
+    ceiling = bound(config, "spec", CEILING_ROW, "max")
+    # the ceiling is a share of the supply, so each run has its own
+    ceilings = [1e3 * ceiling * conditions(config, name)[1] for name, _ in pairs]
 
     fig, axes = plt.subplots(figsize=SIZE)
     labels = [describe(config, name).replace(", ", "\n", 1) for name, _ in pairs]
     bars = axes.bar(labels, [value for _, value in pairs], color="tab:blue", width=0.6)
     axes.bar_label(bars, fmt="%.0f", fontsize=8)
+    axes.scatter(labels, ceilings, marker="_", s=900, color="tab:orange", linewidths=2,
+                 label=f"project ceiling, {ceiling:g} of the supply", zorder=3)
     axes.axhline(floor, color="tab:red", linestyle="--", linewidth=1.2, label=f"project floor, {floor:g} mV")
     axes.axhline(limit, color="black", linestyle=":", linewidth=1.2,
                  label=rf"specification, mean $-$ 3$\sigma$ at ss, {limit:g} mV")
     axes.set_ylabel("bitline differential at sense-enable (mV)")
     axes.set_title(f"Nominal bitline differential, {netlist_of(values, BAR_ROWS, config, run)}", fontsize=10)
     axes.tick_params(axis="x", labelsize=8)
-    axes.set_ylim(0, max(value for _, value in pairs) * 1.3)
+    axes.set_ylim(0, max(max(value for _, value in pairs), max(ceilings)) * 1.3)
     axes.legend(loc="upper center", ncol=2, fontsize=8)
     fig.tight_layout()
     save(fig, pathlib.Path(out) / "bl_differential.png", run)
-    return {"runs": [name for name, _ in pairs], "dv_mv": [value for _, value in pairs], "floor": floor, "limit": limit}
+    return {"runs": [name for name, _ in pairs], "dv_mv": [value for _, value in pairs], "floor": floor, "limit": limit,
+            "ceilings_mv": ceilings}
 
 
 # waveforms

@@ -174,6 +174,8 @@ def test_bars_from_run(tmp_path):
     assert result["runs"] == list(CORNER_RUNS)
     assert result["dv_mv"] == pytest.approx([500, 400, 600, 420, 380, 300])
     assert (result["floor"], result["limit"]) == (100, 60)
+    vdd = {"tt": 1.2, "ss": 1.08, "ff": 1.32, "sf": 1.08, "fs": 1.08, "tt_vdd_0.9": 0.9}
+    assert result["ceilings_mv"] == pytest.approx([650 * vdd[name] for name in CORNER_RUNS])
     size, source, length = png(tmp_path / "bl_differential.png")
     assert size == (640, 400)
     assert source == str(run)

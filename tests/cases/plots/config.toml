@@ -44,6 +44,11 @@ name = "bl_differential_floor"
 figure = "sense.dv_mv"
 min = 100
 
+[[spec]]
+name = "bl_differential_ceiling"
+figure = "sense.dv_of_supply"
+max = 0.65
+
 [[goal]]
 figure = "sae_sigma_ratio"
 max = 0.8

@@ -1,6 +1,6 @@
 # sram16x16
 
-sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2 on sg13_lv devices. Its sense amplifiers are fired by a cascade replica bitline: a first 8-row replica bitline is discharged by one replica cell, an inverter then starts a second 8-row replica bitline, and the discharge of the second fires sense-enable through the SAE driver. Against a conventional 16-row replica bitline of equal mean delay, this halves the share of the sense-enable spread that the replica cell sets. The array stays on the always-on supply VDD through power-down, while the periphery runs on VDDP behind a PMOS header that a clocked sequencer opens and closes.
+sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2 on sg13_lv devices. Its sense amplifiers are fired by a cascade replica bitline: a first 8-row replica bitline is discharged by six replica cells, an inverter then starts a second 8-row replica bitline discharged by six more, and the discharge of the second fires sense-enable through the SAE driver. Against a conventional 16-row replica bitline of equal mean delay, discharged by six cells too, this cuts the share of the sense-enable spread that the replica cells set. Sense-enable fires at about half the supply of bitline differential. The array stays on the always-on supply VDD through power-down, while the periphery runs on VDDP behind a PMOS header that a clocked sequencer opens and closes.
 
 ```
  clk addr[3:0] din[15:0] we ce            pd          VDD (always-on)
@@ -138,22 +138,23 @@ Leaf cells are xschem schematics in xschem/, with the reason for each size besid
 | bitcell | xschem/bitcell.sch | 6T cell, pull-down 0.30 um, pass gate 0.20 um, pull-up 0.15 um, with both storage nodes q and qb as ports |
 | precharge | xschem/precharge.sch | two pull-ups and an equaliser on VDDP |
 | write_driver | xschem/write_driver.sch | 1 um NMOS stacks on bl and blb, enabled by wen |
-| sense_amp | xschem/sense_amp.sch | StrongARM latch with a 2.8 x 0.36 um input pair and a 12 x 0.25 um cross-coupled NMOS pair, NAND output latch cleared by iso_n while sae is low, done output |
+| sense_amp | xschem/sense_amp.sch | StrongARM latch with a 2.2 x 0.36 um input pair, a 6.6 x 0.375 um cross-coupled NMOS pair and a 3 x 0.375 um PMOS pair, NAND output latch cleared by iso_n while sae is low, done output |
 | wl_driver | xschem/wl_driver.sch | NAND2 and wordline inverter, NMOS clamp gated by wl_clamp from VDD |
-| rbl_inverter | xschem/rbl_inverter.sch | inverter between the two replica halves |
-| sae_driver | xschem/sae_driver.sch | five-stage inverter chain from the second replica bitline to sae |
+| rbl_inverter | xschem/rbl_inverter.sch | INV1 between the two replica halves, 1.2 um over 0.3 um so that it trips high on the falling bitline |
+| sae_driver | xschem/sae_driver.sch | three-stage inverter chain from the second replica bitline to sae, its first stage INV1's copy, skewed for the rising sae |
 | header | xschem/header.sch | 40 um PMOS header, its gate driver on VDD, VDDP pull-down |
 | control | xschem/control.sch | the clear pulse of the access registers and the pulses wl_en, rwl_en, pre_n, rpre_n and wen, from kit cells |
 | column, sense_row, array | spice/ | 16 cells a column, precharge and write driver; 16 sense amplifiers on sae |
-| replica_core | spice/replica_core.spice, layout/replica_core.tcl | two 8-row replica bitlines, one replica cell and seven dummies each, every cell the array bitcell holding a hardwired 0 (qb at VDD) so that its own pull-down carries the replica current, a precharge device on each, the inverter and the SAE driver; drawn and simulated extracted |
-| replica_conventional | spice/replica_conventional.spice | the 16-row reference of the sense bench, with the fixed loads of both halves and a wire load (match_load) that matches its mean delay; its wires are plain capacitors, because the extracted core's do not follow the cap corner either |
+| replica_core | spice/replica_core.spice, layout/replica_core.tcl | two 8-row replica bitlines, six replica cells and two dummies each, every cell the array bitcell holding a hardwired 0 (qb at VDD) so that its own pull-down carries the replica current, a precharge device on each, the inverter and the SAE driver; drawn and simulated extracted |
+| replica_wordline | spice/replica_wordline.spice | the gate and driver of rwl1 with the loads of a decoded wordline path (dummy predecode gates and wordline drivers, and an array wordline's load on rwl1), so that rwl1 rises with the wordline of the read |
+| replica_conventional | spice/replica_conventional.spice | the 16-row reference of the sense bench, six replica cells and ten dummies, with the fixed loads of both halves and a wire load (match_load) that matches its mean delay; its wires are plain capacitors, because the extracted core's do not follow the cap corner either |
 | decoder | spice/decoder.spice | 2-to-4 predecoders from kit gates and 16 wordline drivers |
 | access_control | spice/sram16x16.spice | periphery clock buffer (fed by the clock gate on VDD), ce gated by pd, the access decoded ahead of three kit flip-flops (act, rd, wr), and the control |
 | sequencer | rtl/sequencer.sv | power-down state machine, synthesised to kit cells (build/spice/sequencer.spice is generated from the Yosys netlist by scripts/sequencer_spice.py) |
 | sram16x16 | spice/sram16x16.spice | top level with kit flip-flops as address and data registers, output isolation and the blocks above |
 | model | model/sram16x16.sv | real-number model of the read path, with the sequencer's RTL inside, run by Icarus (model/run_model.sh) |
 
-A read starts at the rising edge, when the registered rd and act rise. The control raises wl_en and rwl_en straight from them, and the replica wordline rwl1 is driven through the same gates as a wordline. A pulse after every falling edge clears the three access registers, as prst does in power-down, so at a rising edge they can only rise and no delayed clock races the access of the previous cycle. sae stays high until the replica bitlines are precharged after the falling edge, the wordline falls as soon as sae rises, and the bitlines are precharged again once the far sense amplifier reports done. A write raises wen with the wordline, and both fall when the registers are cleared after the falling edge.
+A read starts at the rising edge, when the registered rd and act rise. The control raises wl_en and rwl_en straight from them, and the replica wordline rwl1 is driven through gates with the same loads as a wordline's, so that both rise together. A pulse after every falling edge clears the three access registers, as prst does in power-down, so at a rising edge they can only rise and no delayed clock races the access of the previous cycle. sae stays high until the replica bitlines are precharged after the falling edge, the wordline falls as soon as sae rises, and the bitlines are precharged again once the far sense amplifier reports done. A write raises wen with the wordline, and both fall when the registers are cleared after the falling edge.
 
 The sequencer samples pd at the rising edge. ON goes to DRAIN on a sampled pd, DRAIN goes to OFF on a second one or back to WAKE, OFF opens the header, and WAKE closes the header and becomes ON at the next falling edge, when the clamps and prst are released. iso_n is low in OFF and in WAKE. ready is ON and not pd. In OFF with pd high the sequencer clock is held by an OR gate, so a running clock costs one gate input. The periphery's clock passes an AND gate on VDD, enabled by the sequencer's clock_enable, which changes only at falling edges. It rises at the falling edge in WAKE and falls at the falling edge in DRAIN, so the periphery sees every edge from the first access after ready to the edge that enters DRAIN, and none in OFF.
 
@@ -163,9 +164,9 @@ The macro holds no feedback amplifier and no self-biased block, so it has no sta
 
 ![replica core](doc/replica_core_layout.png)
 
-layout/replica_core.tcl draws the replica core in Magic for IHP SG13G2 and writes build/layout/replica_core.gds (`make layout`). One bitcell of 3.75 x 3.25 um is drawn once and placed in 16 rows of one column, mirrored in pairs as in an array. Rows 0 to 7 form rbl1 and rows 8 to 15 rbl2, on separate Metal2 lines, and the replica cell is row 1 of each half, so that both replica cells sit between alike dummy rows. Straps in the parent, the same for every row, tie qb and blb to VDD and the wordline to VSS or to its replica wordline. The precharge devices, the inverter at the junction of the halves and the SAE driver at the sae end sit beside the column. Every port is labelled on Metal2 in the top cell. The core covers 1,074 um2 (signoff's area figure in the CI run of 4767f0d) and carries 57.7 fF of extracted wiring (signoff's pex figure in a run of signoff/replica_core.toml while the core was drawn).
+layout/replica_core.tcl draws the replica core in Magic for IHP SG13G2 and writes build/layout/replica_core.gds (`make layout`). One bitcell of 3.75 x 3.25 um is drawn once and placed in 16 rows of one column, mirrored in pairs as in an array. Rows 0 to 7 form rbl1 and rows 8 to 15 rbl2, on separate Metal2 lines, and the replica cells are rows 1 to 6 of each half, between a dummy row on either side. Straps in the parent, the same for every row, tie qb and blb to VDD and the wordline to VSS or to its replica wordline. INV1 and the first driver stage sit against the column, each behind an identical strap with its precharge device, and the other two driver stages are packed beside the second half. Every port is labelled on Metal2 in the top cell. The core covers 762 um2 and carries 66.6 fF of extracted wiring (signoff's area and pex figures, `signoff run signoff/replica_core.toml` on commit c6ab78f).
 
-signoff/replica_core.toml judges the core alone (kind analog): the kit's KLayout DRC, LVS by Netgen, and the delay from rwl1 to sae with its 16 sense amplifiers simulated extracted at tt, ss and ff (row replica_delay, 0.3 to 1.5 ns). scripts/layout_rules.py measures two of the kit's rules on the GDS: LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules, each held to no violation. Its tests in tests/test_layout_rules.py build small layouts from tests/cases/layout_rules/ that must pass or fail. The image is made by `$PYTHON_EXE layout/plot.py` after `make layout`.
+signoff/replica_core.toml judges the core alone (kind analog): the kit's KLayout DRC, LVS by Netgen, and the delay from rwl1 to sae with its 16 sense amplifiers simulated extracted at tt, ss and ff (row replica_delay, 0.125 to 1.5 ns), and the delay of each half (half1_ns, half2_ns) and the capacitance a row of each replica bitline (rbl1_row_ff, rbl2_row_ff) as figures. scripts/layout_rules.py measures two of the kit's rules on the GDS: LU.b (every part of an N+ area outside NWell within 20 um of a substrate tie) and the wide-metal spacing rules, each held to no violation. Its tests in tests/test_layout_rules.py build small layouts from tests/cases/layout_rules/ that must pass or fail. The image is made by `$PYTHON_EXE layout/plot.py` after `make layout`.
 
 ## Benches
 
@@ -174,21 +175,22 @@ Benches are plain ngspice decks in bench/. The full-macro benches include bench/
 | Bench | Figures | What it does |
 |---|---|---|
 | pattern | errors | checkerboard and inverse written to and read from every word, 512 bit reads, with read-to-write and write-to-idle transitions |
-| read | access_ns | word 15 and word 0 read with every bit changing both ways, access to the last dout crossing |
-| sense | dv_mv, sae_cascade_ns, sae_conventional_ns, sae_delay_ratio | replica core and reference side by side, each timed from its own rwl1, with the full row of sense amplifiers on each sae |
+| read | access_ns, dv_at_sae_mv | word 15 and word 0 read with every bit changing both ways, access to the last dout crossing, and the differential of column 15 at sae |
+| sense | dv_mv, dv_of_supply, sae_cascade_ns, sae_conventional_ns, sae_delay_ratio | from an operating point, word 0 through the decoder and the replica core and reference through their replica wordline paths, each timed from its own rwl1, with the full row of sense amplifiers on each sae |
+| sense_amp | resolve_ns, kickback_mv, sense_current_ua | the row of 16 sense amplifiers, bit 15 on floating bitlines of an array column set 100 mV apart through transmission gates that open before sae |
 | wake | wake_ns, first_data_ns, errors | from a stored array, a long power-down, a write followed by a one-edge pd pulse, and a write issued at the pd edge, with dout checked at 0 in WAKE, then every word read back |
 | power | idd_read_ma, idd_pd_ua | whole cycles of back-to-back reads of alternating data, then power-down with the clock running |
 | control | wen_spurious, rwl_en_spurious, wl_en_spurious, sae_width_ns | access_control and the sequencer with their real loads (replica path, predecoders and a wordline driver, 16 precharge and write drivers, the far sense amplifier) through read-to-read, read-to-write, write-to-idle and write-to-pd, from WAKE |
 | replica (replica_core.toml) | sae_delay_ns | the drawn core from rwl1 to sae, with 16 sense amplifiers on sae |
 | layout_rules (replica_core.toml) | lu_b, wide_metal_space | violation counts of the project's own rule script on the GDS |
 | sequencer | failures, reset_unknowns | the Icarus testbench of the sequencer on RTL and on the synthesised netlist (tb/sequencer_tb.sv), and the self-checking bench around the model (tb/model_tb.sv): power-down entry in every state, release at several clock phases, a one-edge pd pulse, an access at the pd edge and reads right after ready |
-| model | access_error_pct, sa_offset_sigma_mv, sa_offset_mean_mv, read_fail_log10_upper | at the corner given: the trip points, replica slopes and stage delays from one block run of the read path, the array cell's read current from 64 mismatch samples, the sense amplifier's offset from 32 mismatch samples (a bisection with one input at VDD), one short full-macro read on transistors, then the model; at ss also 10^6 model reads with mismatch draws (meas/model.py) |
+| model | access_error_pct, sa_offset_sigma_mv, sa_offset_mean_mv, read_fail_log10_upper | at the corner given: the trip points, replica slopes and stage delays from one block run of the read path, the array cell's read current from 64 mismatch samples, the sense amplifier's offset from 32 mismatch samples (a bisection with one input at VDD, the inputs floating on array columns), one short full-macro read on transistors, then the model; at ss also 10^6 model reads with mismatch draws (meas/model.py) |
 | margins | read_snm_mv, hold_snm_mv, write_margin_mv | one bitcell instance a mismatch sample: the two half-cell curves of the butterfly with the bitlines at VDD (read) or the wordline low (hold), and bl swept down until a stored 1 flips (meas/margins.py) |
 | flow | setup_slack_ns, hold_slack_ns, route_violations | the synthesised sequencer netlist, with tie cells on its constant resets, through ORFS at the kit's slow and fast Liberty corners with a 5 % derate (flow/run.sh) |
 
-The project's own rows in signoff/sram16x16.toml hold the spurious enable levels to at most 0.1 of the supply at every corner, the sae pulse to at least 1.0 ns at ff, the mean delays of cascade and reference within 1 % at ss over 200 samples, the nominal bitline differential at sense-enable to at least 100 mV at every corner and at 0.9 V, and record the nominal mean delay ratio at every corner (stretch, 0.95 to 1.05). They also hold the sense amplifier's offset sigma to at most 10 mV at every corner and its mean within 10 mV at ss, so that six sigma of offset fit inside the specification's 60 mV, the model's read-failure rate at ss to a 95 % upper bound of at most 10^-5 a read, and the bitcell's static margins (read and hold noise margin at fs and 125 C, write margin at sf and -40 C, all three at tt and 0.9 V, every one of 16 mismatch samples at least 10 % of the supply, the hold margin 20 %).
+The project's own rows in signoff/sram16x16.toml hold the spurious enable levels to at most 0.1 of the supply at every corner, the sae pulse to at least 1.0 ns at ff, the mean delays of cascade and reference within 1 % at ss over 200 samples, the nominal bitline differential at sense-enable to at least 100 mV and at most 0.65 of the supply at every corner and at 0.9 V, the sense amplifier's resolve time at ss, its kickback and the row's current, and record the nominal mean delay ratio at every corner (stretch, 0.95 to 1.05). They also hold the sense amplifier's offset sigma to at most 10 mV at every corner and its mean within 10 mV at ss, so that six sigma of offset fit inside the specification's 60 mV, the model's read-failure rate at ss to a 95 % upper bound of at most 10^-5 a read, and the bitcell's static margins (read and hold noise margin at fs and 125 C, write margin at sf and -40 C, all three at tt and 0.9 V, every one of 16 mismatch samples at least 10 % of the supply, the hold margin 20 %).
 
-Four planted faults check that the rows catch a slip, each a patch applied to a copy:
+Five planted faults check that the rows catch a slip, each a patch applied to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
@@ -196,6 +198,7 @@ Four planted faults check that the rows catch a slip, each a patch applied to a 
 | tests/faults/rwl2_via_missing.patch | a via left out between the inverter and rwl2 in the drawn core | LVS of replica_core.toml |
 | tests/faults/sequencer_wake_ignores_pd.patch | WAKE goes on to ON whatever pd is | row sequencer_bench |
 | tests/faults/sense_amp_input_narrow.patch | one input device of the sense amplifier drawn at 0.15 um | row sense_offset_mean, a figure of the model bench |
+| tests/faults/replica_cells_lost.patch | three of the six replica cells of each half drawn with their wordlines on ground | row bl_differential_ceiling |
 
 meas/ holds the measurement scripts that the benches call after each run, with their tests in tests/.
 
@@ -207,10 +210,12 @@ meas/ holds the measurement scripts that the benches call after each run, with t
 | `make crossings` | crossings/crossings.toml: the sense, control, read and power benches at the crossings of the specification's ranges, power-down current by part at the hot points, and the read current of array and replica cells |
 | `make power-up` | VDD ramped from 0 V over 40 ns with pd high and no initial state, then the release of pd, a write and a read, at tt |
 | `make flow` | the sequencer through ORFS alone, in build/flow |
+| `make array-loads` | a 16-row column and a 16-cell row of the drawn bitcell, extracted and probed against the schematic's loads (scripts/array_loads.py) |
+| `python3 scripts/tradeoff.py` | design points of the replica path built as copies of the project under build/tradeoff, each matched, simulated and tabled |
 | `make model-check` | the model on the parameter file tests/cases/model/params_tt.txt with 1,000 reads |
 | `make plots RUN=... WAVES=...` | the datasheet's plots in doc/ from a run folder (scripts/plots.py) |
 
-The figures below are from `make crossings` and `make power-up`, run on commit 4767f0d on this machine (nominal, drawn core extracted, the rest schematic; about 78 CPU minutes), before the sense amplifier was resized for its offset. The resize slowed the read (3.195 ns against 2.851 ns at ss and -40 C in CI) and raised the read current, so the access and read-current figures of this table are those of the earlier sense amplifier and were not run again. Every block works at every crossing. The one limit missed is the power-down current at ff and 125 C, which the specification binds at typical only: 2.52 uA at 1.08 V and 2.94 uA at 1.32 V, listed in signoff/pending for the integrator.
+The figures below are from `make crossings` and `make power-up`, run on commit 4767f0d on this machine (nominal, drawn core extracted, the rest schematic; about 78 CPU minutes), before the sense amplifier was resized for its offset and before the replica path was shortened, so every figure of it describes the design of that commit. The resize slowed the read (3.195 ns against 2.851 ns at ss and -40 C in CI) and raised the read current, so the access and read-current figures of this table are those of the earlier sense amplifier and were not run again. Every block works at every crossing. The one limit missed is the power-down current at ff and 125 C, which the specification binds at typical only: 2.52 uA at 1.08 V and 2.94 uA at 1.32 V, listed in signoff/pending for the integrator.
 
 | Crossing | Bench | Figure | Value | Unit | Limit | Status |
 |---|---|---|---|---|---|---|
