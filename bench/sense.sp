@@ -46,9 +46,11 @@ Xref_load vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp 
 * Word 0 holds 0 in column 0 and 1 in column 1. The run starts from the
 * operating point with these states held, so the bitlines start at VDD as
 * after a precharge that has settled. The operating point failed in some
-* mismatch samples without the guesses below.
+* mismatch samples without the guesses below and the 1 Tohm shunts, which
+* leak 1 pA a node.
 .nodeset v(pre_n)=0 v(rst_n)=0 v(wl_en)=0 v(rwl_en)=0 v(ref_en)=0 v(sae)=0 v(sae_ref)=0 v(rwl1)=0 v(rwl1_ref)=0 v(wl0)=0
 .nodeset v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd}
+.option rshunt=1e12
 .ic v(xcolumn0.q0)=0 v(xcolumn0.qb0)=1.0
 .ic v(xcolumn0.q1)=1.0 v(xcolumn0.qb1)=0
 .ic v(xcolumn0.q2)=0 v(xcolumn0.qb2)=1.0

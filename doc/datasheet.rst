@@ -3,7 +3,7 @@ sram16x16 datasheet
 
 sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2, built from sg13_lv devices. It serves as register-file and buffer storage that can be powered down while keeping its data. The array stays on the always-on supply VDD, and the periphery runs on VDDP, which a PMOS header switches off in power-down.
 
-The sense amplifiers are fired by a cascade replica bitline. A first replica bitline of eight rows is discharged by one replica cell, an inverter then starts a second replica bitline of eight rows, and the discharge of the second fires sense-enable (sae) through a five-stage driver. Each half sees half the bitline swing of a conventional 16-row replica bitline of equal mean delay, so the spread that the replica cells add to the sense-enable time is smaller. The headline figure of the macro is this spread under mismatch, given as the ratio of the sigma of the cascade's sense-enable delay to that of a conventional reference of equal mean delay.
+The sense amplifiers are fired by a cascade replica bitline. A first replica bitline of eight rows is discharged by six replica cells, an inverter (INV1) then starts a second replica bitline of eight rows with six cells of its own, and the discharge of the second fires sense-enable (sae) through a three-stage driver. Each half sees half the bitline load of a conventional 16-row replica bitline of equal mean delay with the same six cells, so the spread that the replica cells add to the sense-enable time is smaller. sae fires at about half the supply of bitline differential, and the sense amplifiers are sized for that differential. The headline figure of the macro is this spread under mismatch, given as the ratio of the sigma of the cascade's sense-enable delay to that of a conventional reference of equal mean delay.
 
 Every figure in this datasheet names the run that made it and whether it comes from the real-number model, from the schematic, or from a netlist in which the drawn replica core is extracted. The replica core (both replica bitlines, the inverter and the SAE driver) is drawn and extracted, and every other block is simulated from its schematic with estimated wire loads, so the full-macro figures are labelled "drawn core extracted, rest schematic".
 
@@ -61,7 +61,7 @@ Operation
 Read
 ~~~~
 
-A read is issued by ce = 1 and we = 0 at a rising edge of clk. The address is registered at that edge, the wordline and the replica wordline rwl1 rise together through matched gates, and sae fires when the second replica bitline has discharged. The wordline falls as soon as sae rises. dout changes once, to the word read, within the access time after the edge, and holds it until the next read. The bitlines are precharged again after the far sense amplifier reports that it has resolved.
+A read is issued by ce = 1 and we = 0 at a rising edge of clk. The address is registered at that edge, the wordline and the replica wordline rwl1 rise together through gates with equal loads, and sae fires when the second replica bitline has discharged. The wordline falls as soon as sae rises. dout changes once, to the word read, within the access time after the edge, and holds it until the next read. The bitlines are precharged again after the far sense amplifier reports that it has resolved.
 
 ::
 
@@ -337,4 +337,4 @@ Layout
 
 .. image:: replica_core_layout.png
 
-The replica core is drawn in Magic by layout/replica_core.tcl. One bitcell of 3.75 x 3.25 um is drawn once and placed in 16 rows of one column, mirrored in pairs as in an array. Rows 0 to 7 form rbl1 and rows 8 to 15 rbl2, and the replica cell is row 1 of each half, so that both replica cells sit between alike dummy rows. The precharge devices, the inverter at the junction of the halves and the SAE driver sit beside the column. The rest of the macro is not drawn.
+The replica core is drawn in Magic by layout/replica_core.tcl. One bitcell of 3.75 x 3.25 um is drawn once and placed in 16 rows of one column, mirrored in pairs as in an array. Rows 0 to 7 form rbl1 and rows 8 to 15 rbl2, and the replica cells are rows 1 to 6 of each half, between a dummy row on either side. INV1 and the first driver stage sit against the column, each behind an identical strap with its precharge device, and the other two driver stages are packed beside the second half. The core covers 762 um2. The rest of the macro is not drawn.

@@ -289,3 +289,9 @@ The first cut also stopped the model bench at ss in its full-macro read, with "t
 Start-up of the full-macro runs at ss with steps of 1 ns
 --------------------------------------------------------
 With the final replica path and sense amplifier, the read bench at ss and -40 C stopped at 4.18 ns with "timestep too small" on vdd, and so did the model bench's macro read at ss, at the same time. A run of the read deck that saved every node up to 4.1 ns showed the cause: the operating point leaves the periphery's registers, latches and sense amplifier outputs near mid-rail, and they resolve together between 3 and 4.2 ns while the solver took steps of 0.2 to 0.3 ns. The same deck with steps of up to 0.5 ns ran to its end (access 2.917 ns, one run, 264 s of analysis under load), as the wake bench has since its own stop of this kind. The read, pattern and model benches' macro reads now take steps of up to 0.5 ns. No run with 1 ns finished on this design, so the two settings could not be compared on it.
+
+Operating point of the sense bench in the CI run
+------------------------------------------------
+The CI run of commit c6ab78f stopped one of the 200 samples at ss (sample 10) in its operating point, although the guesses of the bench were in place and two other design points had passed with them. "trouble with node xdrv_pre.net1" closed gmin and source stepping. With shunts of 1 Tohm from every node to ground (rshunt), which leak 1 pA a node, the sample converged, and all 200 samples of the final design at ss passed (one run on this machine). The operating point takes about half of a sample's CPU time: 587 of 1,221 Newton iterations in sample 5, by dynamic gmin stepping after direct iteration fails. Guesses for the 32 sense amplifiers' internal nodes, more iterations, a larger gmin and guesses in place of the cells' initial conditions did not let direct iteration converge (scratch runs of sample 5), and the last one flipped a cell.
+
+The same CI run also let the planted fault sense_amp_input_narrow time out. With the offset far outside the first search, the model bench runs a wide search of 8 more runs before its macro read, and the whole took more than its 10 minutes while the other faults ran beside it. The model bench may now take 20 minutes.
