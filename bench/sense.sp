@@ -47,7 +47,10 @@ Xref_load vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp 
 * operating point with these states held, so the bitlines start at VDD as
 * after a precharge that has settled. The operating point failed in some
 * mismatch samples without the guesses below and the 1 Tohm shunts, which
-* leak 1 pA a node.
+* leak 1 pA a node. bench/sense_op.spice guesses every other node from the
+* nominal operating point at ss; without it the operating point took about
+* 800 Newton iterations of gmin stepping in a mismatch sample, more than the
+* transient.
 .nodeset v(pre_n)=0 v(rst_n)=0 v(wl_en)=0 v(rwl_en)=0 v(ref_en)=0 v(sae)=0 v(sae_ref)=0 v(rwl1)=0 v(rwl1_ref)=0 v(wl0)=0
 .nodeset v(bl0)={vdd} v(blb0)={vdd} v(bl1)={vdd} v(blb1)={vdd}
 .option rshunt=1e12
@@ -83,6 +86,7 @@ Xref_load vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp 
 .ic v(xcolumn1.q13)=0 v(xcolumn1.qb13)=1.0
 .ic v(xcolumn1.q14)=1.0 v(xcolumn1.qb14)=0
 .ic v(xcolumn1.q15)=0 v(xcolumn1.qb15)=1.0
+.include bench/sense_op.spice
 
 .include spice/column.spice
 .include spice/decoder.spice

@@ -295,3 +295,9 @@ Operating point of the sense bench in the CI run
 The CI run of commit c6ab78f stopped one of the 200 samples at ss (sample 10) in its operating point, although the guesses of the bench were in place and two other design points had passed with them. "trouble with node xdrv_pre.net1" closed gmin and source stepping. With shunts of 1 Tohm from every node to ground (rshunt), which leak 1 pA a node, the sample converged, and all 200 samples of the final design at ss passed (one run on this machine). The operating point takes about half of a sample's CPU time: 587 of 1,221 Newton iterations in sample 5, by dynamic gmin stepping after direct iteration fails. Guesses for the 32 sense amplifiers' internal nodes, more iterations, a larger gmin and guesses in place of the cells' initial conditions did not let direct iteration converge (scratch runs of sample 5), and the last one flipped a cell.
 
 The same CI run also let the planted fault sense_amp_input_narrow time out. With the offset far outside the first search, the model bench runs a wide search of 8 more runs before its macro read, and the whole took more than its 10 minutes while the other faults ran beside it. The model bench may now take 20 minutes.
+
+Operating points by gmin stepping
+---------------------------------
+The CI run of commit c6ab78f counted 283.3 CPU minutes, of which the sense bench took 3,004 s against 1,428 s in the run of f5fe19c. In sample 1 of the sense bench at ss (one run on this machine, ``.option acct``) the operating point took 770 of 1,406 Newton iterations by dynamic gmin stepping, and the whole analysis 21.3 s. The full-macro decks have the same trouble: the operating point of the read deck at ss and -40 C alone took about 100 s by gmin stepping, and 94 s at tt. In each case direct iteration fails on the nodes that only leakage sets: the tail and latch stacks of the sense amplifiers and the stacks of the and gates under a low enable in the sense bench, and in the macro also the collapsed periphery of OFF. Guesses for some of them did not help: the 32 sense amplifiers' stacks alone, the and gates' stacks alone, or both with rounded values, still took gmin stepping, and so did a larger gmin, smaller shunts (1 Gohm down to 100 Mohm), more direct iterations, source stepping and a larger gmin factor (scratch runs of sample 1). The transient operating point (``optran``) halved the analysis but moved the differential by 0.14 % and the mean ratio by 0.09 %, because it leaves the leakage-set nodes where 1 ns of settling puts them.
+
+Guesses for every node, taken from the nominal operating point at ss and written in shares of the supply, let direct iteration converge in about 20 iterations at every corner and in every mismatch sample tried, to the same solution: the sense bench's sample 1 took 8.9 s of analysis in place of 21.3 s, with dv_mv 541.683 against 541.681 and the same mean ratio to every printed digit. scripts/op_guess.py writes them (bench/sense_op.spice and bench/macro_op.spice, ``make op-guesses``), and the sense deck and bench/macro.spice include them. The guesses must keep six digits: rounded to three, the read deck at ss and -40 C stopped with "timestep too small" on vdd at 4.18 ns, the start-up of "Start-up of the full-macro runs at ss with steps of 1 ns", while with six digits it ran past that point, and the same guesses at three digits passed the start-up at every other corner.

@@ -202,6 +202,8 @@ Five planted faults check that the rows catch a slip, each a patch applied to a 
 
 meas/ holds the measurement scripts that the benches call after each run, with their tests in tests/.
 
+The sense and full-macro benches include guesses for their operating points (bench/sense_op.spice, bench/macro_op.spice, bench/wake_op.spice), every node's voltage in the nominal operating point at ss and -40 C as a share of the supply, written by scripts/op_guess.py (`make op-guesses`). Without them ngspice solved each operating point by dynamic gmin stepping, since the stacks of the sense amplifiers and of the and gates under a low enable, and in the macro the collapsed periphery of OFF, are set by leakage alone: about 800 Newton iterations in a sample of the sense bench and about 100 s of a full-macro run at ss. A guess only starts the Newton iteration, and the runs compared in doc/failures.rst ("Operating points by gmin stepping") gave the same figures with and without.
+
 ## Runs outside CI
 
 | Target | What it runs |
@@ -210,6 +212,7 @@ meas/ holds the measurement scripts that the benches call after each run, with t
 | `make crossings` | crossings/crossings.toml: the sense, control, read and power benches at the crossings of the specification's ranges, power-down current by part at the hot points, and the read current of array and replica cells |
 | `make power-up` | VDD ramped from 0 V over 40 ns with pd high and no initial state, then the release of pd, a write and a read, at tt |
 | `make flow` | the sequencer through ORFS alone, in build/flow |
+| `make op-guesses` | the sense, read and wake benches at ss and -40 C, then scripts/op_guess.py, which rewrites the operating-point guesses in bench/ from their operating points |
 | `make array-loads` | a 16-row column and a 16-cell row of the drawn bitcell, extracted and probed against the schematic's loads (scripts/array_loads.py) |
 | `python3 scripts/tradeoff.py` | design points of the replica path built as copies of the project under build/tradeoff, each matched, simulated and tabled |
 | `make model-check` | the model on the parameter file tests/cases/model/params_tt.txt with 1,000 reads |
