@@ -106,18 +106,12 @@ $(LAYOUT): layout/replica_core.tcl layout/bitcell.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/replica_core.tcl < /dev/null
 	test -s $@
 
-# outside CI: the operating-point guesses that the sense and full-macro benches
-# include, rewritten from their nominal operating points at ss and -40 C (the
-# sense, read and wake benches run whole, about 30 CPU minutes)
-
+# outside CI: the operating-point guesses that the sense bench includes,
+# rewritten from its nominal operating point at ss and -40 C
 op-guesses: netlists sequencer layout
 	rm -rf build/op_guess
-	signoff sim $(CONFIG) sense --corner ss --samples 0 --out build/op_guess/sense
-	signoff sim $(CONFIG) read --corner ss --at temp=-40 --samples 0 --out build/op_guess/read
-	signoff sim $(CONFIG) wake --corner ss --at temp=-40 --samples 0 --out build/op_guess/wake
-	python3 scripts/op_guess.py build/op_guess/sense/spec/sense/ss bench/sense_op.spice
-	python3 scripts/op_guess.py build/op_guess/read/spec/read/ss_temp_-40.0 bench/macro_op.spice
-	python3 scripts/op_guess.py build/op_guess/wake/spec/wake/ss_temp_-40.0 bench/wake_op.spice
+	signoff sim $(CONFIG) sense --corner ss --samples 0 --out build/op_guess
+	python3 scripts/op_guess.py build/op_guess/spec/sense/ss bench/sense_op.spice
 
 # outside CI: bitline and wordline capacitance of the drawn bitcell against the schematic array
 .PHONY: array-loads

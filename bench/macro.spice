@@ -13,9 +13,6 @@ Vload vload 0 {vdd}
 * the ramp fails to converge at the slow corners when cold.
 .ic v(xdut.header_on)=0 v(xdut.xseq.a)=0 v(xdut.xseq.i)=0 v(xdut.xseq.n)=0 v(xdut.xseq.pd_prev)=0
 
-* Each bench includes guesses for the operating point after this file
-* (bench/macro_op.spice or bench/wake_op.spice, make op-guesses).
-
 * At ss and -40 C, cells left at mid-rail by the operating point resolve
 * together near 4.7 ns and the run fails to converge, so each starts stored.
 * The stimulus file of each bench includes its array state.

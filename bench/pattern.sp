@@ -1,10 +1,6 @@
 sram16x16 pattern: checkerboard and inverse over every word
 
 .include bench/macro.spice
-* Guesses for the operating point from the read bench's at ss and -40 C
-* (make op-guesses): this bench starts from the same inputs, with other
-* stored words, which the guesses leave out.
-.include bench/macro_op.spice
 .include bench/pattern_stimulus.spice
 
 .control

@@ -1,11 +1,6 @@
 sram16x16 read: access time, far word, every bit both ways
 
 .include bench/macro.spice
-* Guesses for the operating point from this bench's own at ss and -40 C
-* (make op-guesses). Without them the operating point took dynamic gmin
-* stepping, about 100 s of a run at ss and -40 C, since the collapsed
-* periphery and the stacks of the always-on logic are set by leakage alone.
-.include bench/macro_op.spice
 .include bench/read_stimulus.spice
 
 .control

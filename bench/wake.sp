@@ -1,11 +1,6 @@
 sram16x16 wake: wake-up after power-down, with retention
 
 .include bench/macro.spice
-* Guesses for the operating point from this bench's own at ss and -40 C
-* (make op-guesses). The read bench's guesses, which differ from these in the
-* data registers, let the start-up at ss and -40 C stop with "timestep too
-* small" (doc/failures.rst, "Operating points by gmin stepping").
-.include bench/wake_op.spice
 .include bench/wake_stimulus.spice
 
 .control

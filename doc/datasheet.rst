@@ -136,28 +136,28 @@ The table below holds every row of the sign-off configurations with its limit, t
 
 .. include:: results.rst
 
-The table is written by scripts/datasheet_tables.py from the run's own table, and the plots below by scripts/plots.py (``make plots``) from the waveforms and logs of the same run, the CI run of commit f5fe19c.
+The table is written by scripts/datasheet_tables.py from the run's own table, and the plots below by scripts/plots.py (``make plots``) from the waveforms and logs of the same run, the CI run of commit 51953e3. That run ended SIGNOFF FAIL: the pattern run at ss passed its time limit, so its row has no value, and signoff/replica_core.toml did not run in it, so the core's own rows (LVS, DRC, its delay and capacitance) are not in the table; the README says why and what changed.
 
 The corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, worst-case passives), ff (1.32 V, -40 C, best-case passives), sf (1.08 V, -40 C) and fs (1.08 V, 125 C). The access time is also run at ss and 125 C, the wake-up at ss at both temperature ends.
 
 .. image:: read_ss_cold.png
 
-A read at ss, 1.08 V and -40 C (read bench, the CI run of commit f5fe19c). The wordline and rwl1 rise together, sae fires after both replica halves have discharged, the wordline falls at sae, and dout changes once.
+A read at ss, 1.08 V and -40 C (read bench, the CI run of commit 51953e3). The wordline and rwl1 rise together, sae fires after both replica halves have discharged, the wordline falls at sae, and dout changes once.
 
 .. image:: wake.png
 
-A wake-up at ss, 1.08 V and -40 C after a long power-down (wake bench, the CI run of commit f5fe19c). VDDP recharges once the header closes, and ready rises at the falling edge that ends WAKE.
+A wake-up at ss, 1.08 V and -40 C after a long power-down (wake bench, the CI run of commit 51953e3). VDDP recharges once the header closes, and ready rises at the falling edge that ends WAKE.
 
 Sense-enable timing under mismatch
 ----------------------------------
 
 .. image:: sae_histogram.png
 
-The sense bench places the replica core and the conventional 16-row reference side by side, each timed from its own rwl1 and each loaded by a full row of 16 sense amplifiers on its sae. The reference carries the fixed loads of both cascade halves and a wire load that matches its mean delay to the cascade's within 1 %. Both share the seeds of each mismatch sample. In the CI run of commit f5fe19c the 200 mismatch samples at ss, 1.08 V and -40 C give a sigma of 32.0 ps for the cascade and 48.7 ps for the reference, a ratio of 0.656 against the specification's 0.8 and the stretch bound of 0.75, with mean delays 1.0057 apart. The bitline differential at sense-enable, mean minus three sigma over the same samples, is 1,098 mV against the specification's 60 mV.
+The sense bench places the replica core and the conventional 16-row reference side by side, each timed from its own rwl1 and each loaded by a full row of 16 sense amplifiers on its sae. The reference carries the fixed loads of both cascade halves and a wire load that matches its mean delay to the cascade's within 1 %. Both share the seeds of each mismatch sample. In the CI run of commit 51953e3 the 200 mismatch samples at ss, 1.08 V and -40 C give a sigma of 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639 against the specification's 0.8 and the stretch bound of 0.75, with a mean delay ratio of 1.0015 and a bitline differential at sense-enable of 466.3 mV at mean minus three sigma against the specification's 60 mV. Six replica cells a half fire sae at 0.52 to 0.61 of the supply at every corner; the README's section "Sense-enable timing" gives the design points that led to this choice.
 
 .. image:: bl_differential.png
 
-The nominal bitline differential at sense-enable at every corner and at 0.9 V (sense bench, the CI run of commit f5fe19c), against the project's floor of 100 mV, which catches a loss of tracking between the replica path and the array, and the specification's 60 mV.
+The nominal bitline differential at sense-enable at every corner and at 0.9 V (sense bench, the CI run of commit 51953e3), against the project's floor of 100 mV, which catches a loss of tracking between the replica path and the array, the project's ceiling of 0.65 of the supply, which catches a sense-enable that comes late, and the specification's 60 mV.
 
 Real-number model
 -----------------
@@ -166,7 +166,7 @@ model/sram16x16.sv describes the read path by its equations and instantiates the
 
 The command bench ``model`` makes every parameter at the corner that it is given: the trip points of INV1 and the SAE driver, the replica slopes, the stage delays and the bitline slope from one block run of the read path, the array cell's read current and its sigma from 64 mismatch samples, the sense amplifier's offset mean and sigma from 32 mismatch samples, and the transistor access time from one short full-macro read. It then runs the model and prints access_error_pct, the model's access time against that transistor read.
 
-The figures below are from the model bench in the CI run of commit f5fe19c (transistors with the drawn core extracted, the rest schematic, and the model on the parameters of the same run).
+The figures below are from the model bench in the CI run of commit 51953e3 (transistors with the drawn core extracted, the rest schematic, and the model on the parameters of the same run).
 
 .. list-table::
    :header-rows: 1
@@ -180,61 +180,61 @@ The figures below are from the model bench in the CI run of commit f5fe19c (tran
      - dv at sae, transistors, mV
      - dv at sae, model, mV
    * - tt
-     - 1.880
-     - 1.750
-     - 6.9
-     - 7.77
-     - 2.08
-     - 1220
-     - 1200
+     - 1.691
+     - 1.588
+     - 6.1
+     - 8.88
+     - 0.07
+     - 703
+     - 602
    * - ss
-     - 3.191
-     - 2.923
-     - 8.4
-     - 8.26
-     - -0.34
-     - 1128
-     - 1080
+     - 2.801
+     - 2.559
+     - 8.7
+     - 8.21
+     - -3.61
+     - 604
+     - 520
    * - ff
-     - 1.200
-     - 1.133
-     - 5.6
-     - 8.11
-     - 3.78
-     - 1332
-     - 1320
+     - 1.089
+     - 1.033
+     - 5.1
+     - 9.12
+     - 1.95
+     - 787
+     - 666
    * - sf
-     - 2.445
-     - 2.267
+     - 2.133
+     - 1.978
      - 7.3
-     - 8.02
-     - 0.81
-     - 1110
-     - 1080
+     - 8.23
+     - -1.71
+     - 564
+     - 501
    * - fs
-     - 2.440
-     - 2.283
-     - 6.5
-     - 7.67
-     - 2.00
-     - 1091
-     - 1080
+     - 2.201
+     - 2.076
+     - 5.7
+     - 9.06
+     - 0.81
+     - 659
+     - 594
 
-The model is faster than the transistor read at every corner, by 5.6 to 8.4 %, inside the specification's 10 %. The block run of the read path that gives the stage delays feeds VDDP from a source, while the macro read goes through the header, which may account for part of it; this was not traced. The transistor access of the model bench is that of one read of word 15, and the read bench's worst case, which reads word 0 and word 15 with every bit changing both ways, is the access time of the table above.
+The model is faster than the transistor read at every corner, by 5.1 to 8.7 %, inside the specification's 10 %. The block run of the read path that gives the stage delays feeds VDDP from a source, while the macro read goes through the header, which may account for part of it; this was not traced. The transistor access of the model bench is that of one read of word 15, and the read bench's worst case, which reads word 0 and word 15 with every bit changing both ways, is the access time of the table above.
 
-The read-failure rate comes from the model alone. At ss, 1.08 V and -40 C the model draws a cell current and an offset for each of 10^6 reads with a fixed seed and counts the reads whose bitline differential at sense-enable falls below the offset draw. In the CI run of commit f5fe19c none of the 10^6 reads failed, so the rate is at most 3.0 x 10^-6 a read at 95 % confidence (read_fail_log10_upper = -5.52, against the project's row of -5). The nominal bitline differential at sense-enable (1,080 mV in the model, 1,128 mV on transistors) lies 131 sigma of the combined offset and cell-current spread above the mean offset. A Monte Carlo of 10^6 reads with no failure bounds the rate at 3 x 10^-6 a read (95 % upper bound) and says nothing below that, and the normal draws of the model do not describe the tails of the transistor distributions beyond about five sigma.
+The read-failure rate comes from the model alone. At ss, 1.08 V and -40 C the model draws a cell current and an offset for each of 10^6 reads with a fixed seed and counts the reads whose bitline differential at sense-enable falls below the offset draw. In the CI run of commit 51953e3 none of the 10^6 reads failed, so the rate is at most 3.0 x 10^-6 a read at 95 % confidence (read_fail_log10_upper = -5.52, against the project's row of -5). The nominal differential at sense-enable, 520 mV in the model and 604 mV on transistors, lies 15.0 sigma of the combined offset and cell-current spread above the mean offset. Before the sense-enable was retimed it was the whole supply and lay 131 sigma above it, which described no real margin; the model's differential below the supply now does.
 
 Sequencer
 ---------
 
-rtl/sequencer.sv is synthesised by Yosys onto the kit's standard cells, and the same netlist is simulated on transistors in every full-macro bench. flow/run.sh places and routes that netlist with the OpenROAD flow scripts on the kit's ihp-sg13g2 platform, with tie cells added on the constant resets of its flip-flops, and times it at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate and a 10 ns clock. In the CI run of commit f5fe19c the worst setup slack is 1.984 ns at the slow corner, the worst hold slack 0.119 ns at the fast corner, and the detailed router reports no violation. The kit gives OpenRCX rules for one corner, so both corners read the same extracted parasitics. The sequencer's testbench checks power-down entry in every state, release at several clock phases, a one-edge pd pulse, an access at the pd edge and reads right after ready, on the RTL, on the synthesised netlist and around the model, and a reset test fails on any unknown output.
+rtl/sequencer.sv is synthesised by Yosys onto the kit's standard cells, and the same netlist is simulated on transistors in every full-macro bench. flow/run.sh places and routes that netlist with the OpenROAD flow scripts on the kit's ihp-sg13g2 platform, with tie cells added on the constant resets of its flip-flops, and times it at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5 % derate and a 10 ns clock. In the CI run of commit 51953e3 the worst setup slack is 1.996 ns at the slow corner, the worst hold slack 0.109 ns at the fast corner, and the detailed router reports no violation. The kit gives OpenRCX rules for one corner, so both corners read the same extracted parasitics. The sequencer's testbench checks power-down entry in every state, release at several clock phases, a one-edge pd pulse, an access at the pd edge and reads right after ready, on the RTL, on the synthesised netlist and around the model, and a reset test fails on any unknown output.
 
 Bitcell static margins
 ----------------------
 
 The margins bench takes one bitcell instance for each mismatch sample. The read and hold noise margins come from the butterfly of its two half-cell transfer curves, with the wordline high and both bitlines at VDD (read) or the wordline low (hold), as the side of the largest square in the smaller lobe. The write margin is the bl level at which a stored 1 flips as bl is swept down from VDD with the wordline high and blb at VDD. The rows hold every sample to at least 10 % of the supply (read and write) and 20 % (hold).
 
-The figures below are from the margins bench in the CI run of commit f5fe19c (bitcell schematic, 16 fixed-seed mismatch samples each).
+The figures below are from the margins bench in the CI run of commit f5fe19c (bitcell schematic, 16 fixed-seed mismatch samples each); the bitcell has not changed since, and the CI run of commit 51953e3 gave the same smallest margins.
 
 .. list-table::
    :header-rows: 1
@@ -287,7 +287,7 @@ Sixteen samples show the spread of the margins but not their tails. The smallest
 Power-down current
 ------------------
 
-The power-down current is bound at typical only, 2 uA at 1.2 V and 27 C, where the power bench gives 0.0202 uA (the CI run of commit f5fe19c). An integrator budgets the worst case. ``make crossings`` measured it at the hot corners by part, from a copy of the top level with each part of VDD fed through its own ammeter (commit 4767f0d, before the sense amplifier was resized, which does not draw from VDD in power-down):
+The power-down current is bound at typical only, 2 uA at 1.2 V and 27 C, where the power bench gives 0.0177 uA (the CI run of commit 51953e3). An integrator budgets the worst case. ``make crossings`` measured it at the hot corners by part, from a copy of the top level with each part of VDD fed through its own ammeter (commit 4767f0d, before the sense amplifier was resized, which does not draw from VDD in power-down):
 
 .. list-table::
    :header-rows: 1
@@ -328,7 +328,7 @@ At ff and 125 C the current exceeds the typical bound of 2 uA (2.52 uA at 1.08 V
 Crossings and long runs
 -----------------------
 
-``make crossings`` ran the sense, control, read and power benches at the crossings of the specification's ranges (ss with best-case passives, ff at 1.08 V and 125 C, ff with worst-case passives), on commit 4767f0d. Every block worked at every crossing, and the access time was at most 2.851 ns. The sense amplifier was resized after that run, which the CI figures above include.
+``make crossings`` ran the sense, control, read and power benches at the crossings of the specification's ranges (ss with best-case passives, ff at 1.08 V and 125 C, ff with worst-case passives), on commit 4767f0d. Every block worked at every crossing, and the access time was at most 2.851 ns. The sense amplifier was resized and the sense-enable retimed after that run, and the crossings were not run again on this design, so these figures describe the design of that commit.
 
 ``make sense-long`` ran the sense bench with 1,000 mismatch samples at ss on commit 4767f0d: sigma 32.7 ps for the cascade and 47.3 ps for the reference, a ratio of 0.692 with an upper 95 % bound of 0.729 from a paired bootstrap, against the specification's 0.8. The resize of the sense amplifier after that run left the load on sae unchanged, and the 200-sample sigmas in CI moved by less than 0.1 % (32.0 and 48.7 ps before and after).
 

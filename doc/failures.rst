@@ -300,4 +300,10 @@ Operating points by gmin stepping
 ---------------------------------
 The CI run of commit c6ab78f counted 283.3 CPU minutes, of which the sense bench took 3,004 s against 1,428 s in the run of f5fe19c. In sample 1 of the sense bench at ss (one run on this machine, ``.option acct``) the operating point took 770 of 1,406 Newton iterations by dynamic gmin stepping, and the whole analysis 21.3 s. The full-macro decks have the same trouble: the operating point of the read deck at ss and -40 C alone took about 100 s by gmin stepping, and 94 s at tt. In each case direct iteration fails on the nodes that only leakage sets: the tail and latch stacks of the sense amplifiers and the stacks of the and gates under a low enable in the sense bench, and in the macro also the collapsed periphery of OFF. Guesses for some of them did not help: the 32 sense amplifiers' stacks alone, the and gates' stacks alone, or both with rounded values, still took gmin stepping, and so did a larger gmin, smaller shunts (1 Gohm down to 100 Mohm), more direct iterations, source stepping and a larger gmin factor (scratch runs of sample 1). The transient operating point (``optran``) halved the analysis but moved the differential by 0.14 % and the mean ratio by 0.09 %, because it leaves the leakage-set nodes where 1 ns of settling puts them.
 
-Guesses for every node, taken from the nominal operating point at ss and written in shares of the supply, let direct iteration converge in about 20 iterations at every corner and in every mismatch sample tried, to the same solution: the sense bench's sample 1 took 8.9 s of analysis in place of 21.3 s, with dv_mv 541.683 against 541.681 and the same mean ratio to every printed digit. scripts/op_guess.py writes them (bench/sense_op.spice and bench/macro_op.spice, ``make op-guesses``), and the sense deck and bench/macro.spice include them. The guesses must keep six digits: rounded to three, the read deck at ss and -40 C stopped with "timestep too small" on vdd at 4.18 ns, the start-up of "Start-up of the full-macro runs at ss with steps of 1 ns", while with six digits it ran past that point, and the same guesses at three digits passed the start-up at every other corner.
+Guesses for every node, taken from the nominal operating point at ss and written in shares of the supply, let direct iteration converge in about 20 iterations at every corner and in every mismatch sample tried, to the same solution: the sense bench's sample 1 took 8.9 s of analysis in place of 21.3 s, with dv_mv 541.683 against 541.681 and the same mean ratio to every printed digit, and the nominal runs at the five corners and at 0.9 V gave the same figures as before to every printed digit. scripts/op_guess.py writes them (bench/sense_op.spice, ``make op-guesses``) and the sense deck includes them. They leave out the nodes inside the drawn core: a guess for a node that a netlist lacks stops ngspice with a syntax error, which the first CI run with guesses (commit 51953e3) met in the planted fault replica_cells_lost, whose core lacks some of the extracted nodes. Without the core's nodes the fault is caught again (dv_of_supply 0.680 at tt, ``signoff sim`` of the sense bench on a patched copy).
+
+The same guesses in the full-macro benches were tried three times and dropped. The macro's start is fragile at ss and -40 C: the operating point holds the sequencer's outputs in OFF by initial conditions while its flip-flops' inner nodes sit in another state, so the header opens at once and the periphery powers up in the first 4 ns with every register balanced, the start-up of "Start-up of the full-macro runs at ss with steps of 1 ns". Guesses rounded to three digits, taken from the read bench, stopped the read and wake runs at ss and -40 C with "timestep too small" on vdd at 4.18 and 4.19 ns. With six digits the pattern run passed its start-up at ss, and the read and power runs and the model's read passed and gave the same figures as without guesses (read access 2.91671 ns at ss and -40 C both times, power bench 0.35968 mA and 0.017713 uA at tt both times, model access error 8.669 % at ss), and the read run took 291 s of analysis against 416 s; the wake run needed guesses from its own operating point, with which it gave the same wake-up (15.433 ns), first valid dout (22.191 ns) and error count (0) as before, while the read bench's stopped it at 4.19 ns even with steps of up to 0.2 ns. With the guesses of the drawn core left out, as the planted fault needs, the read, wake and pattern runs at ss stopped at the same point again. A start that depends on the sixth digit of a guess is no basis for CI, so the full-macro benches solve their operating points by gmin stepping as before. A start of the sequencer in OFF with its inner nodes set would remove the fragility; it is not built.
+
+CPU time of the CI run of commit 51953e3
+----------------------------------------
+The CI run of commit 51953e3, with guesses in the sense and full-macro benches, counted 433.6 CPU minutes and ended SIGNOFF FAIL: the pattern run at ss passed the bench's 40-minute limit, and two planted faults were not caught (replica_cells_lost by the syntax error above, sense_amp_input_narrow because the model bench passed its 20 minutes). Every full-macro run took 1.5 to 1.7 times its time in the runs of f5fe19c and c6ab78f (pattern 2,190 to 2,327 s of analysis against 1,355 to 1,517 s, the wake runs 1,211 and 1,094 s against about 730 s, the read runs 402 and 393 s), while the read run with guesses had taken 291 s against 416 s without them side by side. The machine was slower that day: sample 1 of the sense bench, the same deck, took 21.3 s of analysis at 06:37 against 11.3 s at about 05:00, and from its 51st minute the run shared the machine with ``make sense-long`` at low priority. The pattern bench may now take 60 minutes and the model bench 30. Neither change, nor the removal of the macro guesses, has run in CI yet.

@@ -286,10 +286,7 @@ class Run:
         own_core = ".include spice/replica_core.spice\n"
         if own_core not in macro:
             raise MeasError("bench/macro.spice: no replica_core include to replace with the netlist's")
-        # the read bench's operating-point guesses: this read starts from the
-        # same inputs
-        body = macro.replace(own_core, "") + ".include bench/macro_op.spice\n"
-        body += f".include {self.folder / 'model_stimulus.spice'}\n"
+        body = macro.replace(own_core, "") + f".include {self.folder / 'model_stimulus.spice'}\n"
         body += f".include {self.folder / 'model_array_state.spice'}\n" + marks
         body += ".meas tran t_clk when v(clk)='vdd/2' rise=1 td='t_read-1n'\n"
         body += ".meas tran t_rwl when v(xdut.rwl1)='vdd/2' rise=1 td='t_read-1n'\n"

@@ -8,20 +8,21 @@ ngspice start-up file in the spice folder of that output). The script runs the
 deck's operating point (the start of a 1 ps transient, so that its .ic lines
 hold), reads every node voltage, and writes them to OUTPUT as .nodeset lines in
 shares of the supply, so that one file serves every corner. Left out are the
-nodes that the deck itself fixes (.ic lines, voltage sources) and
-device-internal nodes. The nodes inside the extracted replica core are kept
-(without them the full-macro operating point at ss takes four times as long);
-their names follow the extraction, and ngspice ignores, with a warning, a guess
-for a node that a later extraction no longer has. Exits 1 when ngspice fails or
-reports no values.
+nodes that the deck itself fixes (.ic lines, voltage sources),
+device-internal nodes, and the nodes inside the drawn core, whose names follow
+its extraction: a guess for a node that a netlist lacks, as the planted fault
+replica_cells_lost's core lacks some, stops ngspice with a syntax error. Exits
+1 when ngspice fails or reports no values.
 
-Without guesses the benches' operating points need dynamic gmin stepping: in
-the sense bench at ss about 800 Newton iterations (more than its transient),
-and in the full-macro benches about 100 s of a run at ss and -40 C. The nodes
-that only leakage sets (the stacks of the sense amplifiers and of the and
-gates, and the collapsed periphery in power-down) are what make it slow. A
+The sense bench includes its output (bench/sense_op.spice). Without guesses
+its operating point needed dynamic gmin stepping, about 800 Newton iterations
+in a mismatch sample at ss, more than the transient, because only leakage sets
+the stacks of the sense amplifiers and of the and gates under a low enable. A
 guess only starts Newton's iteration: the solution is the one that ngspice
-converges to, to its tolerances, and a wrong guess only costs iterations.
+converges to, to its tolerances, and a wrong guess only costs iterations. The
+full-macro benches do not use it, because their start at ss and -40 C depends
+on the last digits of the guesses (doc/failures.rst, "Operating points by gmin
+stepping").
 """
 
 import pathlib
@@ -35,6 +36,8 @@ PER_LINE = 4
 # analysis lines of the deck that the operating-point run drops
 DROP = re.compile(r"^\s*(\.tran|\.meas|\.save|tran\b|wrdata\b|save\b|rusage\b|set wr_|meas\b)", re.IGNORECASE)
 INTERNAL = re.compile(r"^(n\.|@)|#|^time$")
+# nodes inside the extracted replica core
+EXTRACTED = re.compile(r"(^|\.)xreplica\.")
 
 
 def fixed_nodes(deck):
@@ -94,7 +97,7 @@ def main():
     guesses = []
     for name, first in re.findall(r"^(\S+) = \(\s*(\S+)", values, re.MULTILINE):
         name = name.lower()
-        if INTERNAL.search(name) or name in fixed:
+        if INTERNAL.search(name) or EXTRACTED.search(name) or name in fixed:
             continue
         guesses.append(f"v({name})={share(float(first), vdd)}")
     if not guesses:

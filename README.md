@@ -26,39 +26,44 @@ sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2 on s
 
 ## Results
 
-The replica core (both replica bitlines, the inverter and the SAE driver) is drawn and simulated from its extracted layout in every bench that contains it: sense, pattern, read, wake, power, control, model and the core's own bench. Every other block is simulated from its schematic: leaf cells as netlisted from xschem, upper levels as hand-written SPICE with estimated wire loads, and the sequencer as synthesised kit cells, all on transistors. The read-failure rate comes from the real-number model, whose parameters the model bench measures on transistors at the same corner. signoff labels the rows of sram16x16.toml "on the schematic" because most of their cells are schematics, so the Source column says what each bench simulates. The figures are from `signoff run` on both configurations in the CI run of commit f5fe19c (2026-12-24, .ci/run on a clean clone); doc/datasheet.rst gives them with their conditions, plots and the runs outside CI.
+The replica core (both replica bitlines, the inverter and the SAE driver) is drawn and simulated from its extracted layout in every bench that contains it: sense, pattern, read, wake, power, control, model and the core's own bench. Every other block is simulated from its schematic: leaf cells as netlisted from xschem, upper levels as hand-written SPICE with estimated wire loads, and the sequencer as synthesised kit cells, all on transistors. The read-failure rate comes from the real-number model, whose parameters the model bench measures on transistors at the same corner. signoff labels the rows of sram16x16.toml "on the schematic" because most of their cells are schematics, so the Source column says what each bench simulates. The figures are from `signoff run` on signoff/sram16x16.toml in the CI run of commit 51953e3 (2026-12-25, .ci/run on a clean clone), whose benches and circuits are those of this commit except for the operating-point guesses of the full-macro benches, which were dropped after it, and the time limits of the pattern and model benches. That run ended SIGNOFF FAIL: the pattern run at ss passed its 40-minute limit, so that row reads "not measured", and two planted faults were not caught (the CPU time section says why). make test then stopped, so signoff/replica_core.toml did not run in it, and its rows are not in the table. doc/datasheet.rst gives the figures with their conditions, plots and the runs outside CI.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
 | checkerboard and inverse, bits read wrong, typical | at most 0 | 0 |  | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
-| checkerboard and inverse, bits read wrong | at most 0 | 0 |  | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
+| checkerboard and inverse, bits read wrong | at most 0 |  |  |  | not measured | transistors, drawn core extracted, rest schematic |
 | checkerboard and inverse at 0.9 V, bits read wrong | at most 0 | 0 |  | tt vdd=0.9 | met on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
-| clock edge to valid data | at most 4 | 3.1946 | ns | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
-| bitline differential at sense-enable, mean minus three sigma | at least 60 | 1098.2 | mV | ss, 3sigma of 200 samples | met on the schematic | transistors, drawn core extracted, rest schematic |
-| sigma of sense-enable delay, cascade replica path | no limit | 0.031976 | ns | ss, sigma of 200 samples | measured on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
-| sigma of sense-enable delay, conventional reference | no limit | 0.048708 | ns | ss, sigma of 200 samples | measured on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
-| mean sense-enable delay, cascade over conventional | at least 0.95, at most 1.05 | 1.0057 |  | ss, mean of 200 samples | met on the schematic | transistors, drawn core extracted, rest schematic |
-| power-down release to ready | at most 20 | 15.391 | ns | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
+| clock edge to valid data | at most 4 | 2.9167 | ns | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
+| bitline differential at sense-enable, mean minus three sigma | at least 60 | 466.28 | mV | ss, 3sigma of 200 samples | met on the schematic | transistors, drawn core extracted, rest schematic |
+| sigma of sense-enable delay, cascade replica path | no limit | 0.0047564 | ns | ss, sigma of 200 samples | measured on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
+| sigma of sense-enable delay, conventional reference | no limit | 0.0074482 | ns | ss, sigma of 200 samples | measured on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
+| mean sense-enable delay, cascade over conventional | at least 0.95, at most 1.05 | 1.0015 |  | ss, mean of 200 samples | met on the schematic | transistors, drawn core extracted, rest schematic |
+| power-down release to ready | at most 20 | 15.433 | ns | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
 | bits read wrong after wake-up | at most 0 | 0 |  | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
-| supply current, back-to-back reads of alternating data at 100 MHz | at most 0.5 | 0.39548 | mA | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
-| power-down supply current | at most 2 | 0.020228 | uA | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
-| model access time against the transistors | at most 10 | 8.3858 | % | ss | met on the schematic | model against one transistor read (drawn core extracted, rest schematic) |
+| supply current, back-to-back reads of alternating data at 100 MHz | at most 0.5 | 0.35968 | mA | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
+| power-down supply current | at most 2 | 0.017713 | uA | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
+| model access time against the transistors | at most 10 | 8.6685 | % | ss | met on the schematic | model against one transistor read (drawn core extracted, rest schematic) |
 | sequencer testbench failures | at most 0 | 0 |  | tt | met | RTL, synthesised netlist and model in Icarus |
 | unknown sequencer outputs after reset | at most 0 | 0 |  | tt | met | RTL, synthesised netlist and model in Icarus |
-| sequencer worst setup slack, slow and fast corners, 5 % derate | at least 0 | 1.9844 | ns | tt | met | OpenROAD layout of the sequencer, kit Liberty |
-| sequencer worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.1194 | ns | tt | met | OpenROAD layout of the sequencer, kit Liberty |
+| sequencer worst setup slack, slow and fast corners, 5 % derate | at least 0 | 1.9958 | ns | tt | met | OpenROAD layout of the sequencer, kit Liberty |
+| sequencer worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.1093 | ns | tt | met | OpenROAD layout of the sequencer, kit Liberty |
 | sequencer routing violations | at most 0 | 0 |  | tt | met | OpenROAD layout of the sequencer, kit Liberty |
-| mean sense-enable delay, cascade over conventional, within 1 % | at least 0.99, at most 1.01 | 1.0057 |  | ss, mean of 200 samples | met on the schematic | transistors, drawn core extracted, rest schematic |
-| bitline differential at sense-enable, nominal, at every corner | at least 100 | 1094.4 | mV | fs | met on the schematic | transistors, drawn core extracted, rest schematic |
-| bitline differential at sense-enable, nominal, at 0.9 V | at least 100 | 986.78 | mV | tt vdd=0.9 | met on the schematic | transistors, drawn core extracted, rest schematic |
-| sense-enable delay, cascade over conventional, nominal, at every corner | at least 0.95, at most 1.05 | 1.0186 |  | fs | met on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
-| wen swing outside writes, over read-to-read, write-to-idle and write-to-pd, fraction of the supply | at most 0.1 | 0.0059271 |  | ff | met on the schematic | transistors, drawn core extracted, rest schematic |
-| rwl_en swing outside reads, over read-to-write, write-to-idle and write-to-pd, fraction of the supply | at most 0.1 | 2.6471e-05 |  | ff | met on the schematic | transistors, drawn core extracted, rest schematic |
-| wl_en swing in idle and pd cycles after a write, fraction of the supply | at most 0.1 | 4.8686e-06 |  | fs | met on the schematic | transistors, drawn core extracted, rest schematic |
-| sae pulse width, shortest read | at least 1 | 4.8189 | ns | ff | met on the schematic | transistors, drawn core extracted, rest schematic |
+| mean sense-enable delay, cascade over conventional, within 1 % | at least 0.99, at most 1.01 | 1.0015 |  | ss, mean of 200 samples | met on the schematic | transistors, drawn core extracted, rest schematic |
+| bitline differential at sense-enable, nominal, at every corner | at least 100 | 564.55 | mV | sf | met on the schematic | transistors, drawn core extracted, rest schematic |
+| bitline differential at sense-enable, nominal, at 0.9 V | at least 100 | 517.42 | mV | tt vdd=0.9 | met on the schematic | transistors, drawn core extracted, rest schematic |
+| bitline differential at sense-enable over the supply, nominal, at every corner | at most 0.65 | 0.60935 |  | fs | met on the schematic | transistors, drawn core extracted, rest schematic |
+| bitline differential at sense-enable over the supply, nominal, at 0.9 V | at most 0.65 | 0.57491 |  | tt vdd=0.9 | met on the schematic | transistors, drawn core extracted, rest schematic |
+| sense-enable delay, cascade over conventional, nominal, at every corner | at least 0.95, at most 1.05 | 0.96443 |  | sf | met on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
+| wen swing outside writes, over read-to-read, write-to-idle and write-to-pd, fraction of the supply | at most 0.1 | 0.0054849 |  | ff | met on the schematic | transistors, drawn core extracted, rest schematic |
+| rwl_en swing outside reads, over read-to-write, write-to-idle and write-to-pd, fraction of the supply | at most 0.1 | 1.6914e-05 |  | ff | met on the schematic | transistors, drawn core extracted, rest schematic |
+| wl_en swing in idle and pd cycles after a write, fraction of the supply | at most 0.1 | 5.5162e-06 |  | fs | met on the schematic | transistors, drawn core extracted, rest schematic |
+| sae pulse width, shortest read | at least 1 | 5.1096 | ns | ff | met on the schematic | transistors, drawn core extracted, rest schematic |
 | model read-failure rate, log10 of its 95 % upper bound per read | at most -5 | -5.5229 |  | ss | met on the schematic | model, parameters from block runs (drawn core extracted, rest schematic) |
-| sense amplifier input offset sigma, 32 fixed-seed mismatch samples | at most 10 | 8.2559 | mV | ss | met on the schematic | transistors, sense amplifier schematic (model bench) |
-| sense amplifier input offset mean, 32 fixed-seed mismatch samples | at least -10, at most 10 | -0.3418 | mV | ss | met on the schematic | transistors, sense amplifier schematic (model bench) |
+| sense amplifier input offset sigma, 32 fixed-seed mismatch samples | at most 10 | 9.1195 | mV | ff | met on the schematic | transistors, sense amplifier schematic (model bench) |
+| sense amplifier input offset mean, 32 fixed-seed mismatch samples | at least -10, at most 10 | -3.6133 | mV | ss | met on the schematic | transistors, sense amplifier schematic (model bench) |
+| sense amplifier, sae to done at 50 %, 100 mV on floating bitlines | at most 0.5 | 0.35806 | ns | ss | met on the schematic | transistors, sense amplifiers and column schematics |
+| sense amplifier kickback, largest excursion of the high bitline while sae is high | at most 540 | 452.98 | mV | ff | met on the schematic | transistors, sense amplifiers and column schematics |
+| supply current of the 16 sense amplifiers, one read every 10 ns | at most 200 | 174.67 | uA | tt | met on the schematic | transistors, sense amplifiers and column schematics |
 | read static noise margin, butterfly, bitlines at VDD, smallest of 16 samples | at least 108 | 126.72 | mV | fs sample 9 | met on the schematic | transistors, bitcell schematic |
 | read static noise margin at 0.9 V, smallest of 16 samples | at least 90 | 150.76 | mV | tt vdd=0.9 sample 9 | met on the schematic | transistors, bitcell schematic |
 | hold static noise margin, wordline low, smallest of 16 samples | at least 216 | 383.58 | mV | fs sample 5 | met on the schematic | transistors, bitcell schematic |
@@ -74,13 +79,13 @@ signoff/replica_core.toml (kind analog), the drawn core alone:
 | N+ areas outside NWell farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | tt | met | drawn core GDS |
 | spaces beside wide metal lines under the kit's wide-metal rules | at most 0 | 0 |  | tt | met | drawn core GDS |
 
-The pattern runs read all 512 bits right at tt, ss, ff, sf and fs and at 0.9 V at tt. The wake runs give 15.38 to 15.39 ns from the pd release to ready in each of the three cases (long power-down, one-edge pulse after a write, write issued at the pd edge) at both temperature ends, and 22.6 ns to the first valid dout (first_data_ns) at ss and -40 C. The read current at tt is 0.395 mA, up from 0.232 mA before the sense amplifier was resized for its offset (doc/failures.rst, "Sense amplifier offset four times its budget").
+The pattern runs read all 512 bits right at tt, ff, sf and fs and at 0.9 V at tt; the run at ss passed its time limit in the last CI run and gave no count. The wake runs give 15.40 to 15.43 ns from the pd release to ready in each of the three cases (long power-down, one-edge pulse after a write, write issued at the pd edge) at both temperature ends, and 22.19 ns to the first valid dout (first_data_ns) at ss and -40 C. The read current at tt is 0.360 mA, down from 0.395 mA before the sense amplifier was resized for the differential that a read needs.
 
-The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference, with their means matched within 1 % by the reference's wire load. The CI run gives sigma 32.0 ps for the cascade and 48.7 ps for the reference, a ratio of 0.656 from 200 samples, against the specification's 0.8 and the stretch bound of 0.75. `make sense-long` ran 1,000 samples of the same bench at ss on commit 4767f0d, before the sense amplifier was resized: sigma 32.7 ps for the cascade and 47.3 ps for the reference, a ratio of 0.692 with a paired-bootstrap upper 95 % bound of 0.729 (`scripts/sigma_ratio.py`, fixed seed), a mean delay ratio of 1.003, and a bitline differential at sense-enable of 1,125 mV at mean minus three sigma. The resize left the tail and reset devices, and so the load on sae, as they were, and the 200-sample sigmas of the CI runs before and after it differ by less than 0.1 % (32.0 and 48.7 ps in both). With the core's schematic in place of its extraction (no wire loads on the replica nets), the same 200 seeds gave a cascade sigma of 13.3 ps against 32.0 ps extracted, and 51.7 ps for the unchanged reference. The drawn wiring (5.5 fF on rbl1 and 6.6 fF on rbl2) nearly doubles the cascade's mean delay at ss, from 0.60 ns to 1.04 ns, so the schematic's cascade is not of equal mean delay and its ratio (0.26) does not stand for the design (`signoff sim signoff/sram16x16.toml sense --corner ss --schematic`, commit 4767f0d).
+The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference of equal mean delay, with six replica cells a half in the cascade and six in the reference, and their means matched within 1 % by the reference's wire load. The CI run of 51953e3 gives sigma 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639 from 200 samples at ss, a mean delay ratio of 1.0015 and a bitline differential at sense-enable of 466.3 mV at mean minus three sigma, against the specification's 0.8, the stretch bound of 0.75 and 60 mV. The section "Sense-enable timing" gives the design points behind the choice. `make sense-long` on the final circuit is reported there too.
 
-The model agrees with the transistor read within 5.6 % (ff) to 8.4 % (ss), and is faster at every corner. Its 10^6 reads at ss gave no failure, so the read-failure rate is below 3 x 10^-6 a read (95 % upper bound), with the nominal bitline differential 131 sigma of the offset and cell-current spread above the mean offset. The sense amplifier's offset sigma is 7.7 to 8.3 mV over the five corners.
+The model agrees with the transistor read within 5.1 % (ff) to 8.7 % (ss) and is faster at every corner (model bench, CI run of 51953e3). Its 10^6 reads at ss gave no failure, so the read-failure rate is below 3 x 10^-6 a read (95 % upper bound); the nominal differential at sae in the model, 520 mV at ss against 604 mV on transistors, lies 15.0 sigma of the offset and cell-current spread above the mean offset, where it lay 131 sigma above it while sense-enable waited for the whole swing. The sense amplifier's offset sigma is 8.2 to 9.1 mV over the five corners, measured with its inputs floating on array columns.
 
-signoff/pending lists what is not met, and CI prints it. In the CI run `signoff run` ends SIGNOFF PASS on both signoff/sram16x16.toml and signoff/replica_core.toml: every row of the specification and of the project is met and the four planted faults are caught. The list holds the CPU time of a CI run, which is above its budget, the power-down current at ff and 125 C, and the power-up from a supply ramp at the slow corners when cold. `signoff run --release` was run on both configurations on this machine (sram16x16.toml on commit f5fe19c, replica_core.toml on commit a4e86e2, whose circuits and benches are those of f5fe19c): both ended SIGNOFF PASS, with the lock compared against the locked limits file and every planted fault caught. The project's own pending rows above are outside signoff's checks, so a release still waits on them.
+signoff/pending lists what is not met, and CI prints it. The last CI run (commit 51953e3) ended SIGNOFF FAIL on signoff/sram16x16.toml, for the reasons above, and did not reach signoff/replica_core.toml; the last CI run that ended SIGNOFF PASS on both configurations, with every planted fault caught, was that of commit 074cafe, before the sense-enable was retimed, and the run of c6ab78f between them failed on a sense sample's operating point and a fault's time limit (doc/failures.rst). What failed in 51953e3 is changed here but has not run in CI. The list holds the CPU time of a CI run, which is above its budget, the power-down current at ff and 125 C, and the power-up from a supply ramp at the slow corners when cold. `signoff run --release` was last run on this machine on commit f5fe19c, before the sense-enable was retimed, and has not been run on this design.
 
 ## Setting up and running
 
@@ -160,6 +165,24 @@ The sequencer samples pd at the rising edge. ON goes to DRAIN on a sampled pd, D
 
 The macro holds no feedback amplifier and no self-biased block, so it has no stability or start-up row. The power-up run (`make power-up`, below) is its start-up evidence.
 
+## Sense-enable timing
+
+A read needs only the differential that the sense amplifier resolves with margin: six sigma of its offset plus its mean, about 60 mV with the amplifier below. The first replica path (one replica cell a half, a 0.45 um INV1 pull-up and a five-stage SAE driver) fired sae 1.008 ns after rwl1 at ss, when the array bitline had reached VSS, so the cascade timed gate delays. The design points below were built as copies of the project with the core redrawn at each point (`python3 scripts/tradeoff.py`, on commit 5e43191 with the earlier sense amplifier and before the replica wordline path carried a decoded wordline's loads, drawn core extracted, rest schematic). k is the number of replica cells a half; every point but the first has the 1.2 over 0.3 um INV1 that trips high on the falling replica bitline and the three-stage driver. Differentials are nominal at sae; the sigmas and the mean delay ratio come from 200 samples at ss; access is the read bench at ss and -40 C, and the read current the power bench at tt.
+
+| Point | dv ss (mV) | dv ff (mV) | dv mean - 3 sigma, ss (mV) | sigma cascade / conventional (ps) | Sigma ratio | Mean ratio | Access ss (ns) | Read current tt (mA) |
+|---|---|---|---|---|---|---|---|---|
+| k1, five-stage driver (the first path) | 1,046 | 1,252 | 951 | 30.89 / 46.33 | 0.667 | 0.9983 | 3.294 | 0.4064 |
+| k2 | 640 | 833 | 506 | 11.79 / 20.70 | 0.569 | 1.0014 | 2.816 | 0.4038 |
+| k3 | 541 | 734 | 425 | 7.48 / 13.02 | 0.575 | 1.0036 | 2.748 | 0.4037 |
+| k4 | 488 | 677 | 381 | 5.77 / 9.91 | 0.582 | 1.0011 | run stopped (doc/failures.rst) | 0.4037 |
+| k6, chosen | 467 | 651 | 364 | 4.65 / 7.78 | 0.598 | 1.0019 | 2.693 | 0.4046 |
+
+Nominal runs only: k5 gave 480 mV at ss and 669 mV at ff, and k3 with a driver of twice the width 594 and 794 mV. More cells a half shorten the path and lower the differential, while the sigma ratio rises slowly, since each half's spread falls with the square root of its cells and the gates' share of the path grows. Every point keeps the ratio under 0.75, the differential's mean minus three sigma far above 100 mV and the means within 1 %, so the point with the smallest differential at ss, k6, was taken. A sense-enable that the differential needs no longer waits for the full swing: the access time at ss fell from 3.294 to 2.693 ns at that commit.
+
+The chosen path was then refitted: the sense amplifier was resized for this differential (its figures below), and the replica wordline was given the loads of a decoded wordline, which moved the nominal differential at ss from 467 to 578 mV and, with the resized amplifier, to the figures of the final design below. The project row bl_differential_ceiling holds the nominal differential at sae under 0.65 of the supply at every corner and at 0.9 V, so that a sense-enable that comes late fails as one that comes early fails bl_differential_floor; its planted case (three of the six replica cells of each half lost) is caught.
+
+In the CI run of commit 51953e3 (sense bench, drawn core extracted, rest schematic) the final design gives a nominal differential at sae of 604.7 mV at ss (0.560 of the supply), 705.5 mV at tt (0.588), 790.9 mV at ff (0.599), 564.5 mV at sf (0.523), 658.1 mV at fs (0.609) and 517.4 mV at tt and 0.9 V (0.575), and nominal mean delay ratios of cascade over reference of 1.0007, 1.0113, 0.9857, 0.9644, 1.0186 and 0.9877 there. Its 200 samples at ss give a sigma of 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639.
+
 ## Layout
 
 ![replica core](doc/replica_core_layout.png)
@@ -202,7 +225,7 @@ Five planted faults check that the rows catch a slip, each a patch applied to a 
 
 meas/ holds the measurement scripts that the benches call after each run, with their tests in tests/.
 
-The sense and full-macro benches include guesses for their operating points (bench/sense_op.spice, bench/macro_op.spice, bench/wake_op.spice), every node's voltage in the nominal operating point at ss and -40 C as a share of the supply, written by scripts/op_guess.py (`make op-guesses`). Without them ngspice solved each operating point by dynamic gmin stepping, since the stacks of the sense amplifiers and of the and gates under a low enable, and in the macro the collapsed periphery of OFF, are set by leakage alone: about 800 Newton iterations in a sample of the sense bench and about 100 s of a full-macro run at ss. A guess only starts the Newton iteration, and the runs compared in doc/failures.rst ("Operating points by gmin stepping") gave the same figures with and without.
+The sense bench includes guesses for its operating point (bench/sense_op.spice): every node's voltage in its nominal operating point at ss and -40 C as a share of the supply, except the nodes inside the drawn core, written by scripts/op_guess.py (`make op-guesses`). Without them ngspice solved the operating point by dynamic gmin stepping, about 800 Newton iterations of a mismatch sample's 1,400, since the stacks of the sense amplifiers and of the and gates under a low enable are set by leakage alone; with them direct iteration converges in about 20 to the same solution. The full-macro benches still solve theirs by gmin stepping, because their start at ss and -40 C stopped with guesses (doc/failures.rst, "Operating points by gmin stepping").
 
 ## Runs outside CI
 
@@ -212,7 +235,7 @@ The sense and full-macro benches include guesses for their operating points (ben
 | `make crossings` | crossings/crossings.toml: the sense, control, read and power benches at the crossings of the specification's ranges, power-down current by part at the hot points, and the read current of array and replica cells |
 | `make power-up` | VDD ramped from 0 V over 40 ns with pd high and no initial state, then the release of pd, a write and a read, at tt |
 | `make flow` | the sequencer through ORFS alone, in build/flow |
-| `make op-guesses` | the sense, read and wake benches at ss and -40 C, then scripts/op_guess.py, which rewrites the operating-point guesses in bench/ from their operating points |
+| `make op-guesses` | the sense bench at ss and -40 C, then scripts/op_guess.py, which rewrites its operating-point guesses (bench/sense_op.spice) from that run's operating point |
 | `make array-loads` | a 16-row column and a 16-cell row of the drawn bitcell, extracted and probed against the schematic's loads (scripts/array_loads.py) |
 | `python3 scripts/tradeoff.py` | design points of the replica path built as copies of the project under build/tradeoff, each matched, simulated and tabled |
 | `make model-check` | the model on the parameter file tests/cases/model/params_tt.txt with 1,000 reads |
@@ -292,23 +315,25 @@ The power-up run ramps VDD and the driver supply from 0 V over 40 ns with pd hig
 
 ## CPU time
 
-The CI run of commit f5fe19c took 42 minutes of wall time on this machine's 8 cores, with nothing else running, and .ci/run counted 248.5 CPU minutes for itself and every process that it waited for. That is above the 180 CPU minutes that fit a two-core runner within the 120-minute limit of a CI run, and on two cores the run would take about two hours, so signoff/pending lists it (ci_cpu_time). The CI run of commit 4767f0d, before the model bench, the margins bench, the flow and the last two planted faults, counted 196.5 CPU minutes. The table gives each bench's runs as ngspice reports them at the end of each log (`python3 scripts/cpu_times.py build/signoff/sram16x16`, and the sums of the model bench's and the faults' logs).
+The last CI run, of commit 51953e3 (2026-12-25, .ci/run on a clean clone), took 88 minutes of wall time on this machine's 8 cores and counted 433.6 CPU minutes for itself and every process that it waited for, against the 255 that its budget allows and the 180 that fit a two-core runner, so signoff/pending keeps ci_cpu_time. That run had operating-point guesses in every bench, and it ended SIGNOFF FAIL on sram16x16.toml: the pattern run at ss passed the bench's 40-minute limit, and two planted faults were not caught, one by a guess for a node that the faulted core lacks and one by the model bench's 20-minute limit. The guesses are now kept in the sense bench only, without the core's nodes, the pattern bench may take 60 minutes and the model bench 30; none of this has run in CI yet (doc/failures.rst, "Operating points by gmin stepping" and "CPU time of the CI run of commit 51953e3").
 
-| Bench | Runs | ngspice s |
-|---|---|---|
-| pattern | tt, ss, ff, sf, fs, tt at 0.9 V | 1517, 1502, 1465, 1484, 1355, 1447 |
-| wake | ss at -40 and 125 C | 756, 698 |
-| read | ss at -40 and 125 C | 305, 268 |
-| power | tt | 371 |
-| sense | 200 samples at ss | 1395 (7.0 a sample) |
-| sense | nominal at five corners and at 0.9 V | 33 |
-| model | tt, ss, ff, sf, fs (each about 140 s of it the short full-macro read) | 264, 251, 271, 249, 237 |
-| control | five corners | about 120 |
-| faults | control, sense amplifier and logic faults, each row rerun at its corners | 418 |
-| margins | 48 bitcell samples (dc sweeps) | about 55 CPU s in all |
-| flow (not ngspice) | one ORFS run and two timing sessions | about 60 CPU s |
+The machine was slower on the day of that run: sample 1 of the sense bench, the same deck, took 21.3 s of analysis at 06:37 against 11.3 s at about 05:00, and every full-macro run took 1.5 to 1.7 times its time in the CI runs of f5fe19c and c6ab78f, so the 433.6 minutes say little against the 248.5 of f5fe19c and the 283.3 of c6ab78f. What the guesses save is counted in Newton iterations: a sample of the sense bench needs about 660 in place of 1,400, and its analysis fell from 21.3 to 8.9 s side by side, which on the 3,004 s of the sense bench in the run of c6ab78f is about 1,700 s, or 28 CPU minutes. From the run of c6ab78f, 283.3 minus 28 gives about 255 CPU minutes, at the budget with nothing to spare, on a day when the machine ran at its earlier speed; this is an estimate, not a measurement.
 
-The macro has about 3,600 transistors on PSP models, and model evaluation takes over 90 % of a run (221 of 238 s in a read run at ss), so the cost follows the Newton iterations. The pattern and read decks take gear steps of up to 1 ns between the clock edges and the wake deck 0.5 ns, which cut about 11 % of the iterations, every stimulus starts with two pd edges instead of three, and the wake bench starts from a stored array, which removed 16 of its cycles. The trapezoidal rule with 1 ns steps cut a third of the pattern run's iterations, but stopped with "timestep too small" at tt and 0.9 V and at ff, and looser tolerances failed to converge or moved access by 1 to 3 %. doc/failures.rst ("CPU time of the full-macro benches") has the three groups of settings tried with their iterations and figures. No block, load or bench case was dropped to save time, so the six pattern runs, which the specification's rows on the main function need at every corner and at 0.9 V, remain 60 % of the total.
+The table gives each bench's runs in the CI run of commit 51953e3 as ngspice reports them at the end of each log (`python3 scripts/cpu_times.py build/signoff/sram16x16`, and the sums of the model bench's logs), with the run of f5fe19c beside it.
+
+| Bench | Runs | ngspice s, 51953e3 | ngspice s, f5fe19c |
+|---|---|---|---|
+| pattern | tt, ss, ff, sf, fs, tt at 0.9 V | 2327, stopped at 40 minutes, 2323, 2212, 2195, 2190 | 1517, 1502, 1465, 1484, 1355, 1447 |
+| wake | ss at -40 and 125 C | 1211, 1094 | 756, 698 |
+| read | ss at -40 and 125 C | 402, 393 | 305, 268 |
+| power | tt | 546 | 371 |
+| sense | 200 samples at ss | 2232 (11.2 a sample) | 1395 (7.0 a sample) |
+| sense | nominal at five corners and at 0.9 V | 67 | 33 |
+| model | tt, ss, ff, sf, fs | 2711 in all | 1272 in all |
+| control | five corners, and again for its row at ff | 595 in all | about 120 |
+| sense_amp | five corners | 51 | (new) |
+
+The macro has about 3,600 transistors on PSP models, and model evaluation takes over 90 % of a run (221 of 238 s in a read run at ss), so the cost follows the Newton iterations. The pattern and read decks take gear steps of up to 0.5 ns between the clock edges, since 1 ns stopped the start-up at ss and -40 C, every stimulus starts with two pd edges instead of three, and the wake bench starts from a stored array, which removed 16 of its cycles. The trapezoidal rule with 1 ns steps cut a third of the pattern run's iterations, but stopped with "timestep too small" at tt and 0.9 V and at ff, and looser tolerances failed to converge or moved access by 1 to 3 %. doc/failures.rst ("CPU time of the full-macro benches") has the three groups of settings tried with their iterations and figures. No block, load or bench case was dropped to save time, so the six pattern runs, which the specification's rows on the main function need at every corner and at 0.9 V, remain the largest part of the total.
 
 ## Documents
 
