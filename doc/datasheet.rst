@@ -330,7 +330,7 @@ Crossings and long runs
 
 ``make crossings`` ran the sense, control, read and power benches at the crossings of the specification's ranges (ss with best-case passives, ff at 1.08 V and 125 C, ff with worst-case passives), on commit 4767f0d. Every block worked at every crossing, and the access time was at most 2.851 ns. The sense amplifier was resized and the sense-enable retimed after that run, and the crossings were not run again on this design, so these figures describe the design of that commit.
 
-``make sense-long`` ran the sense bench with 1,000 mismatch samples at ss on commit 4767f0d: sigma 32.7 ps for the cascade and 47.3 ps for the reference, a ratio of 0.692 with an upper 95 % bound of 0.729 from a paired bootstrap, against the specification's 0.8. The resize of the sense amplifier after that run left the load on sae unchanged, and the 200-sample sigmas in CI moved by less than 0.1 % (32.0 and 48.7 ps before and after).
+``make sense-long`` ran the sense bench with 1,000 mismatch samples at ss on this design (commits 51953e3 and 1fbe558, drawn core extracted, rest schematic): sigma 4.912 ps for the cascade and 7.795 ps for the reference, a ratio of 0.630 with an upper 95 % bound of 0.661 from a paired bootstrap, against the specification's 0.8, a mean delay ratio of 1.0002 and a bitline differential at sense-enable of 462.8 mV at mean minus three sigma.
 
 Layout
 ------

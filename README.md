@@ -81,7 +81,7 @@ signoff/replica_core.toml (kind analog), the drawn core alone:
 
 The pattern runs read all 512 bits right at tt, ff, sf and fs and at 0.9 V at tt; the run at ss passed its time limit in the last CI run and gave no count. The wake runs give 15.40 to 15.43 ns from the pd release to ready in each of the three cases (long power-down, one-edge pulse after a write, write issued at the pd edge) at both temperature ends, and 22.19 ns to the first valid dout (first_data_ns) at ss and -40 C. The read current at tt is 0.360 mA, down from 0.395 mA before the sense amplifier was resized for the differential that a read needs.
 
-The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference of equal mean delay, with six replica cells a half in the cascade and six in the reference, and their means matched within 1 % by the reference's wire load. The CI run of 51953e3 gives sigma 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639 from 200 samples at ss, a mean delay ratio of 1.0015 and a bitline differential at sense-enable of 466.3 mV at mean minus three sigma, against the specification's 0.8, the stretch bound of 0.75 and 60 mV. The section "Sense-enable timing" gives the design points behind the choice. `make sense-long` on the final circuit is reported there too.
+The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference of equal mean delay, with six replica cells a half in the cascade and six in the reference, and their means matched within 1 % by the reference's wire load. The CI run of 51953e3 gives sigma 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639 from 200 samples at ss, a mean delay ratio of 1.0015 and a bitline differential at sense-enable of 466.3 mV at mean minus three sigma, against the specification's 0.8, the stretch bound of 0.75 and 60 mV. The section "Sense-enable timing" gives the design points behind the choice. `make sense-long` on the final circuit is reported there too: a ratio of 0.630 over 1,000 samples, upper 95 % bound 0.661.
 
 The model agrees with the transistor read within 5.1 % (ff) to 8.7 % (ss) and is faster at every corner (model bench, CI run of 51953e3). Its 10^6 reads at ss gave no failure, so the read-failure rate is below 3 x 10^-6 a read (95 % upper bound); the nominal differential at sae in the model, 520 mV at ss against 604 mV on transistors, lies 15.0 sigma of the offset and cell-current spread above the mean offset, where it lay 131 sigma above it while sense-enable waited for the whole swing. The sense amplifier's offset sigma is 8.2 to 9.1 mV over the five corners, measured with its inputs floating on array columns.
 
@@ -181,7 +181,7 @@ Nominal runs only: k5 gave 480 mV at ss and 669 mV at ff, and k3 with a driver o
 
 The chosen path was then refitted: the sense amplifier was resized for this differential (its figures below), and the replica wordline was given the loads of a decoded wordline, which moved the nominal differential at ss from 467 to 578 mV and, with the resized amplifier, to the figures of the final design below. The project row bl_differential_ceiling holds the nominal differential at sae under 0.65 of the supply at every corner and at 0.9 V, so that a sense-enable that comes late fails as one that comes early fails bl_differential_floor; its planted case (three of the six replica cells of each half lost) is caught.
 
-In the CI run of commit 51953e3 (sense bench, drawn core extracted, rest schematic) the final design gives a nominal differential at sae of 604.7 mV at ss (0.560 of the supply), 705.5 mV at tt (0.588), 790.9 mV at ff (0.599), 564.5 mV at sf (0.523), 658.1 mV at fs (0.609) and 517.4 mV at tt and 0.9 V (0.575), and nominal mean delay ratios of cascade over reference of 1.0007, 1.0113, 0.9857, 0.9644, 1.0186 and 0.9877 there. Its 200 samples at ss give a sigma of 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639.
+In the CI run of commit 51953e3 (sense bench, drawn core extracted, rest schematic) the final design gives a nominal differential at sae of 604.7 mV at ss (0.560 of the supply), 705.5 mV at tt (0.588), 790.9 mV at ff (0.599), 564.5 mV at sf (0.523), 658.1 mV at fs (0.609) and 517.4 mV at tt and 0.9 V (0.575), and nominal mean delay ratios of cascade over reference of 1.0007, 1.0113, 0.9857, 0.9644, 1.0186 and 0.9877 there. Its 200 samples at ss give a sigma of 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639. `make sense-long` ran 1,000 samples of the same bench at ss on this design (commits 51953e3 and 1fbe558, whose sense benches differ only in the operating-point guesses, which left every checked figure unchanged): sigma 4.912 ps for the cascade and 7.795 ps for the reference, a ratio of 0.630 with a paired-bootstrap upper 95 % bound of 0.661 (`scripts/sigma_ratio.py`, fixed seed), against the specification's 0.8, a mean delay ratio of 1.0002, and a differential at sae of 462.8 mV at mean minus three sigma. The target itself then stopped, because `signoff sim` also runs the bench's 0.9 V case at ss, which gives no figure since the run ends at 2.8 ns (doc/failures.rst, "Operating point of the sense bench in a mismatch sample"), so scripts/sigma_ratio.py was run on its folder by hand.
 
 ## Layout
 
