@@ -306,4 +306,4 @@ The same guesses in the full-macro benches were tried three times and dropped. T
 
 CPU time of the CI run of commit 51953e3
 ----------------------------------------
-The CI run of commit 51953e3, with guesses in the sense and full-macro benches, counted 433.6 CPU minutes and ended SIGNOFF FAIL: the pattern run at ss passed the bench's 40-minute limit, and two planted faults were not caught (replica_cells_lost by the syntax error above, sense_amp_input_narrow because the model bench passed its 20 minutes). Every full-macro run took 1.5 to 1.7 times its time in the runs of f5fe19c and c6ab78f (pattern 2,190 to 2,327 s of analysis against 1,355 to 1,517 s, the wake runs 1,211 and 1,094 s against about 730 s, the read runs 402 and 393 s), while the read run with guesses had taken 291 s against 416 s without them side by side. The machine was slower that day: sample 1 of the sense bench, the same deck, took 21.3 s of analysis at 06:37 against 11.3 s at about 05:00, and from its 51st minute the run shared the machine with ``make sense-long`` at low priority. The pattern bench may now take 60 minutes and the model bench 30. Neither change, nor the removal of the macro guesses, has run in CI yet. Outside CI, the model bench at ss on a copy with the planted fault sense_amp_input_narrow took 21 minutes beside one other run and caught the fault (sense_offset_mean -387 mV against at most 10 mV in magnitude), and the sense bench at tt on a copy with replica_cells_lost caught that one (dv_of_supply 0.680 against at most 0.65), both with ``signoff sim`` on commit 1fbe558.
+The CI run of commit 51953e3, with guesses in the sense and full-macro benches, counted 433.6 CPU minutes and ended SIGNOFF FAIL: the pattern run at ss passed the bench's 40-minute limit, and two planted faults were not caught (replica_cells_lost by the syntax error above, sense_amp_input_narrow because the model bench passed its 20 minutes). Every full-macro run took 1.5 to 1.7 times its time in the runs of f5fe19c and c6ab78f (pattern 2,190 to 2,327 s of analysis against 1,355 to 1,517 s, the wake runs 1,211 and 1,094 s against about 730 s, the read runs 402 and 393 s), while the read run with guesses had taken 291 s against 416 s without them side by side. The machine was slower that day: sample 1 of the sense bench, the same deck, took 21.3 s of analysis at 06:37 against 11.3 s at about 05:00, and from its 51st minute the run shared the machine with ``make sense-long`` at low priority. The pattern bench may now take 60 minutes and the model bench 30. Neither change, nor the removal of the macro guesses, has run in CI yet. Outside CI, the model bench at ss on a copy with the planted fault sense_amp_input_narrow took 21 minutes beside one other run and caught the fault (sense_offset_mean -387 mV against at most 10 mV in magnitude), and the sense bench at tt on a copy with replica_cells_lost caught that one (dv_of_supply 0.680 against at most 0.65), both with ``signoff sim`` on commit 1fbe558. The pattern run at ss, without guesses and alone on the machine but for the fault run above, read all 512 bits right and took about 44 minutes of wall time, which the 40-minute limit would again have stopped.
