@@ -46,7 +46,7 @@ write-read: netlists sequencer layout
 
 test: netlists sequencer check-stimulus pytest sequencer-bench signoff
 
-pytest:
+pytest: sequencer
 	OPENBLAS_NUM_THREADS=1 python3 -m pytest -q tests
 
 sequencer-bench: sequencer

@@ -7,11 +7,15 @@ Rsupply vdd_src vdd 1
 Vdriver vdrv 0 {vdd}
 Vload vload 0 {vdd}
 
-* The sequencer outputs start at OFF, but its flip-flops can settle in
-* another state, so every stimulus begins with two pd edges, which reach OFF
-* from any state as the required power-up does. No bench ramps VDD, because
-* the ramp fails to converge at the slow corners when cold.
-.ic v(xdut.header_on)=0 v(xdut.xseq.a)=0 v(xdut.xseq.i)=0 v(xdut.xseq.n)=0 v(xdut.xseq.pd_prev)=0
+* the macro starts in OFF
+.include bench/sequencer_off.spice
+
+* The direct Newton iteration of the operating point never converges here
+* (only leakage sets the stacks under a low enable), so the operating point
+* goes straight to dynamic gmin stepping, which divides gmin by 100 a step
+* in place of 10: 306 in place of 486 Newton iterations at ss and -40 C, to
+* the same node voltages within 1 uV.
+.option noopiter gminfactor=100
 
 * At ss and -40 C, cells left at mid-rail by the operating point resolve
 * together near 4.7 ns and the run fails to converge, so each starts stored.

@@ -14,7 +14,7 @@ Vdriver vdrv 0 {vdd}
 Vload vload 0 {vdd}
 
 * starts in OFF with the array stored, as the macro bench does
-.ic v(xdut.header_on)=0 v(xdut.xseq.a)=0 v(xdut.xseq.i)=0 v(xdut.xseq.n)=0 v(xdut.xseq.pd_prev)=0
+.include bench/sequencer_off.spice
 .include bench/array_state.spice
 
 * pd held high with the clock running, every other input low

@@ -196,7 +196,14 @@ def build_netlist(design, top_name, subckt_pins, source_label):
                 raise NetlistError(f"{where}: pin {pin} has no known direction")
             nodes.append(node(bit, f"{where} pin {pin}"))
 
-        instances.append(f"X{index} {' '.join(nodes)} {cell_type}")
+        # a flip-flop is named after its output net, so that a bench can set
+        # its inner nodes by a name that stays when synthesis reorders cells
+        pins = subckt_pins[cell_type]
+        if "_df" in cell_type and "Q" in pins:
+            label = f"Xff_{nodes[pins.index('Q')]}"
+        else:
+            label = f"X{index}"
+        instances.append(f"{label} {' '.join(nodes)} {cell_type}")
 
     for bit, where in loads:
         if not isinstance(bit, str) and bit not in drivers:
