@@ -304,8 +304,12 @@ Guesses for every node, taken from the nominal operating point at ss and written
 
 The same guesses in the full-macro benches were tried three times and dropped. The macro's start is fragile at ss and -40 C: the operating point holds the sequencer's outputs in OFF by initial conditions while its flip-flops' inner nodes sit in another state, so the header opens at once and the periphery powers up in the first 4 ns with every register balanced, the start-up of "Start-up of the full-macro runs at ss with steps of 1 ns". Guesses rounded to three digits, taken from the read bench, stopped the read and wake runs at ss and -40 C with "timestep too small" on vdd at 4.18 and 4.19 ns. With six digits the pattern run passed its start-up at ss, and the read and power runs and the model's read passed and gave the same figures as without guesses (read access 2.91671 ns at ss and -40 C both times, power bench 0.35968 mA and 0.017713 uA at tt both times, model access error 8.669 % at ss), and the read run took 291 s of analysis against 416 s; the wake run needed guesses from its own operating point, with which it gave the same wake-up (15.433 ns), first valid dout (22.191 ns) and error count (0) as before, while the read bench's stopped it at 4.19 ns even with steps of up to 0.2 ns. With the guesses of the drawn core left out, as the planted fault needs, the read, wake and pattern runs at ss stopped at the same point again. A start that depends on the sixth digit of a guess is no basis for CI, so the full-macro benches solve their operating points by gmin stepping as before. A start of the sequencer in OFF with its inner nodes set would remove the fragility.
 
-It was built after a fourth attempt met the same stop. Dynamic gmin stepping that divides gmin by 100 a step in place of 10, entered at once without the 100 direct iterations that always fail here (``.option noopiter gminfactor=100``), solved the operating point of the pattern deck at ss and -40 C in 306 Newton iterations in place of 486, to the same node voltages within 1 uV (op-only runs side by side on this machine; a factor of 1,000 took 464, and source stepping failed). In the read, wake and pattern runs at ss and -40 C that microvolt stopped the start again, at 4.18 and 4.38 ns, with "timestep too small" on vdd (``signoff sim``, 2026-12-25). The cause is the one named above: the flip-flops of the sequencer whose reset is tied off (header_on, a, i and pd_prev) had their outputs set to 0 but not their latches. bench/macro.spice now sets their inner nodes too, as OFF holds them: the sequencer's clock is held high while pd is high, so each holds its master latch (net6 high, net4 low) and passes it to its output through the slave (net5 low, net1 and net2 high); the other two are held in reset by a and header_on at 0. scripts/sequencer_spice.py names each flip-flop after its output net so that the names stay when synthesis reorders cells, and tests/test_macro_start.py fails when a flip-flop without reset has no inner node set or a set node does not exist, since ngspice only warns about an initial condition on a missing node. With the faster gmin stepping and the consistent start, the read run at ss and -40 C passed, with access 2.91677 ns against 2.91671 ns before (alone on the machine, 366 s of analysis). Then, with ``signoff sim`` on this design (2026-12-25, six runs side by side): the read bench gave access 2.91677 ns at ss and -40 C and 2.8935 ns at 125 C (2.9167 and 2.8935 in the CI run of 51953e3); the wake bench wake-up 15.433 and 15.402 ns, first valid dout 22.192 and 22.146 ns and no error in 368 reads at each end (15.433 ns and 22.191 ns before); the power bench 0.35947 mA reading and 0.017721 uA in power-down at tt (0.35968 and 0.017713 before, -0.06 and +0.05 %); the model bench at ss access error 8.6677 % (8.669 before), offsets -3.61 and 8.21 mV, read_fail_log10_upper -5.52; and ``make write-read`` 1.785 ns with 4 of 4 reads right, as before. The pattern bench read all 512 bits right at ss and at tt and 0.9 V (2,318 and 2,017 s of analysis, beside the runs above).
+It was built after a fourth attempt met the same stop. Dynamic gmin stepping that divides gmin by 100 a step in place of 10, entered at once without the 100 direct iterations that always fail here (``.option noopiter gminfactor=100``), solved the operating point of the pattern deck at ss and -40 C in 306 Newton iterations in place of 486, to the same node voltages within 1 uV (op-only runs side by side on this machine; a factor of 1,000 took 464, and source stepping failed). In the read, wake and pattern runs at ss and -40 C that microvolt stopped the start again, at 4.18 and 4.38 ns, with "timestep too small" on vdd (``signoff sim``, 2026-12-25). The cause is the one named above: the flip-flops of the sequencer whose reset is tied off (header_on, a, i and pd_prev) had their outputs set to 0 but not their latches. bench/macro.spice now sets their inner nodes too, as OFF holds them: the sequencer's clock is held high while pd is high, so each holds its master latch (net6 high, net4 low) and passes it to its output through the slave (net5 low, net1 and net2 high); the other two are held in reset by a and header_on at 0. scripts/sequencer_spice.py names each flip-flop after its output net so that the names stay when synthesis reorders cells, and tests/test_macro_start.py fails when a flip-flop without reset has no inner node set or a set node does not exist, since ngspice only warns about an initial condition on a missing node. With the faster gmin stepping and the consistent start, the read run at ss and -40 C passed, with access 2.91677 ns against 2.91671 ns before (alone on the machine, 366 s of analysis). Then, with ``signoff sim`` on this design (2026-12-25, six runs side by side): the read bench gave access 2.91677 ns at ss and -40 C and 2.8935 ns at 125 C (2.9167 and 2.8935 in the CI run of 51953e3); the wake bench wake-up 15.433 and 15.402 ns, first valid dout 22.192 and 22.146 ns and no error in 368 reads at each end (15.433 ns and 22.191 ns before); the power bench 0.35947 mA reading and 0.017721 uA in power-down at tt (0.35968 and 0.017713 before, -0.06 and +0.05 %); the model bench at ss access error 8.6677 % (8.669 before), offsets -3.61 and 8.21 mV, read_fail_log10_upper -5.52; and ``make write-read`` 1.785 ns with 4 of 4 reads right, as before. The pattern bench read all 512 bits right at ss and at tt and 0.9 V (2,318 and 2,017 s of analysis, beside the runs above). In the CI run of commit dacf48d, against that of 51953e3, the rows' figures moved by 0.06 % at most (access 2.91677 against 2.91671 ns, read current 0.359469 against 0.359682 mA, power-down current 0.0177207 against 0.0177128 uA, model agreement 8.66773 against 8.66851 %) and the others not at all; the model bench's transistor read at sf moved most, 2.127 ns against 2.133 ns (-0.3 %, with the access error 7.29 % both times); the pattern runs read all 512 bits right at every corner and at 0.9 V.
 
 CPU time of the CI run of commit 51953e3
 ----------------------------------------
 The CI run of commit 51953e3, with guesses in the sense and full-macro benches, counted 433.6 CPU minutes and ended SIGNOFF FAIL: the pattern run at ss passed the bench's 40-minute limit, and two planted faults were not caught (replica_cells_lost by the syntax error above, sense_amp_input_narrow because the model bench passed its 20 minutes). Every full-macro run took 1.5 to 1.7 times its time in the runs of f5fe19c and c6ab78f (pattern 2,190 to 2,327 s of analysis against 1,355 to 1,517 s, the wake runs 1,211 and 1,094 s against about 730 s, the read runs 402 and 393 s), while the read run with guesses had taken 291 s against 416 s without them side by side. The machine was slower that day: sample 1 of the sense bench, the same deck, took 21.3 s of analysis at 06:37 against 11.3 s at about 05:00, and from its 51st minute the run shared the machine with ``make sense-long`` at low priority. The pattern bench may now take 60 minutes and the model bench 30. Neither change, nor the removal of the macro guesses, has run in CI yet. Outside CI, the model bench at ss on a copy with the planted fault sense_amp_input_narrow took 21 minutes beside one other run and caught the fault (sense_offset_mean -387 mV against at most 10 mV in magnitude), and the sense bench at tt on a copy with replica_cells_lost caught that one (dv_of_supply 0.680 against at most 0.65), both with ``signoff sim`` on commit 1fbe558. The pattern run at ss, without guesses and alone on the machine but for the fault run above, read all 512 bits right and took about 44 minutes of wall time, which the 40-minute limit would again have stopped.
+
+CPU time of the CI run of commit dacf48d
+----------------------------------------
+The CI run of commit dacf48d, the first with the full-macro start in OFF and the faster gmin stepping, ended SIGNOFF PASS on both configurations with every planted fault caught, and counted 418.5 CPU minutes against a budget of 255. The cause is partly the machine: the read deck at ss and -40 C took 447 s of analysis in this run against 305 s in the run of f5fe19c, both beside seven other runs, and 366 s alone the same afternoon, and the six pattern runs took 12,601 s against 8,770 s. It is partly the design's benches: the model bench took 2,973 s against 1,272 s in f5fe19c, since it now measures the sense amplifier's offset with its inputs floating on array columns (eight bisection runs of 32 amplifiers and 32 held columns a corner, about 280 s a corner in this run), the control bench 275 s against about 120 s, and the planted fault sense_amp_input_narrow reruns the model bench at ss (764 s). Scaled by the pattern runs' ratio, 1.44, the total would be about 290 CPU minutes at the earlier speed, which is an estimate and still above the budget. The pattern runs remain 210 of the 418.5 minutes; their cost follows the clock edges of 69 cycles (140 to 180 time points a 10 ns cycle at ss), and the settings that cut it (trapezoidal rule, looser tolerances, longer steps) failed to converge or moved figures by more than 1 % ("CPU time of the full-macro benches"). ci_cpu_time stays in signoff/pending.

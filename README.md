@@ -26,23 +26,23 @@ sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2 on s
 
 ## Results
 
-The replica core (both replica bitlines, the inverter and the SAE driver) is drawn and simulated from its extracted layout in every bench that contains it: sense, pattern, read, wake, power, control, model and the core's own bench. Every other block is simulated from its schematic: leaf cells as netlisted from xschem, upper levels as hand-written SPICE with estimated wire loads, and the sequencer as synthesised kit cells, all on transistors. The read-failure rate comes from the real-number model, whose parameters the model bench measures on transistors at the same corner. signoff labels the rows of sram16x16.toml "on the schematic" because most of their cells are schematics, so the Source column says what each bench simulates. The figures are from `signoff run` on signoff/sram16x16.toml in the CI run of commit 51953e3 (2026-12-25, .ci/run on a clean clone), whose benches and circuits are those of this commit except for the operating-point guesses of the full-macro benches, which were dropped after it, and the time limits of the pattern and model benches. That run ended SIGNOFF FAIL: the pattern run at ss passed its 40-minute limit, so that row reads "not measured", and two planted faults were not caught (the CPU time section says why). make test then stopped, so signoff/replica_core.toml did not run in it, and its rows are not in the table. doc/datasheet.rst gives the figures with their conditions, plots and the runs outside CI.
+The replica core (both replica bitlines, the inverter and the SAE driver) is drawn and simulated from its extracted layout in every bench that contains it: sense, pattern, read, wake, power, control, model and the core's own bench. Every other block is simulated from its schematic: leaf cells as netlisted from xschem, upper levels as hand-written SPICE with estimated wire loads, and the sequencer as synthesised kit cells, all on transistors. The read-failure rate comes from the real-number model, whose parameters the model bench measures on transistors at the same corner. signoff labels the rows of sram16x16.toml "on the schematic" because most of their cells are schematics, so the Source column says what each bench simulates. The figures are from `signoff run` on signoff/sram16x16.toml and signoff/replica_core.toml in the CI run of commit dacf48d (2026-12-25, .ci/run on a clean clone, exit 0), which ended SIGNOFF PASS on both configurations with all five planted faults caught; the benches and circuits of this commit are those of that run. doc/datasheet.rst gives the figures with their conditions, plots and the runs outside CI.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
 | checkerboard and inverse, bits read wrong, typical | at most 0 | 0 |  | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
-| checkerboard and inverse, bits read wrong | at most 0 |  |  |  | not measured | transistors, drawn core extracted, rest schematic |
+| checkerboard and inverse, bits read wrong | at most 0 | 0 |  | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
 | checkerboard and inverse at 0.9 V, bits read wrong | at most 0 | 0 |  | tt vdd=0.9 | met on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
-| clock edge to valid data | at most 4 | 2.9167 | ns | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
+| clock edge to valid data | at most 4 | 2.9168 | ns | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
 | bitline differential at sense-enable, mean minus three sigma | at least 60 | 466.28 | mV | ss, 3sigma of 200 samples | met on the schematic | transistors, drawn core extracted, rest schematic |
 | sigma of sense-enable delay, cascade replica path | no limit | 0.0047564 | ns | ss, sigma of 200 samples | measured on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
 | sigma of sense-enable delay, conventional reference | no limit | 0.0074482 | ns | ss, sigma of 200 samples | measured on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
 | mean sense-enable delay, cascade over conventional | at least 0.95, at most 1.05 | 1.0015 |  | ss, mean of 200 samples | met on the schematic | transistors, drawn core extracted, rest schematic |
 | power-down release to ready | at most 20 | 15.433 | ns | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
 | bits read wrong after wake-up | at most 0 | 0 |  | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
-| supply current, back-to-back reads of alternating data at 100 MHz | at most 0.5 | 0.35968 | mA | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
-| power-down supply current | at most 2 | 0.017713 | uA | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
-| model access time against the transistors | at most 10 | 8.6685 | % | ss | met on the schematic | model against one transistor read (drawn core extracted, rest schematic) |
+| supply current, back-to-back reads of alternating data at 100 MHz | at most 0.5 | 0.35947 | mA | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
+| power-down supply current | at most 2 | 0.017721 | uA | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
+| model access time against the transistors | at most 10 | 8.6677 | % | ss | met on the schematic | model against one transistor read (drawn core extracted, rest schematic) |
 | sequencer testbench failures | at most 0 | 0 |  | tt | met | RTL, synthesised netlist and model in Icarus |
 | unknown sequencer outputs after reset | at most 0 | 0 |  | tt | met | RTL, synthesised netlist and model in Icarus |
 | sequencer worst setup slack, slow and fast corners, 5 % derate | at least 0 | 1.9958 | ns | tt | met | OpenROAD layout of the sequencer, kit Liberty |
@@ -75,17 +75,17 @@ signoff/replica_core.toml (kind analog), the drawn core alone:
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| rwl1 at 50 % to sae at 50 %, sae loaded by 16 sense amplifiers | at least 0.3, at most 1.5 | 0.38504 | ns | ff | met | transistors, drawn core extracted |
+| rwl1 at 50 % to sae at 50 %, sae loaded by 16 sense amplifiers | at least 0.125, at most 1.5 | 0.15637 | ns | ff | met | transistors, drawn core extracted |
 | N+ areas outside NWell farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | tt | met | drawn core GDS |
 | spaces beside wide metal lines under the kit's wide-metal rules | at most 0 | 0 |  | tt | met | drawn core GDS |
 
-The pattern runs read all 512 bits right at tt, ff, sf and fs and at 0.9 V at tt; the run at ss passed its time limit in the last CI run and gave no count. The wake runs give 15.40 to 15.43 ns from the pd release to ready in each of the three cases (long power-down, one-edge pulse after a write, write issued at the pd edge) at both temperature ends, and 22.19 ns to the first valid dout (first_data_ns) at ss and -40 C. The read current at tt is 0.360 mA, down from 0.395 mA before the sense amplifier was resized for the differential that a read needs.
+The pattern runs read all 512 bits right at every corner and at 0.9 V at tt. The wake runs give 15.40 to 15.43 ns from the pd release to ready in each of the three cases (long power-down, one-edge pulse after a write, write issued at the pd edge) at both temperature ends, and 22.19 ns to the first valid dout (first_data_ns) at ss and -40 C. The read current at tt is 0.360 mA, down from 0.395 mA before the sense amplifier was resized for the differential that a read needs.
 
-The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference of equal mean delay, with six replica cells a half in the cascade and six in the reference, and their means matched within 1 % by the reference's wire load. The CI run of 51953e3 gives sigma 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639 from 200 samples at ss, a mean delay ratio of 1.0015 and a bitline differential at sense-enable of 466.3 mV at mean minus three sigma, against the specification's 0.8, the stretch bound of 0.75 and 60 mV. The section "Sense-enable timing" gives the design points behind the choice. `make sense-long` on the final circuit is reported there too: a ratio of 0.630 over 1,000 samples, upper 95 % bound 0.661.
+The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference of equal mean delay, with six replica cells a half in the cascade and six in the reference, and their means matched within 1 % by the reference's wire load. The CI run of dacf48d gives sigma 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639 from 200 samples at ss, a mean delay ratio of 1.0015 and a bitline differential at sense-enable of 466.3 mV at mean minus three sigma, against the specification's 0.8, the stretch bound of 0.75 and 60 mV. The section "Sense-enable timing" gives the design points behind the choice. `make sense-long` on the final circuit is reported there too: a ratio of 0.630 over 1,000 samples, upper 95 % bound 0.661.
 
-The model agrees with the transistor read within 5.1 % (ff) to 8.7 % (ss) and is faster at every corner (model bench, CI run of 51953e3). Its 10^6 reads at ss gave no failure, so the read-failure rate is below 3 x 10^-6 a read (95 % upper bound); the nominal differential at sae in the model, 520 mV at ss against 604 mV on transistors, lies 15.0 sigma of the offset and cell-current spread above the mean offset, where it lay 131 sigma above it while sense-enable waited for the whole swing. The sense amplifier's offset sigma is 8.2 to 9.1 mV over the five corners, measured with its inputs floating on array columns.
+The model agrees with the transistor read within 5.1 % (ff) to 8.7 % (ss) and is faster at every corner (model bench, CI run of dacf48d). Its 10^6 reads at ss gave no failure, so the read-failure rate is below 3 x 10^-6 a read (95 % upper bound); the nominal differential at sae in the model, 520 mV at ss against 604 mV on transistors, lies 15.0 sigma of the offset and cell-current spread above the mean offset, where it lay 131 sigma above it while sense-enable waited for the whole swing. The sense amplifier's offset sigma is 8.2 to 9.1 mV over the five corners, measured with its inputs floating on array columns.
 
-signoff/pending lists what is not met, and CI prints it. The last CI run (commit 51953e3) ended SIGNOFF FAIL on signoff/sram16x16.toml, for the reasons above, and did not reach signoff/replica_core.toml; the last CI run that ended SIGNOFF PASS on both configurations, with every planted fault caught, was that of commit 074cafe, before the sense-enable was retimed, and the run of c6ab78f between them failed on a sense sample's operating point and a fault's time limit (doc/failures.rst). What failed in 51953e3 is changed here but has not run in CI. The list holds the CPU time of a CI run, which is above its budget, the power-down current at ff and 125 C, and the power-up from a supply ramp at the slow corners when cold. `signoff run --release` was last run on this machine on commit f5fe19c, before the sense-enable was retimed, and has not been run on this design.
+signoff/pending lists what is not met, and CI prints it. The last CI run (commit dacf48d) ended SIGNOFF PASS on both configurations, the first since that of commit 074cafe, before the sense-enable was retimed; the runs of c6ab78f and 51953e3 between them failed on a sense sample's operating point, the pattern bench's time limit and two faults' runs (doc/failures.rst). The list holds the CPU time of a CI run, which is above its budget, the power-down current at ff and 125 C, and the power-up from a supply ramp at the slow corners when cold. `signoff run --release` was last run on this machine on commit f5fe19c, before the sense-enable was retimed, and has not been run on this design.
 
 ## Setting up and running
 
@@ -181,7 +181,7 @@ Nominal runs only: k5 gave 480 mV at ss and 669 mV at ff, and k3 with a driver o
 
 The chosen path was then refitted: the sense amplifier was resized for this differential (its figures below), and the replica wordline was given the loads of a decoded wordline, which moved the nominal differential at ss from 467 to 578 mV and, with the resized amplifier, to the figures of the final design below. The project row bl_differential_ceiling holds the nominal differential at sae under 0.65 of the supply at every corner and at 0.9 V, so that a sense-enable that comes late fails as one that comes early fails bl_differential_floor; its planted case (three of the six replica cells of each half lost) is caught.
 
-In the CI run of commit 51953e3 (sense bench, drawn core extracted, rest schematic) the final design gives a nominal differential at sae of 604.7 mV at ss (0.560 of the supply), 705.5 mV at tt (0.588), 790.9 mV at ff (0.599), 564.5 mV at sf (0.523), 658.1 mV at fs (0.609) and 517.4 mV at tt and 0.9 V (0.575), and nominal mean delay ratios of cascade over reference of 1.0007, 1.0113, 0.9857, 0.9644, 1.0186 and 0.9877 there. Its 200 samples at ss give a sigma of 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639. `make sense-long` ran 1,000 samples of the same bench at ss on this design (commits 51953e3 and 1fbe558, whose sense benches differ only in the operating-point guesses, which left every checked figure unchanged): sigma 4.912 ps for the cascade and 7.795 ps for the reference, a ratio of 0.630 with a paired-bootstrap upper 95 % bound of 0.661 (`scripts/sigma_ratio.py`, fixed seed), against the specification's 0.8, a mean delay ratio of 1.0002, and a differential at sae of 462.8 mV at mean minus three sigma. The target itself then stopped, because `signoff sim` also runs the bench's 0.9 V case at ss, which gives no figure since the run ends at 2.8 ns (doc/failures.rst, "Operating point of the sense bench in a mismatch sample"), so scripts/sigma_ratio.py was run on its folder by hand.
+In the CI run of commit dacf48d (sense bench, drawn core extracted, rest schematic) the final design gives a nominal differential at sae of 604.7 mV at ss (0.560 of the supply), 705.5 mV at tt (0.588), 790.9 mV at ff (0.599), 564.5 mV at sf (0.523), 658.1 mV at fs (0.609) and 517.4 mV at tt and 0.9 V (0.575), and nominal mean delay ratios of cascade over reference of 1.0007, 1.0113, 0.9857, 0.9644, 1.0186 and 0.9877 there. Its 200 samples at ss give a sigma of 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639. `make sense-long` ran 1,000 samples of the same bench at ss on this design (commits 51953e3 and 1fbe558, whose sense benches differ only in the operating-point guesses, which left every checked figure unchanged): sigma 4.912 ps for the cascade and 7.795 ps for the reference, a ratio of 0.630 with a paired-bootstrap upper 95 % bound of 0.661 (`scripts/sigma_ratio.py`, fixed seed), against the specification's 0.8, a mean delay ratio of 1.0002, and a differential at sae of 462.8 mV at mean minus three sigma. The target itself then stopped, because `signoff sim` also runs the bench's 0.9 V case at ss, which gives no figure since the run ends at 2.8 ns (doc/failures.rst, "Operating point of the sense bench in a mismatch sample"), so scripts/sigma_ratio.py was run on its folder by hand.
 
 ## Layout
 
@@ -193,7 +193,7 @@ signoff/replica_core.toml judges the core alone (kind analog): the kit's KLayout
 
 ## Benches
 
-Benches are plain ngspice decks in bench/. The full-macro benches include bench/macro.spice, which feeds VDD through 1 ohm, drives every input through a kit buffer from its own supply, and loads dout and ready with a kit buffer input and 15 fF. They start at full supply in OFF with VDDP discharged, the state that the power-up leaves, with every cell of the array stored, and the first edge wakes the macro. Their input waveforms, starting states and expected reads are written by scripts/stimulus.py (generated files, committed, checked by `make check-stimulus`).
+Benches are plain ngspice decks in bench/. The full-macro benches include bench/macro.spice, which feeds VDD through 1 ohm, drives every input through a kit buffer from its own supply, and loads dout and ready with a kit buffer input and 15 fF. They start at full supply in OFF with VDDP discharged, the state that the power-up leaves, with the sequencer's flip-flops set to OFF down to their latches (bench/sequencer_off.spice, whose names tests/test_macro_start.py checks against the synthesised netlist) and every cell of the array stored, and the first edge wakes the macro. They solve the operating point by dynamic gmin stepping at once, a factor of 100 a step, since direct iteration never converges on the leakage-set nodes of OFF. Their input waveforms, starting states and expected reads are written by scripts/stimulus.py (generated files, committed, checked by `make check-stimulus`).
 
 | Bench | Figures | What it does |
 |---|---|---|
@@ -315,23 +315,24 @@ The power-up run ramps VDD and the driver supply from 0 V over 40 ns with pd hig
 
 ## CPU time
 
-The last CI run, of commit 51953e3 (2026-12-25, .ci/run on a clean clone), took 88 minutes of wall time on this machine's 8 cores and counted 433.6 CPU minutes for itself and every process that it waited for, against the 255 that its budget allows and the 180 that fit a two-core runner, so signoff/pending keeps ci_cpu_time. That run had operating-point guesses in every bench, and it ended SIGNOFF FAIL on sram16x16.toml: the pattern run at ss passed the bench's 40-minute limit, and two planted faults were not caught, one by a guess for a node that the faulted core lacks and one by the model bench's 20-minute limit. The guesses are now kept in the sense bench only, without the core's nodes, the pattern bench may take 60 minutes and the model bench 30; none of this has run in CI yet (doc/failures.rst, "Operating points by gmin stepping" and "CPU time of the CI run of commit 51953e3").
+The last CI run, of commit dacf48d (2026-12-25, .ci/run on a clean clone), took 78 minutes of wall time on this machine's 8 cores and counted 418.5 CPU minutes for itself and every process that it waited for, against the 255 that its budget allows and the 180 that fit a two-core runner, so signoff/pending keeps ci_cpu_time. It ended SIGNOFF PASS on both configurations.
 
-The machine was slower on the day of that run: sample 1 of the sense bench, the same deck, took 21.3 s of analysis at 06:37 against 11.3 s at about 05:00, and every full-macro run took 1.5 to 1.7 times its time in the CI runs of f5fe19c and c6ab78f, so the 433.6 minutes say little against the 248.5 of f5fe19c and the 283.3 of c6ab78f. What the guesses save is counted in Newton iterations: a sample of the sense bench needs about 660 in place of 1,400, and its analysis fell from 21.3 to 8.9 s side by side, which on the 3,004 s of the sense bench in the run of c6ab78f is about 1,700 s, or 28 CPU minutes. From the run of c6ab78f, 283.3 minus 28 gives about 255 CPU minutes, at the budget with nothing to spare, on a day when the machine ran at its earlier speed; this is an estimate, not a measurement.
+The machine ran slower that day than on the days of the runs of f5fe19c (248.5 CPU minutes) and c6ab78f (283.3): the same read deck at ss and -40 C took 447 s of analysis in this run against 305 s in that of f5fe19c, both beside seven other runs, and 366 s alone on the machine the same afternoon; the six pattern runs took 12,601 s against 8,770 s. Scaled by the pattern runs' ratio, 1.44, this run's total would be about 290 CPU minutes at the earlier speed, an estimate that is still above the budget. Three benches grew since f5fe19c: the model bench, which now measures the sense amplifier's offset with its inputs floating on array columns, took 2,973 s against 1,272 s, the control bench 275 s against about 120 s, and the planted fault sense_amp_input_narrow, caught by the model bench, reruns it at ss (764 s). The sense bench's operating-point guesses and the full-macro benches' faster gmin stepping, which needs their start in OFF with the sequencer's latches set, save Newton iterations (a sense sample about 660 in place of 1,400, a full-macro operating point at ss 306 in place of 486); doc/failures.rst ("Operating points by gmin stepping", "CPU time of the full-macro benches") has every attempt with its figures.
 
-The table gives each bench's runs in the CI run of commit 51953e3 as ngspice reports them at the end of each log (`python3 scripts/cpu_times.py build/signoff/sram16x16`, and the sums of the model bench's logs), with the run of f5fe19c beside it.
+The table gives each bench's runs as ngspice reports them at the end of each log (`python3 scripts/cpu_times.py build/signoff/sram16x16`, and the sums of the model bench's logs), for the CI runs of dacf48d, 51953e3 and f5fe19c.
 
-| Bench | Runs | ngspice s, 51953e3 | ngspice s, f5fe19c |
-|---|---|---|---|
-| pattern | tt, ss, ff, sf, fs, tt at 0.9 V | 2327, stopped at 40 minutes, 2323, 2212, 2195, 2190 | 1517, 1502, 1465, 1484, 1355, 1447 |
-| wake | ss at -40 and 125 C | 1211, 1094 | 756, 698 |
-| read | ss at -40 and 125 C | 402, 393 | 305, 268 |
-| power | tt | 546 | 371 |
-| sense | 200 samples at ss | 2232 (11.2 a sample) | 1395 (7.0 a sample) |
-| sense | nominal at five corners and at 0.9 V | 67 | 33 |
-| model | tt, ss, ff, sf, fs | 2711 in all | 1272 in all |
-| control | five corners, and again for its row at ff | 595 in all | about 120 |
-| sense_amp | five corners | 51 | (new) |
+| Bench | Runs | ngspice s, dacf48d | ngspice s, 51953e3 | ngspice s, f5fe19c |
+|---|---|---|---|---|
+| pattern | tt, ss, ff, sf, fs, tt at 0.9 V | 2133, 2266, 2046, 2191, 2042, 1923 | 2327, stopped at 40 minutes, 2323, 2212, 2195, 2190 | 1517, 1502, 1465, 1484, 1355, 1447 |
+| wake | ss at -40 and 125 C | 1217, 1071 | 1211, 1094 | 756, 698 |
+| read | ss at -40 and 125 C | 447, 432 | 402, 393 | 305, 268 |
+| power | tt | 600 | 546 | 371 |
+| sense | 200 samples at ss | 2335 (11.7 a sample) | 2232 (11.2 a sample) | 1395 (7.0 a sample) |
+| sense | nominal at five corners and at 0.9 V | 78 | 67 | 33 |
+| model | tt, ss, ff, sf, fs | 2973 in all | 2711 in all | 1272 in all |
+| control | five corners | 275 in all | 595 in all, with its row at ff again | about 120 |
+| sense_amp | five corners | 52 | 51 | (new) |
+| planted faults | model at ss, control at five corners, sense at five corners | 764, 199, 51 | not recorded | not recorded |
 
 The macro has about 3,600 transistors on PSP models, and model evaluation takes over 90 % of a run (221 of 238 s in a read run at ss), so the cost follows the Newton iterations. The pattern and read decks take gear steps of up to 0.5 ns between the clock edges, since 1 ns stopped the start-up at ss and -40 C, every stimulus starts with two pd edges instead of three, and the wake bench starts from a stored array, which removed 16 of its cycles. The trapezoidal rule with 1 ns steps cut a third of the pattern run's iterations, but stopped with "timestep too small" at tt and 0.9 V and at ff, and looser tolerances failed to converge or moved access by 1 to 3 %. doc/failures.rst ("CPU time of the full-macro benches") has the three groups of settings tried with their iterations and figures. No block, load or bench case was dropped to save time, so the six pattern runs, which the specification's rows on the main function need at every corner and at 0.9 V, remain the largest part of the total.
 
