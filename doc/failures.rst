@@ -304,7 +304,7 @@ Guesses for every node, taken from the nominal operating point at ss and written
 
 The same guesses in the full-macro benches were tried three times and dropped. The macro's start is fragile at ss and -40 C: the operating point holds the sequencer's outputs in OFF by initial conditions while its flip-flops' inner nodes sit in another state, so the header opens at once and the periphery powers up in the first 4 ns with every register balanced, the start-up of "Start-up of the full-macro runs at ss with steps of 1 ns". Guesses rounded to three digits, taken from the read bench, stopped the read and wake runs at ss and -40 C with "timestep too small" on vdd at 4.18 and 4.19 ns. With six digits the pattern run passed its start-up at ss, and the read and power runs and the model's read passed and gave the same figures as without guesses (read access 2.91671 ns at ss and -40 C both times, power bench 0.35968 mA and 0.017713 uA at tt both times, model access error 8.669 % at ss), and the read run took 291 s of analysis against 416 s; the wake run needed guesses from its own operating point, with which it gave the same wake-up (15.433 ns), first valid dout (22.191 ns) and error count (0) as before, while the read bench's stopped it at 4.19 ns even with steps of up to 0.2 ns. With the guesses of the drawn core left out, as the planted fault needs, the read, wake and pattern runs at ss stopped at the same point again. A start that depends on the sixth digit of a guess is no basis for CI, so the full-macro benches solve their operating points by gmin stepping as before. A start of the sequencer in OFF with its inner nodes set would remove the fragility.
 
-It was built after a fourth attempt met the same stop. Dynamic gmin stepping that divides gmin by 100 a step in place of 10, entered at once without the 100 direct iterations that always fail here (``.option noopiter gminfactor=100``), solved the operating point of the pattern deck at ss and -40 C in 306 Newton iterations in place of 486, to the same node voltages within 1 uV (op-only runs side by side on this machine; a factor of 1,000 took 464, and source stepping failed). In the read, wake and pattern runs at ss and -40 C that microvolt stopped the start again, at 4.18 and 4.38 ns, with "timestep too small" on vdd (``signoff sim``, 2026-12-25). The cause is the one named above: the flip-flops of the sequencer whose reset is tied off (header_on, a, i and pd_prev) had their outputs set to 0 but not their latches. bench/macro.spice now sets their inner nodes too, as OFF holds them: the sequencer's clock is held high while pd is high, so each holds its master latch (net6 high, net4 low) and passes it to its output through the slave (net5 low, net1 and net2 high); the other two are held in reset by a and header_on at 0. scripts/sequencer_spice.py names each flip-flop after its output net so that the names stay when synthesis reorders cells, and tests/test_macro_start.py fails when a flip-flop without reset has no inner node set or a set node does not exist, since ngspice only warns about an initial condition on a missing node. With the faster gmin stepping and the consistent start, the read run at ss and -40 C passed, with access 2.91677 ns against 2.91671 ns before (alone on the machine, 366 s of analysis). Then, with ``signoff sim`` on this design (2026-12-25, six runs side by side): the read bench gave access 2.91677 ns at ss and -40 C and 2.8935 ns at 125 C (2.9167 and 2.8935 in the CI run of 51953e3); the wake bench wake-up 15.433 and 15.402 ns, first valid dout 22.192 and 22.146 ns and no error in 368 reads at each end (15.433 ns and 22.191 ns before); the power bench 0.35947 mA reading and 0.017721 uA in power-down at tt (0.35968 and 0.017713 before, -0.06 and +0.05 %); the model bench at ss access error 8.6677 % (8.669 before), offsets -3.61 and 8.21 mV, read_fail_log10_upper -5.52; and ``make write-read`` 1.785 ns with 4 of 4 reads right, as before. The pattern bench read all 512 bits right at ss and at tt and 0.9 V (2,318 and 2,017 s of analysis, beside the runs above). In the CI run of commit dacf48d, against that of 51953e3, the rows' figures moved by 0.06 % at most (access 2.91677 against 2.91671 ns, read current 0.359469 against 0.359682 mA, power-down current 0.0177207 against 0.0177128 uA, model agreement 8.66773 against 8.66851 %) and the others not at all; the model bench's transistor read at sf moved most, 2.127 ns against 2.133 ns (-0.3 %, with the access error 7.29 % both times); the pattern runs read all 512 bits right at every corner and at 0.9 V.
+It was built after a fourth attempt met the same stop. Dynamic gmin stepping that divides gmin by 100 a step in place of 10, entered at once without the 100 direct iterations that always fail here (``.option noopiter gminfactor=100``), solved the operating point of the pattern deck at ss and -40 C in 306 Newton iterations in place of 486, to the same node voltages within 1 uV (op-only runs side by side on this machine; a factor of 1,000 took 464, and source stepping failed). In the read, wake and pattern runs at ss and -40 C that microvolt stopped the start again, at 4.18 and 4.38 ns, with "timestep too small" on vdd (``signoff sim``, 2026-12-25). The cause is the one named above: the flip-flops of the sequencer whose reset is tied off (header_on, a, i and pd_prev) had their outputs set to 0 but not their latches. bench/macro.spice now sets their inner nodes too, as OFF holds them: the sequencer's clock is held high while pd is high, so each holds its master latch (net6 high, net4 low) and passes it to its output through the slave (net5 low, net1 and net2 high); the other two are held in reset by a and header_on at 0. scripts/sequencer_spice.py names each flip-flop after its output net so that the names stay when synthesis reorders cells, and tests/test_macro_start.py fails when a flip-flop without reset has no inner node set or a set node does not exist, since ngspice only warns about an initial condition on a missing node. With the faster gmin stepping and the consistent start, the read run at ss and -40 C passed, with access 2.91677 ns against 2.91671 ns before (alone on the machine, 366 s of analysis). Then, with ``signoff sim`` on this design (2026-12-25, six runs side by side, drawn core extracted, the rest schematic, and the model bench's real-number model on its own transistor parameters): the read bench gave access 2.91677 ns at ss and -40 C and 2.8935 ns at 125 C (2.9167 and 2.8935 in the CI run of 51953e3); the wake bench wake-up 15.433 and 15.402 ns, first valid dout 22.192 and 22.146 ns and no error in 368 reads at each end (15.433 ns and 22.191 ns before); the power bench 0.35947 mA reading and 0.017721 uA in power-down at tt (0.35968 and 0.017713 before, -0.06 and +0.05 %); the model bench at ss access error 8.6677 % (8.669 before), offsets -3.61 and 8.21 mV, read_fail_log10_upper -5.52; and ``make write-read`` 1.785 ns with 4 of 4 reads right, as before. The pattern bench read all 512 bits right at ss and at tt and 0.9 V (2,318 and 2,017 s of analysis, beside the runs above). In the CI run of commit dacf48d, against that of 51953e3, the rows' figures moved by 0.06 % at most (access 2.91677 against 2.91671 ns, read current 0.359469 against 0.359682 mA, power-down current 0.0177207 against 0.0177128 uA, model agreement 8.66773 against 8.66851 %) and the others not at all; the model bench's transistor read at sf moved most, 2.127 ns against 2.133 ns (-0.3 %, with the access error 7.29 % both times); the pattern runs read all 512 bits right at every corner and at 0.9 V.
 
 CPU time of the CI run of commit 51953e3
 ----------------------------------------

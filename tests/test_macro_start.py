@@ -1,6 +1,6 @@
 """The full-macro benches start in OFF only if every sequencer flip-flop that
-no reset holds has its inner nodes set (bench/sequencer_off.spice). ngspice ignores an
-initial condition on a node that does not exist with a warning alone, so a
+no reset holds has its inner nodes set (bench/sequencer_off.spice). ngspice
+ignores an initial condition on a missing node with a warning alone, so a
 renamed flip-flop or inner node would silently bring back the fragile start;
 these tests read the synthesised netlist and the kit's cell to catch it."""
 
@@ -11,7 +11,7 @@ from pathlib import Path
 import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
-MACRO = ROOT / "bench" / "sequencer_off.spice"
+OFF_STATE = ROOT / "bench" / "sequencer_off.spice"
 SEQUENCER = ROOT / "build" / "spice" / "sequencer.spice"
 
 
@@ -71,22 +71,22 @@ def netlist():
 
 def test_every_free_flip_flop_is_set(netlist):
     assert netlist, "no flip-flop named xff_ in the sequencer netlist"
-    nodes = set_nodes(MACRO.read_text())
+    nodes = set_nodes(OFF_STATE.read_text())
     for instance, (cell, connections) in netlist.items():
         pins, _ = cell_nets(cell)
         reset = connections[pins.index("RESET_B")].upper() if "RESET_B" in pins else "VDD"
         if reset == "VDD":
-            assert instance in nodes, f"{instance} has no reset and no inner node set in {MACRO.name}"
+            assert instance in nodes, f"{instance} has no reset and no inner node set in {OFF_STATE.name}"
 
 
 def test_set_nodes_exist(netlist):
-    nodes = set_nodes(MACRO.read_text())
-    assert nodes, f"no inner node of a flip-flop is set in {MACRO.name}"
+    nodes = set_nodes(OFF_STATE.read_text())
+    assert nodes, f"no inner node of a flip-flop is set in {OFF_STATE.name}"
     for instance, names in nodes.items():
-        assert instance in netlist, f"{MACRO.name} sets {instance}, which the sequencer netlist lacks"
+        assert instance in netlist, f"{OFF_STATE.name} sets {instance}, which the sequencer netlist lacks"
         _, nets = cell_nets(netlist[instance][0])
         missing = names - nets
-        assert not missing, f"{MACRO.name} sets {sorted(missing)} of {instance}, which its cell lacks"
+        assert not missing, f"{OFF_STATE.name} sets {sorted(missing)} of {instance}, which its cell lacks"
 
 
 def test_parsers_on_a_known_case():
