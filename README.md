@@ -315,7 +315,7 @@ The power-up run ramps VDD and the driver supply from 0 V over 40 ns with pd hig
 
 ## CPU time
 
-The last CI run, of commit dacf48d (2026-12-25, .ci/run on a clean clone), took 78 minutes of wall time on this machine's 8 cores and counted 418.5 CPU minutes for itself and every process that it waited for, against the 255 that its budget allows and the 180 that fit a two-core runner, so signoff/pending keeps ci_cpu_time. It ended SIGNOFF PASS on both configurations.
+The last CI run, of commit dacf48d (2026-12-25, .ci/run on a clean clone), took 78 minutes of wall time on this machine's 8 cores and counted 418.5 CPU minutes for itself and every process that it waited for, against the 255 that its budget allows and the 180 that fit a two-core runner, so signoff/pending keeps ci_cpu_time. It ended SIGNOFF PASS on both configurations. The CI run of commit 8d1265b, which changed only comments and documents after it, ran the same afternoon and gave every figure of sram16x16.toml unchanged, SIGNOFF PASS on both configurations and 466.2 CPU minutes in 87 minutes of wall time (pattern runs 2,303 to 2,618 s each against 1,923 to 2,266 s), so the same work varied by 11 % between two runs on this machine.
 
 The machine ran slower that day than on the days of the runs of f5fe19c (248.5 CPU minutes) and c6ab78f (283.3): the same read deck at ss and -40 C took 447 s of analysis in this run against 305 s in that of f5fe19c, both beside seven other runs, and 366 s alone on the machine the same afternoon; the six pattern runs took 12,601 s against 8,770 s. Scaled by the pattern runs' ratio, 1.44, this run's total would be about 290 CPU minutes at the earlier speed, an estimate that is still above the budget. Three benches grew since f5fe19c: the model bench, which now measures the sense amplifier's offset with its inputs floating on array columns, took 2,973 s against 1,272 s, the control bench 275 s against about 120 s, and the planted fault sense_amp_input_narrow, caught by the model bench, reruns it at ss (764 s). The sense bench's operating-point guesses and the full-macro benches' faster gmin stepping, which needs their start in OFF with the sequencer's latches set, save Newton iterations (a sense sample about 660 in place of 1,400, a full-macro operating point at ss 306 in place of 486); doc/failures.rst ("Operating points by gmin stepping", "CPU time of the full-macro benches") has every attempt with its figures.
 
