@@ -313,3 +313,11 @@ The CI run of commit 51953e3, with guesses in the sense and full-macro benches, 
 CPU time of the CI run of commit dacf48d
 ----------------------------------------
 The CI run of commit dacf48d, the first with the full-macro start in OFF and the faster gmin stepping, ended SIGNOFF PASS on both configurations with every planted fault caught, and counted 418.5 CPU minutes against a budget of 255. The cause is partly the machine: the read deck at ss and -40 C took 447 s of analysis in this run against 305 s in the run of f5fe19c, both beside seven other runs, and 366 s alone the same afternoon, and the six pattern runs took 12,601 s against 8,770 s. It is partly the design's benches: the model bench took 2,973 s against 1,272 s in f5fe19c, since it now measures the sense amplifier's offset with its inputs floating on array columns (eight bisection runs of 32 amplifiers and 32 held columns a corner, about 280 s a corner in this run), the control bench 275 s against about 120 s, and the planted fault sense_amp_input_narrow reruns the model bench at ss (764 s). Scaled by the pattern runs' ratio, 1.44, the total would be about 290 CPU minutes at the earlier speed, which is an estimate and still above the budget. The pattern runs remain 210 of the 418.5 minutes; their cost follows the clock edges of 69 cycles (140 to 180 time points a 10 ns cycle at ss), and the settings that cut it (trapezoidal rule, looser tolerances, longer steps) failed to converge or moved figures by more than 1 % ("CPU time of the full-macro benches"). ci_cpu_time stays in signoff/pending.
+
+Held cells of the offset search
+-------------------------------
+The model bench's offset search floats each sense amplifier's inputs on a column of the array whose cells hold their data on the supplies. Each held cell still carried its four latch transistors, which then lie between ideal sources and load no floating node, so 32 held columns made the search deck as large as the macro: at ss one of its eight runs took 61 s, 21 s of it in reading and expanding the mismatch netlist (scratch run of the last step of the CI run of commit 8d1265b, ``rusage all``). The held column now keeps only the bitcell's two access transistors, taken from the netlisted bitcell, and the same deck took 27 s side by side. Without mismatch the two decks gave every amplifier output equal to every printed digit. With mismatch the access transistors draw other values, since the latch transistors no longer draw before them, while the amplifiers, which come first in the deck, draw the same; 12 of the 32 offsets at tt moved by one bisection step (0.78 mV), six up and six down. With ``signoff sim`` of the model bench (2026-12-25) the offset sigma is 8.111 mV at ss and 8.738 mV at tt, against 8.210 and 8.879 mV in the CI run of 8d1265b, with the means unchanged (-3.613 and 0.073 mV) and the access error unchanged (8.668 and 6.093 %).
+
+Pattern run settings after the start in OFF
+-------------------------------------------
+The pattern runs' settings were tried once more on the design with the start in OFF (scratch copies of the CI decks of 8d1265b, six to eight runs side by side). The ngspice default reltol of 1e-3 cut the iterations at fs from 55,844 to 42,661 and read all 512 bits right at ff, sf and fs, but stopped with "timestep too small" on vdd at ss (29 ns with steps of up to 1 ns, 51 ns with 0.5 ns), at tt and 0.9 V (28 ns) and at tt (521 ns). Steps of up to 1 ns at reltol 5e-4 saved 1.2 % of the iterations at ss (60,777 against 61,513) and 1.4 % in the read run at ss and -40 C (9,338 against 9,473, access 2.9164 against 2.91677 ns), so neither was taken.

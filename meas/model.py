@@ -224,9 +224,10 @@ class Run:
         column = self.folder / "column_held.spice"
         if not column.exists():
             try:
-                column.write_text(model_decks.held_column((ROOT / "spice" / "column.spice").read_text()))
+                column.write_text(model_decks.held_column((ROOT / "spice" / "column.spice").read_text(),
+                                                          self.netlist.read_text()))
             except ValueError as error:
-                raise MeasError(f"spice/column.spice: {error}") from error
+                raise MeasError(f"held column: {error}") from error
         text = self.ngspice(name, model_decks.sense_offsets(dv, SENSE_SAMPLE_NS),
                             f"tran 20p {SENSE_SAMPLE_NS + 0.05:g}n", header=header, extra=[column],
                             saves=[f"v(q{index})" for index in range(len(dv))]

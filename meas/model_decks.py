@@ -122,7 +122,28 @@ Vwl wl_src 0 PWL(0 0 1.0n 0 1.1n {vdd})
     return "\n".join(lines) + "\n"
 
 
-def held_column(text):
+def subcircuit(text, name):
+    match = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", text, re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise ValueError(f"no .subckt {name} in the netlist")
+    return match.group(0)
+
+
+def held_cell(netlist):
+    """The bitcell's access transistors alone, as bitcell_held."""
+    # With q and qb on supplies the four latch transistors lie between ideal
+    # sources and load no floating node, so only the devices on bl or blb stay.
+    lines = subcircuit(netlist, "bitcell").splitlines()
+    ports = lines[0].split()[2:]
+    if ports[:2] != ["bl", "blb"] or len(ports) != 7:
+        raise ValueError(f"bitcell ports {' '.join(ports)}, expected bl blb wl q qb VDD VSS")
+    access = [line for line in lines[1:] if line[:1].upper() in ("X", "M") and {"bl", "blb"} & set(line.split()[1:])]
+    if len(access) != 2:
+        raise ValueError(f"{len(access)} bitcell devices on bl or blb, expected the two access transistors")
+    return "\n".join([f".subckt bitcell_held {' '.join(ports)}"] + access + [".ends"]) + "\n"
+
+
+def held_column(text, netlist):
     """The array column of spice/column.spice with each cell's storage nodes on its own supply pins."""
     # The bitline sees a cell only through its off pass gates, so a held cell
     # loads it as a stored one. Cells left bistable need an initial condition
@@ -142,12 +163,13 @@ def held_column(text):
                 raise ValueError(f"bitcell instance with {len(words) - 2} pins: {line}")
             vdd, vss = words[6], words[7]
             words[4:6] = [vdd, vss] if cells % 2 else [vss, vdd]
+            words[-1] = "bitcell_held"
             line = " ".join(words)
             cells += 1
         lines.append(line)
     if not cells:
         raise ValueError("no bitcell in the column")
-    return "\n".join(lines) + "\n"
+    return "\n".join(lines) + "\n\n" + held_cell(netlist)
 
 
 def sense_offsets(offsets_v, sample_ns):

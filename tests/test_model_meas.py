@@ -207,26 +207,58 @@ def test_sense_deck_drives_both_gates_of_each_switch_from_one_source():
     assert "Xdrv_set_n set_n set_src vdrv 0 sg13g2_inv_4" in deck
 
 
+BITCELL = """.subckt bitcell bl blb wl q qb VDD VSS
+*.PININFO bl:B blb:B wl:I q:B qb:B VDD:B VSS:B
+XPG1 bl wl q VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+XPU1 q qb VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XPD1 q qb VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XPU2 qb q VDD VDD sg13_lv_pmos w=0.15u l=0.13u ng=1 m=1
+XPD2 qb q VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XPG2 blb wl qb VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1
+.ends
+"""
+
+
 def test_held_column_ties_every_cell_and_keeps_the_rest():
     text = (ROOT / "spice" / "column.spice").read_text()
-    held = model.model_decks.held_column(text)
+    held = model.model_decks.held_column(text, BITCELL)
     assert held.startswith(".subckt column_held bl blb wl0 ")
-    cells = [line.split() for line in held.splitlines() if line.endswith(" bitcell")]
+    cells = [line.split() for line in held.splitlines() if line.endswith(" bitcell_held")]
     assert len(cells) == 16
     for word, cell in enumerate(cells):
         assert cell[1:4] == ["bl", "blb", f"wl{word}"]
         assert cell[4:6] == (["VDD", "VSS"] if word % 2 else ["VSS", "VDD"])
+    column = held[:held.index(".subckt bitcell_held")].splitlines()
     others = [line for line in text.splitlines() if not line.endswith(" bitcell") and not line.startswith(".subckt")]
-    assert [line for line in held.splitlines() if not line.endswith(" bitcell")][1:] == others
+    assert [line for line in column if not line.endswith(" bitcell_held")][1:-1] == others
+
+
+def test_held_cell_keeps_the_access_transistors_alone():
+    held = model.model_decks.held_column((ROOT / "spice" / "column.spice").read_text(), BITCELL)
+    cell = held[held.index(".subckt bitcell_held"):].splitlines()
+    assert cell == [".subckt bitcell_held bl blb wl q qb VDD VSS",
+                    "XPG1 bl wl q VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1",
+                    "XPG2 blb wl qb VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1", ".ends"]
 
 
 def test_held_column_without_the_subcircuit_or_with_odd_cells_fails():
     with pytest.raises(ValueError, match="no .subckt column"):
-        model.model_decks.held_column(".subckt nokit a b\n.ends\n")
+        model.model_decks.held_column(".subckt nokit a b\n.ends\n", BITCELL)
     with pytest.raises(ValueError, match="no bitcell"):
-        model.model_decks.held_column(".subckt column bl blb\nXpre bl blb p VDDP precharge\n.ends\n")
+        model.model_decks.held_column(".subckt column bl blb\nXpre bl blb p VDDP precharge\n.ends\n", BITCELL)
     with pytest.raises(ValueError, match="5 pins"):
-        model.model_decks.held_column(".subckt column bl blb\nXc0 bl blb wl0 q0 VDD bitcell\n.ends\n")
+        model.model_decks.held_column(".subckt column bl blb\nXc0 bl blb wl0 q0 VDD bitcell\n.ends\n", BITCELL)
+
+
+def test_held_cell_without_the_bitcell_or_with_a_third_device_on_a_bitline_fails():
+    column = (ROOT / "spice" / "column.spice").read_text()
+    with pytest.raises(ValueError, match="no .subckt bitcell"):
+        model.model_decks.held_column(column, ".subckt nokit a b\n.ends\n")
+    extra = BITCELL.replace(".ends", "XPG3 bl wl q VSS sg13_lv_nmos w=0.20u l=0.13u ng=1 m=1\n.ends")
+    with pytest.raises(ValueError, match="3 bitcell devices"):
+        model.model_decks.held_column(column, extra)
+    with pytest.raises(ValueError, match="bitcell ports"):
+        model.model_decks.held_column(column, BITCELL.replace("bl blb wl q", "blb bl wl q"))
 
 
 def test_decisions_follow_q_and_garbled_fails():
