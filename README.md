@@ -26,7 +26,7 @@ sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2 on s
 
 ## Results
 
-The replica core (both replica bitlines, the inverter and the SAE driver) is drawn and simulated from its extracted layout in every bench that contains it: sense, pattern, read, wake, power, control, model and the core's own bench. Every other block is simulated from its schematic: leaf cells as netlisted from xschem, upper levels as hand-written SPICE with estimated wire loads, and the sequencer as synthesised kit cells, all on transistors. The read-failure rate comes from the real-number model, whose parameters the model bench measures on transistors at the same corner. signoff labels the rows of sram16x16.toml "on the schematic" because most of their cells are schematics, so the Source column says what each bench simulates. The figures are from `signoff run` on signoff/sram16x16.toml and signoff/replica_core.toml in the CI run of commit dacf48d (2026-12-25, .ci/run on a clean clone, exit 0), which ended SIGNOFF PASS on both configurations with all five planted faults caught; the benches and circuits of this commit are those of that run. doc/datasheet.rst gives the figures with their conditions, plots and the runs outside CI.
+The replica core (both replica bitlines, the inverter and the SAE driver) is drawn and simulated from its extracted layout in every bench that contains it: sense, pattern, read, wake, power, control, model and the core's own bench. Every other block is simulated from its schematic: leaf cells as netlisted from xschem, upper levels as hand-written SPICE with estimated wire loads, and the sequencer as synthesised kit cells, all on transistors. The read-failure rate comes from the real-number model, whose parameters the model bench measures on transistors at the same corner. signoff labels the rows of sram16x16.toml "on the schematic" because most of their cells are schematics, so the Source column says what each bench simulates. The figures are from `signoff run` on signoff/sram16x16.toml and signoff/replica_core.toml in the CI run of commit 4e44843 (2026-12-25, .ci/run on a clean clone, exit 0), which ended SIGNOFF PASS on both configurations with all five planted faults caught; the benches and circuits of this commit are those of that run. doc/datasheet.rst gives the figures with their conditions, plots and the runs outside CI.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
@@ -59,7 +59,7 @@ The replica core (both replica bitlines, the inverter and the SAE driver) is dra
 | wl_en swing in idle and pd cycles after a write, fraction of the supply | at most 0.1 | 5.5162e-06 |  | fs | met on the schematic | transistors, drawn core extracted, rest schematic |
 | sae pulse width, shortest read | at least 1 | 5.1096 | ns | ff | met on the schematic | transistors, drawn core extracted, rest schematic |
 | model read-failure rate, log10 of its 95 % upper bound per read | at most -5 | -5.5229 |  | ss | met on the schematic | model, parameters from block runs (drawn core extracted, rest schematic) |
-| sense amplifier input offset sigma, 32 fixed-seed mismatch samples | at most 10 | 9.1195 | mV | ff | met on the schematic | transistors, sense amplifier schematic (model bench) |
+| sense amplifier input offset sigma, 32 fixed-seed mismatch samples | at most 10 | 9.0748 | mV | ff | met on the schematic | transistors, sense amplifier schematic (model bench) |
 | sense amplifier input offset mean, 32 fixed-seed mismatch samples | at least -10, at most 10 | -3.6133 | mV | ss | met on the schematic | transistors, sense amplifier schematic (model bench) |
 | sense amplifier, sae to done at 50 %, 100 mV on floating bitlines | at most 0.5 | 0.35806 | ns | ss | met on the schematic | transistors, sense amplifiers and column schematics |
 | sense amplifier kickback, largest excursion of the high bitline while sae is high | at most 540 | 452.98 | mV | ff | met on the schematic | transistors, sense amplifiers and column schematics |
@@ -81,11 +81,11 @@ signoff/replica_core.toml (kind analog), the drawn core alone:
 
 The pattern runs read all 512 bits right at every corner and at 0.9 V at tt. The wake runs give 15.40 to 15.43 ns from the pd release to ready in each of the three cases (long power-down, one-edge pulse after a write, write issued at the pd edge) at both temperature ends, and 22.19 ns to the first valid dout (first_data_ns) at ss and -40 C. The read current at tt is 0.360 mA, down from 0.395 mA before the sense amplifier was resized for the differential that a read needs.
 
-The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference of equal mean delay, with six replica cells a half in the cascade and six in the reference, and their means matched within 1 % by the reference's wire load. The CI run of dacf48d gives sigma 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639 from 200 samples at ss, a mean delay ratio of 1.0015 and a bitline differential at sense-enable of 466.3 mV at mean minus three sigma, against the specification's 0.8, the stretch bound of 0.75 and 60 mV. The section "Sense-enable timing" gives the design points behind the choice. `make sense-long` on the final circuit is reported there too: a ratio of 0.630 over 1,000 samples, upper 95 % bound 0.661.
+The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference of equal mean delay, with six replica cells a half in the cascade and six in the reference, and their means matched within 1 % by the reference's wire load. The CI runs of dacf48d and 4e44843 give sigma 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639 from 200 samples at ss, a mean delay ratio of 1.0015 and a bitline differential at sense-enable of 466.3 mV at mean minus three sigma, against the specification's 0.8, the stretch bound of 0.75 and 60 mV. The section "Sense-enable timing" gives the design points behind the choice. `make sense-long` on the final circuit is reported there too: a ratio of 0.630 over 1,000 samples, upper 95 % bound 0.661.
 
-The model agrees with the transistor read within 5.1 % (ff) to 8.7 % (ss) and is faster at every corner (model bench, CI run of dacf48d). Its 10^6 reads at ss gave no failure, so the read-failure rate is below 3 x 10^-6 a read (95 % upper bound); the nominal differential at sae in the model, 520 mV at ss against 604 mV on transistors, lies 15.0 sigma of the offset and cell-current spread above the mean offset, where it lay 131 sigma above it while sense-enable waited for the whole swing. The sense amplifier's offset sigma is 8.2 to 9.1 mV over the five corners, measured with its inputs floating on array columns.
+The model agrees with the transistor read within 5.1 % (ff) to 8.7 % (ss) and is faster at every corner (model bench, CI run of 4e44843). Its 10^6 reads at ss gave no failure, so the read-failure rate is below 3 x 10^-6 a read (95 % upper bound); the nominal differential at sae in the model, 520 mV at ss against 604 mV on transistors, lies 15.0 sigma of the offset and cell-current spread above the mean offset, where it lay 131 sigma above it while sense-enable waited for the whole swing. The sense amplifier's offset sigma is 8.1 to 9.1 mV over the five corners, measured with its inputs floating on array columns.
 
-signoff/pending lists what is not met, and CI prints it. The last CI run (commit dacf48d) ended SIGNOFF PASS on both configurations, the first since that of commit 074cafe, before the sense-enable was retimed; the runs of c6ab78f and 51953e3 between them failed on a sense sample's operating point, the pattern bench's time limit and two faults' runs (doc/failures.rst). The list holds the CPU time of a CI run, which is above its budget, the power-down current at ff and 125 C, and the power-up from a supply ramp at the slow corners when cold. `signoff run --release` was last run on this machine on commit f5fe19c, before the sense-enable was retimed, and has not been run on this design.
+signoff/pending lists what is not met, and CI prints it. The last CI run (commit 4e44843) ended SIGNOFF PASS on both configurations, as did that of dacf48d, the first since that of commit 074cafe, before the sense-enable was retimed; the runs of c6ab78f and 51953e3 between them failed on a sense sample's operating point, the pattern bench's time limit and two faults' runs (doc/failures.rst). The list holds the CPU time of a CI run, which is above its budget, the power-down current at ff and 125 C, and the power-up from a supply ramp at the slow corners when cold. `signoff run --release` was last run on this machine on commit f5fe19c, before the sense-enable was retimed, and has not been run on this design.
 
 ## Setting up and running
 
@@ -181,7 +181,7 @@ Nominal runs only: k5 gave 480 mV at ss and 669 mV at ff, and k3 with a driver o
 
 The chosen path was then refitted: the sense amplifier was resized for this differential (its figures below), and the replica wordline was given the loads of a decoded wordline, which moved the nominal differential at ss from 467 to 578 mV and, with the resized amplifier, to the figures of the final design below. The project row bl_differential_ceiling holds the nominal differential at sae under 0.65 of the supply at every corner and at 0.9 V, so that a sense-enable that comes late fails as one that comes early fails bl_differential_floor; its planted case (three of the six replica cells of each half lost) is caught.
 
-In the CI run of commit dacf48d (sense bench, drawn core extracted, rest schematic) the final design gives a nominal differential at sae of 604.7 mV at ss (0.560 of the supply), 705.5 mV at tt (0.588), 790.9 mV at ff (0.599), 564.5 mV at sf (0.523), 658.1 mV at fs (0.609) and 517.4 mV at tt and 0.9 V (0.575), and nominal mean delay ratios of cascade over reference of 1.0007, 1.0113, 0.9857, 0.9644, 1.0186 and 0.9877 there. Its 200 samples at ss give a sigma of 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639. `make sense-long` ran 1,000 samples of the same bench at ss on this design (commits 51953e3 and 1fbe558, whose sense benches differ only in the operating-point guesses, which left every checked figure unchanged): sigma 4.912 ps for the cascade and 7.795 ps for the reference, a ratio of 0.630 with a paired-bootstrap upper 95 % bound of 0.661 (`scripts/sigma_ratio.py`, fixed seed), against the specification's 0.8, a mean delay ratio of 1.0002, and a differential at sae of 462.8 mV at mean minus three sigma. The target itself then stopped, because `signoff sim` also runs the bench's 0.9 V case at ss, which gives no figure since the run ends at 2.8 ns (doc/failures.rst, "Operating point of the sense bench in a mismatch sample"), so scripts/sigma_ratio.py was run on its folder by hand.
+In the CI runs of commits dacf48d and 4e44843 (sense bench, drawn core extracted, rest schematic, the same figures in both) the final design gives a nominal differential at sae of 604.7 mV at ss (0.560 of the supply), 705.5 mV at tt (0.588), 790.9 mV at ff (0.599), 564.5 mV at sf (0.523), 658.1 mV at fs (0.609) and 517.4 mV at tt and 0.9 V (0.575), and nominal mean delay ratios of cascade over reference of 1.0007, 1.0113, 0.9857, 0.9644, 1.0186 and 0.9877 there. Its 200 samples at ss give a sigma of 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639. `make sense-long` ran 1,000 samples of the same bench at ss on this design (commits 51953e3 and 1fbe558, whose sense benches differ only in the operating-point guesses, which left every checked figure unchanged): sigma 4.912 ps for the cascade and 7.795 ps for the reference, a ratio of 0.630 with a paired-bootstrap upper 95 % bound of 0.661 (`scripts/sigma_ratio.py`, fixed seed), against the specification's 0.8, a mean delay ratio of 1.0002, and a differential at sae of 462.8 mV at mean minus three sigma. The target itself then stopped, because `signoff sim` also runs the bench's 0.9 V case at ss, which gives no figure since the run ends at 2.8 ns (doc/failures.rst, "Operating point of the sense bench in a mismatch sample"), so scripts/sigma_ratio.py was run on its folder by hand.
 
 ## Layout
 
@@ -315,24 +315,24 @@ The power-up run ramps VDD and the driver supply from 0 V over 40 ns with pd hig
 
 ## CPU time
 
-The last CI run, of commit dacf48d (2026-12-25, .ci/run on a clean clone), took 78 minutes of wall time on this machine's 8 cores and counted 418.5 CPU minutes for itself and every process that it waited for, against the 255 that its budget allows and the 180 that fit a two-core runner, so signoff/pending keeps ci_cpu_time. It ended SIGNOFF PASS on both configurations. The CI run of commit 8d1265b, which changed only comments and documents after it, ran the same afternoon and gave every figure of sram16x16.toml unchanged, SIGNOFF PASS on both configurations and 466.2 CPU minutes in 87 minutes of wall time (pattern runs 2,303 to 2,618 s each against 1,923 to 2,266 s), so the same work varied by 11 % between two runs on this machine.
+The last CI run, of commit 4e44843 (2026-12-25, .ci/run on a clean clone), took 71 minutes of wall time on this machine's 8 cores and counted 395.7 CPU minutes for itself and every process that it waited for, against the 255 that its budget allows and the 180 that fit a two-core runner, so signoff/pending keeps ci_cpu_time. It ended SIGNOFF PASS on both configurations. Against the run of dacf48d (418.5 CPU minutes) it saves the held cells' latch transistors in the model bench's offset search, which now simulates only their access transistors: the model bench took 1,584 s of analysis at the five corners against 2,198 s, and the planted fault sense_amp_input_narrow 374 s against 618 s, while the pattern runs took 12,774 s against 12,601 s, so the machine ran at about the speed of that day. The CI run of commit 8d1265b, which changed only comments and documents after dacf48d, ran the same afternoon and gave every figure unchanged and 466.2 CPU minutes, so the same work varied by 11 % between two runs on this machine.
 
-The machine ran slower that day than on the days of the runs of f5fe19c (248.5 CPU minutes) and c6ab78f (283.3): the same read deck at ss and -40 C took 447 s of analysis in this run against 305 s in that of f5fe19c, both beside seven other runs, and 366 s alone on the machine the same afternoon; the six pattern runs took 12,601 s against 8,770 s. Scaled by the pattern runs' ratio, 1.44, this run's total would be about 290 CPU minutes at the earlier speed, an estimate that is still above the budget. Three benches grew since f5fe19c: the model bench, which now measures the sense amplifier's offset with its inputs floating on array columns, took 2,973 s against 1,272 s, the control bench 275 s against about 120 s, and the planted fault sense_amp_input_narrow, caught by the model bench, reruns it at ss (764 s). The sense bench's operating-point guesses and the full-macro benches' faster gmin stepping, which needs their start in OFF with the sequencer's latches set, save Newton iterations (a sense sample about 660 in place of 1,400, a full-macro operating point at ss 306 in place of 486); doc/failures.rst ("Operating points by gmin stepping", "CPU time of the full-macro benches") has every attempt with its figures.
+The machine ran slower on 2026-12-25 than on the days of the runs of f5fe19c (248.5 CPU minutes) and c6ab78f (283.3): the read deck at ss and -40 C took 426 s of analysis in the run of 4e44843 and 447 s in that of dacf48d against 305 s in that of f5fe19c, all beside seven other runs, and 323 s alone on the machine the same day; the six pattern runs took 12,774 s against 8,770 s. Scaled by the pattern runs' ratio, 1.46, the run of 4e44843 would be about 271 CPU minutes at the earlier speed, an estimate that is still above the budget. The model bench took 1,272 s in the run of f5fe19c, before it measured the sense amplifier's offset with its inputs floating on array columns, the control bench about 120 s against 311 s, and the planted fault sense_amp_input_narrow, caught by the model bench, reruns it at ss. The sense bench's operating-point guesses and the full-macro benches' faster gmin stepping, which needs their start in OFF with the sequencer's latches set, save Newton iterations (a sense sample about 660 in place of 1,400, a full-macro operating point at ss 306 in place of 486); doc/failures.rst ("Operating points by gmin stepping", "CPU time of the full-macro benches", "Held cells of the offset search", "Pattern run settings after the start in OFF") has every attempt with its figures.
 
-The table gives each bench's runs as ngspice reports them at the end of each log (`python3 scripts/cpu_times.py build/signoff/sram16x16`, and the sums of the model bench's logs), for the CI runs of dacf48d, 51953e3 and f5fe19c.
+The table gives each bench's runs as ngspice reports them at the end of each log (`python3 scripts/cpu_times.py build/signoff/sram16x16`, and the sums of the model bench's logs), for the CI runs of 4e44843, dacf48d and f5fe19c. The model bench's sums outside brackets count the macro read's analysis twice, since its log reports it once for the bench and once at the end of the run; the sums in brackets count each log once. The run folder of f5fe19c is no longer on the machine, so its sum was not counted again.
 
-| Bench | Runs | ngspice s, dacf48d | ngspice s, 51953e3 | ngspice s, f5fe19c |
+| Bench | Runs | ngspice s, 4e44843 | ngspice s, dacf48d | ngspice s, f5fe19c |
 |---|---|---|---|---|
-| pattern | tt, ss, ff, sf, fs, tt at 0.9 V | 2133, 2266, 2046, 2191, 2042, 1923 | 2327, stopped at 40 minutes, 2323, 2212, 2195, 2190 | 1517, 1502, 1465, 1484, 1355, 1447 |
-| wake | ss at -40 and 125 C | 1217, 1071 | 1211, 1094 | 756, 698 |
-| read | ss at -40 and 125 C | 447, 432 | 402, 393 | 305, 268 |
-| power | tt | 600 | 546 | 371 |
-| sense | 200 samples at ss | 2335 (11.7 a sample) | 2232 (11.2 a sample) | 1395 (7.0 a sample) |
-| sense | nominal at five corners and at 0.9 V | 78 | 67 | 33 |
-| model | tt, ss, ff, sf, fs | 2973 in all | 2711 in all | 1272 in all |
-| control | five corners | 275 in all | 595 in all, with its row at ff again | about 120 |
-| sense_amp | five corners | 52 | 51 | (new) |
-| planted faults | model at ss, control at five corners, sense at five corners | 764, 199, 51 | not recorded | not recorded |
+| pattern | tt, ss, ff, sf, fs, tt at 0.9 V | 2134, 2232, 2200, 2100, 2091, 2017 | 2133, 2266, 2046, 2191, 2042, 1923 | 1517, 1502, 1465, 1484, 1355, 1447 |
+| wake | ss at -40 and 125 C | 1055, 975 | 1217, 1071 | 756, 698 |
+| read | ss at -40 and 125 C | 426, 503 | 447, 432 | 305, 268 |
+| power | tt | 562 | 600 | 371 |
+| sense | 200 samples at ss | 2340 (11.7 a sample) | 2335 (11.7 a sample) | 1395 (7.0 a sample) |
+| sense | nominal at five corners and at 0.9 V | 66 | 78 | 33 |
+| model | tt, ss, ff, sf, fs | 2450 in all (1584) | 2973 in all (2198) | 1272 in all |
+| control | five corners | 311 in all | 275 in all | about 120 |
+| sense_amp | five corners | 44 | 52 | (new) |
+| planted faults | model at ss, control at five corners, sense at five corners | 504 (374), 185, 47 | 764 (618), 199, 51 | not recorded |
 
 The macro has about 3,600 transistors on PSP models, and model evaluation takes over 90 % of a run (221 of 238 s in a read run at ss), so the cost follows the Newton iterations. The pattern and read decks take gear steps of up to 0.5 ns between the clock edges, since 1 ns stopped the start-up at ss and -40 C, every stimulus starts with two pd edges instead of three, and the wake bench starts from a stored array, which removed 16 of its cycles. The trapezoidal rule with 1 ns steps cut a third of the pattern run's iterations, but stopped with "timestep too small" at tt and 0.9 V and at ff, and looser tolerances failed to converge or moved access by 1 to 3 %. doc/failures.rst ("CPU time of the full-macro benches") has the three groups of settings tried with their iterations and figures. No block, load or bench case was dropped to save time, so the six pattern runs, which the specification's rows on the main function need at every corner and at 0.9 V, remain the largest part of the total.
 
