@@ -85,7 +85,7 @@ The sigma ratio is the headline figure: the spread of sense-enable delay of the 
 
 The model agrees with the transistor read within 5.1 % (ff) to 8.7 % (ss) and is faster at every corner (model bench, CI run of 4e44843). Its 10^6 reads at ss gave no failure, so the read-failure rate is below 3 x 10^-6 a read (95 % upper bound); the nominal differential at sae in the model, 520 mV at ss against 604 mV on transistors, lies 15.0 sigma of the offset and cell-current spread above the mean offset, where it lay 131 sigma above it while sense-enable waited for the whole swing. The sense amplifier's offset sigma is 8.1 to 9.1 mV over the five corners, measured with its inputs floating on array columns.
 
-signoff/pending lists what is not met, and CI prints it. The last CI run (commit 4e44843) ended SIGNOFF PASS on both configurations, as did that of dacf48d, the first since that of commit 074cafe, before the sense-enable was retimed; the runs of c6ab78f and 51953e3 between them failed on a sense sample's operating point, the pattern bench's time limit and two faults' runs (doc/failures.rst). The list holds the CPU time of a CI run, which is above its budget, the power-down current at ff and 125 C, and the power-up from a supply ramp at the slow corners when cold. `signoff run --release` ended SIGNOFF PASS on both configurations on commit deb0f6b, whose benches and circuits are those of 4e44843 (2026-12-25, in this checkout beside ../shared/lock, one run each): sram16x16.toml with the lock, 36 of 36 spec items and 4 of 4 planted faults passed, replica_core.toml with the lock, DRC, LVS, extraction, 4 of 4 spec items and its planted fault passed.
+signoff/pending lists what is not met, and CI prints it. The last CI run (commit 4e44843) ended SIGNOFF PASS on both configurations, as did that of dacf48d, the first since that of commit 074cafe, before the sense-enable was retimed; the runs of c6ab78f and 51953e3 between them failed on a sense sample's operating point, the pattern bench's time limit and two faults' runs (doc/failures.rst). The list holds the CPU time of a CI run, which is above its budget, the power-down current at ff and 125 C, and the power-up from a supply ramp at the slow corners when cold. `signoff run --release` ended SIGNOFF PASS on both configurations on commit deb0f6b, whose benches and circuits are those of 4e44843 (2026-12-25, in the working checkout, where the comparison with the locked limits runs, one run each): sram16x16.toml with the lock, 36 of 36 spec items and 4 of 4 planted faults passed, replica_core.toml with the lock, DRC, LVS, extraction, 4 of 4 spec items and its planted fault passed.
 
 ## Setting up and running
 
