@@ -316,12 +316,12 @@ The CI run of commit dacf48d, the first with the full-macro start in OFF and the
 
 Held cells of the offset search
 -------------------------------
-The model bench's offset search floats each sense amplifier's inputs on a column of the array whose cells hold their data on the supplies. Each held cell still carried its four latch transistors, which then lie between ideal sources and load no floating node, so 32 held columns made the search deck as large as the macro: at ss one of its eight runs took 61 s, 21 s of it in reading and expanding the mismatch netlist (scratch run of the last step of the CI run of commit 8d1265b, ``rusage all``). The held column now keeps only the bitcell's two access transistors, taken from the netlisted bitcell, and the same deck took 27 s side by side. Without mismatch the two decks gave every amplifier output equal to every printed digit. With mismatch the access transistors draw other values, since the latch transistors no longer draw before them, while the amplifiers, which come first in the deck, draw the same; 12 of the 32 offsets at tt moved by one bisection step (0.78 mV), six up and six down. In the CI run of commit 4e44843 the offset sigma is 8.738 mV at tt, 8.111 at ss, 9.075 at ff, 8.224 at sf and 9.050 at fs, against 8.879, 8.210, 9.120, 8.231 and 9.059 mV in the CI run of 8d1265b, and the mean is 0.073, -3.613, 2.026, -1.782 and 0.854 mV against 0.073, -3.613, 1.953, -1.709 and 0.806 mV; every other figure of the run is unchanged, the model's access error among them, and the model bench took 1,584 s of analysis at the five corners against 2,341 s.
+The model bench's offset search floats each sense amplifier's inputs on a column of the array whose cells hold their data on the supplies. Each held cell still carried its four latch transistors, which then lie between ideal sources and load no floating node, so 32 held columns made the search deck as large as the macro: at ss one of its eight runs took 61 s, 21 s of it in reading and expanding the mismatch netlist (scratch run of the last step of the CI run of commit 8d1265b, ``rusage all``). The held column now keeps only the bitcell's two access transistors, taken from the netlisted bitcell, and the same deck took 27 s side by side. Without mismatch the two decks gave every amplifier output equal to every printed digit. With mismatch the access transistors draw other values, since the latch transistors no longer draw before them, while the amplifiers, which come first in the deck, draw the same; 12 of the 32 offsets at tt moved by one bisection step (0.78 mV), six up and six down. In the CI run of commit 4e44843 (sense amplifier and column schematics, model bench) the offset sigma is 8.738 mV at tt, 8.111 at ss, 9.075 at ff, 8.224 at sf and 9.050 at fs, against 8.879, 8.210, 9.120, 8.231 and 9.059 mV in the CI run of 8d1265b, and the mean is 0.073, -3.613, 2.026, -1.782 and 0.854 mV against 0.073, -3.613, 1.953, -1.709 and 0.806 mV; every other figure of the run is unchanged, the model's access error among them, and the model bench took 1,584 s of analysis at the five corners against 2,341 s.
 
 Pattern run settings after the start in OFF
 -------------------------------------------
-The pattern runs' settings were tried once more on the design with the start in OFF (scratch copies of the CI decks of 8d1265b, six to eight runs side by side). The ngspice default reltol of 1e-3 cut the iterations at fs from 55,844 to 42,661 and read all 512 bits right at ff, sf and fs, but stopped with "timestep too small" on vdd at ss (29 ns with steps of up to 1 ns, 51 ns with 0.5 ns), at tt and 0.9 V (28 ns) and at tt (521 ns). Steps of up to 1 ns at reltol 5e-4 saved 1.2 % of the iterations at ss (60,777 against 61,513) and 1.4 % in the read run at ss and -40 C (9,338 against 9,473, access 2.9164 against 2.91677 ns), so neither was taken.
+The pattern runs' settings were tried once more on the design with the start in OFF (scratch copies of the CI decks of 8d1265b, drawn core extracted, the rest schematic, six to eight runs side by side). The ngspice default reltol of 1e-3 cut the iterations at fs from 55,844 to 42,661 and read all 512 bits right at ff, sf and fs, but stopped with "timestep too small" on vdd at ss (29 ns with steps of up to 1 ns, 51 ns with 0.5 ns), at tt and 0.9 V (28 ns) and at tt (521 ns). Steps of up to 1 ns at reltol 5e-4 saved 1.2 % of the iterations at ss (60,777 against 61,513) and 1.4 % in the read run at ss and -40 C (9,338 against 9,473, access 2.9164 against 2.91677 ns), so neither was taken.
 
 CPU time of the CI run of commit 4e44843
 ----------------------------------------
-The CI run of commit 4e44843, with the held cells of the offset search reduced to their access transistors, ended SIGNOFF PASS on both configurations with every planted fault caught, and counted 395.7 CPU minutes in 71 minutes of wall time against a budget of 255, 22.8 minutes less than the run of dacf48d on the same day. The six pattern runs took 12,774 s of the run's analysis, 213 minutes and more than half of the whole, and the read deck at ss and -40 C took 426 s against 305 s in the run of f5fe19c and 323 s alone on the machine the same day. ci_cpu_time stays in signoff/pending.
+The CI run of commit 4e44843, with the held cells of the offset search reduced to their access transistors, ended SIGNOFF PASS on both configurations with every planted fault caught, and counted 395.7 CPU minutes in 71 minutes of wall time against a budget of 255, 22.8 minutes less than the run of dacf48d on the same day. On two cores that is about 200 minutes of wall time, past the 120 minutes of a CI run. The cause is the cost of the full-macro runs on this machine, and no fix has been found that keeps every figure within 1 %. The six pattern runs took 12,774 s of the run's analysis, 213 minutes and more than half of the whole, and the read deck at ss and -40 C took 426 s against 305 s in the run of f5fe19c and 323 s alone on the machine the same day. ci_cpu_time stays in signoff/pending.

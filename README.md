@@ -315,7 +315,7 @@ The power-up run ramps VDD and the driver supply from 0 V over 40 ns with pd hig
 
 ## CPU time
 
-The last CI run, of commit 4e44843 (2026-12-25, .ci/run on a clean clone), took 71 minutes of wall time on this machine's 8 cores and counted 395.7 CPU minutes for itself and every process that it waited for, against the 255 that its budget allows and the 180 that fit a two-core runner, so signoff/pending keeps ci_cpu_time. It ended SIGNOFF PASS on both configurations. Against the run of dacf48d (418.5 CPU minutes) it saves the held cells' latch transistors in the model bench's offset search, which now simulates only their access transistors: the model bench took 1,584 s of analysis at the five corners against 2,198 s, and the planted fault sense_amp_input_narrow 374 s against 618 s, while the pattern runs took 12,774 s against 12,601 s, so the machine ran at about the speed of that day. The CI run of commit 8d1265b, which changed only comments and documents after dacf48d, ran the same afternoon and gave every figure unchanged and 466.2 CPU minutes, so the same work varied by 11 % between two runs on this machine.
+The last CI run, of commit 4e44843 (2026-12-25, .ci/run on a clean clone), took 71 minutes of wall time on this machine's 8 cores and counted 395.7 CPU minutes for itself and every process that it waited for, against the 255 that its budget allows, so signoff/pending keeps ci_cpu_time. On a runner with two cores the same work would take about 200 minutes of wall time, past the 120 minutes that a CI run may take, so this CI does not fit a two-core runner. It ended SIGNOFF PASS on both configurations. Its ngspice runs counted 354 minutes of analysis (each log's last report summed), and the release run of sram16x16.toml in the working checkout 343 minutes. Against the run of dacf48d (418.5 CPU minutes) it saves the held cells' latch transistors in the model bench's offset search, which now simulates only their access transistors: the model bench took 1,584 s of analysis at the five corners against 2,198 s, and the planted fault sense_amp_input_narrow 374 s against 618 s, while the pattern runs took 12,774 s against 12,601 s, so the machine ran at about the speed of that day. The CI run of commit 8d1265b, which changed only comments and documents after dacf48d, ran the same afternoon and gave every figure unchanged and 466.2 CPU minutes, so the same work varied by 11 % between two runs on this machine.
 
 The machine ran slower on 2026-12-25 than on the days of the runs of f5fe19c (248.5 CPU minutes) and c6ab78f (283.3): the read deck at ss and -40 C took 426 s of analysis in the run of 4e44843 and 447 s in that of dacf48d against 305 s in that of f5fe19c, all beside seven other runs, and 323 s alone on the machine the same day; the six pattern runs took 12,774 s against 8,770 s. Scaled by the pattern runs' ratio, 1.46, the run of 4e44843 would be about 271 CPU minutes at the earlier speed, an estimate that is still above the budget. The model bench took 1,272 s in the run of f5fe19c, before it measured the sense amplifier's offset with its inputs floating on array columns, the control bench about 120 s against 311 s, and the planted fault sense_amp_input_narrow, caught by the model bench, reruns it at ss. The sense bench's operating-point guesses and the full-macro benches' faster gmin stepping, which needs their start in OFF with the sequencer's latches set, save Newton iterations (a sense sample about 660 in place of 1,400, a full-macro operating point at ss 306 in place of 486); doc/failures.rst ("Operating points by gmin stepping", "CPU time of the full-macro benches", "Held cells of the offset search", "Pattern run settings after the start in OFF") has every attempt with its figures.
 
