@@ -19,28 +19,21 @@ Xdrv_we we we_src vdrv 0 sg13g2_buf_2
 
 Xseq clk pd header_on discharge wl_clamp prst iso_n ready clock_enable vdd 0 sequencer
 Xclk_gate clk_periphery clk clock_enable vdd 0 sg13g2_and2_1
-Xaccess clk_periphery pd ce we prst sae done clkb wl_en rwl_en pre_n rpre_n wen vddp 0 access_control
+Xaccess clk_periphery pd ce we prst sae done rwl1 clkb wl_en rwl_en pre_n rpre_n wen vddp 0 access_control
 
 * the address and data registers as their clock pins, 75 fF for the 20 of
 * them in a charge run at tt
 Xpins_clk clkb 0 cparasitic c=75f
 
-* wl_en drives the low predecode gates of the decoder, and word 0 its driver
-Xlow0 low0 vddp vddp wl_en vddp 0 sg13g2_and3_1
-Xlow1 low1 vddp 0 wl_en vddp 0 sg13g2_and3_1
-Xlow2 low2 0 vddp wl_en vddp 0 sg13g2_and3_1
-Xlow3 low3 0 0 wl_en vddp 0 sg13g2_and3_1
-Xwire_low0 low0 0 cparasitic c=4f
-Xwire_low1 low1 0 cparasitic c=4f
-Xwire_low2 low2 0 cparasitic c=4f
-Xwire_low3 low3 0 cparasitic c=4f
+* wl_en drives the decoder, which selects word 0, and sae ends its wordlines
+Xdecoder 0 vddp 0 vddp 0 vddp 0 vddp wl_en wl_clamp sae sae_n
++ wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 decoder
 Xwire_wl_en wl_en 0 cparasitic c=4f
-Xwl0 wl0 low0 vddp wl_clamp vddp 0 wl_driver
 * word 0's 16 cells (7.8 fF of gates) and wire of spice/array.spice (14 fF)
 Xwire_wl0 wl0 0 cparasitic c=22f
 
 * rwl_en and rpre_n drive the replica wordline gate, driver and core
-Xrwl rwl1 rwl_en wl_clamp vddp 0 replica_wordline
+Xrwl rwl1 rwl_en wl_clamp sae_n vddp 0 replica_wordline
 Xreplica rwl1 rpre_n sae vdd vddp 0 replica_core
 
 * pre_n and wen drive the precharge and write driver of 16 columns, whose
@@ -123,6 +116,7 @@ Xwire_sae sae 0 cparasitic c=10f
 Xwire_iso iso_n 0 cparasitic c=8f
 
 .include spice/sram16x16.spice
+.include spice/decoder.spice
 .include spice/replica_wordline.spice
 .include spice/replica_core.spice
 .include build/spice/sequencer.spice
@@ -150,7 +144,19 @@ Xwire_iso iso_n 0 cparasitic c=8f
 .meas tran sae_read2 trig v(sae) val='vdd/2' td={t_edge2} rise=1 targ v(sae) val='vdd/2' td={t_edge2} fall=1
 .meas tran sae_width_ns param='1e9*min(sae_read1, sae_read2)'
 
-.save v(clk) v(wen) v(rwl_en) v(wl_en) v(sae)
+* The precharge must not start before the wordline of the read is off: the
+* gap from wl0 below 0.1 of the supply to pre_n below 0.9 of it, where its
+* devices are still off, in each read.
+.meas tran sae_rise1 when v(sae)='vdd/2' rise=1 td={t_edge1}
+.meas tran sae_rise2 when v(sae)='vdd/2' rise=1 td={t_edge2}
+.meas tran wl_off1 when v(wl0)='0.1*vdd' fall=1 td={t_edge1}
+.meas tran wl_off2 when v(wl0)='0.1*vdd' fall=1 td={t_edge2}
+.meas tran pre_on1 when v(pre_n)='0.9*vdd' fall=1 td={t_edge1}
+.meas tran pre_on2 when v(pre_n)='0.9*vdd' fall=1 td={t_edge2}
+.meas tran wl_pre_gap_ns param='1e9*min(pre_on1-wl_off1, pre_on2-wl_off2)'
+.meas tran sae_to_wl_off_ns param='1e9*max(wl_off1-sae_rise1, wl_off2-sae_rise2)'
+
+.save v(clk) v(wen) v(rwl_en) v(wl_en) v(sae) v(wl0) v(pre_n)
 .tran 100p {t_stop}
 
 .control

@@ -15,7 +15,7 @@ Vload vload 0 {vdd}
 * goes straight to dynamic gmin stepping, which divides gmin by 100 a step
 * in place of 10: 306 in place of 486 Newton iterations at ss and -40 C, to
 * the same node voltages within 1 uV.
-.option noopiter gminfactor=100
+.option noopiter gminfactor=100 rshunt=1e12
 
 * At ss and -40 C, cells left at mid-rail by the operating point resolve
 * together near 4.7 ns and the run fails to converge, so each starts stored.

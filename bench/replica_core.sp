@@ -12,13 +12,18 @@ Xdrv_rst rst_n rst_src vdrv 0 sg13g2_buf_4
 Ven en_src 0 PWL(0 0 1.2n 0 1.3n {vdd})
 Xdrv_en enable en_src vdrv 0 sg13g2_buf_4
 Xgate_rwl rwl_low enable vddp vddp vddp 0 sg13g2_and3_1
-Xdrv_rwl rwl1 rwl_low vddp 0 vddp 0 wl_driver
+Xdrv_rwl rwl1 rwl_low vddp vddp 0 vddp 0 wl_driver
 
 Xdut rwl1 rpre_n sae vdd vddp 0 replica_core
 
 * sae drives the row of 16 sense amplifiers, bitlines held high
 Xload vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp vddp
 + sae rst_n q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 done vddp 0 sense_row
+
+* and the decoder's wordline stop inverter, whose output carries the enable
+* pins of 17 wordline drivers
+Xstop sae_n sae vddp 0 sg13g2_inv_4
+Xstop_load sae_n 0 cparasitic c=60f
 
 .include build/xschem/wl_driver.spice
 .include build/xschem/sense_amp.spice

@@ -21,11 +21,16 @@ Xdrv_ref_en ref_en en_src vdrv 0 sg13g2_buf_4
 
 * word 0 through the decoder, the cascade's rwl1 and the reference's rwl1
 * through the replica wordline path, as in the macro
-Xdecoder 0 vddp 0 vddp 0 vddp 0 vddp wl_en 0
+Xdecoder 0 vddp 0 vddp 0 vddp 0 vddp wl_en 0 sae sae_n
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 decoder
 Xwire_wl_en wl_en 0 cparasitic c=4f
-Xrwl rwl1 rwl_en 0 vddp 0 replica_wordline
-Xrwl_ref rwl1_ref ref_en 0 vddp 0 replica_wordline
+Xrwl rwl1 rwl_en 0 sae_n vddp 0 replica_wordline
+Xrwl_ref rwl1_ref ref_en 0 ref_sae_n vddp 0 replica_wordline
+
+* the reference's sae ends a decoder of its own, so that both sae nets carry
+* the same wordline stop inverter and load; its wordlines never rise
+Xref_decoder 0 vddp 0 vddp 0 vddp 0 vddp 0 0 sae_ref ref_sae_n
++ ref_wl0 ref_wl1 ref_wl2 ref_wl3 ref_wl4 ref_wl5 ref_wl6 ref_wl7 ref_wl8 ref_wl9 ref_wl10 ref_wl11 ref_wl12 ref_wl13 ref_wl14 ref_wl15 vddp 0 decoder
 
 Xreplica rwl1 pre_n sae vdd vddp 0 replica_core
 Xreference rwl1_ref pre_n sae_ref vdd vddp 0 replica_conventional

@@ -19,7 +19,7 @@ PARAMETERS = ("vdd", "t_rwl_s", "t_wl_s", "rbl1_slope_v_per_s", "inv1_trip_v", "
 MODEL_FIGURES = ("model_access_ns", "model_dv_mv")
 MONTE_CARLO_FIGURES = ("reads", "read_failures", "read_fail_log10_upper", "read_margin_sigma")
 CELL_SAMPLES = 64
-SENSE_SAMPLES = 32
+SENSE_SAMPLES = 128
 SENSE_RANGE_V = 0.1
 SENSE_STEPS = 8
 SENSE_SAMPLE_NS = 3.0
@@ -67,6 +67,19 @@ def mean_sigma(values, what):
     if not np.all(np.isfinite(values)):
         raise MeasError(f"{what}: non-finite sample")
     return float(values.mean()), float(values.std(ddof=1))
+
+
+def chi_square_lower(degrees, z=-1.6448536):
+    """Lower quantile of chi-square at the normal quantile z, by the Wilson-Hilferty cube."""
+    if degrees < 1:
+        raise MeasError(f"chi-square needs at least one degree of freedom, got {degrees}")
+    term = 2 / (9 * degrees)
+    return degrees * (1 - term + z * math.sqrt(term)) ** 3
+
+
+def sigma_upper(sigma, count):
+    """One-sided 95 % upper bound of a standard deviation measured on count samples."""
+    return sigma * math.sqrt((count - 1) / chi_square_lower(count - 1))
 
 
 # bisection of the sense amplifier offset
@@ -369,6 +382,7 @@ def measure(run, reads, runner):
     report("c_bl_ff", 1e15 * values["c_bl_f"])
     report("sa_offset_mean_mv", 1e3 * offset_mean)
     report("sa_offset_sigma_mv", 1e3 * offset_sigma)
+    report("sa_offset_sigma_upper_mv", 1e3 * sigma_upper(offset_sigma, offsets.size))
     report("t_sense_ns", 1e9 * values["t_sense_s"])
     report("t_out_ns", 1e9 * values["t_out_s"])
     report("transistor_access_ns", transistor_ns)

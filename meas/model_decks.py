@@ -52,10 +52,10 @@ Xdrv_wl_en wl_en en_src vdrv 0 sg13g2_buf_4
 Xdrv_rwl_en rwl_en en_src vdrv 0 sg13g2_buf_4
 
 * word 0 through the decoder and rwl1 through the replica wordline path
-Xdecoder 0 vddp 0 vddp 0 vddp 0 vddp wl_en 0
+Xdecoder 0 vddp 0 vddp 0 vddp 0 vddp wl_en 0 sae sae_n
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 vddp 0 decoder
 Xwire_wl_en wl_en 0 cparasitic c=4f
-Xrwl rwl1 rwl_en 0 vddp 0 replica_wordline
+Xrwl rwl1 rwl_en 0 sae_n vddp 0 replica_wordline
 Xwire_wl0 wl0 0 cparasitic c=21f
 
 Xreplica rwl1 pre_n sae vdd vddp 0 replica_core

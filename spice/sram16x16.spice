@@ -15,10 +15,10 @@ Xheader VDD VDDP header_on discharge VSS header
 
 * decoupling on both supplies, kit MIM capacitors over the array
 Xdecap_vdd VDD VSS cap_cmim w=25u l=25u
-Xdecap_vddp VDDP VSS cap_cmim w=20u l=20u
+Xdecap_vddp VDDP VSS cap_cmim w=40u l=40u
 
 * access registers and pulse generation
-Xaccess clk_periphery pd ce we prst sae done clkb wl_en rwl_en pre_n rpre_n wen VDDP VSS access_control
+Xaccess clk_periphery pd ce we prst sae done rwl1 clkb wl_en rwl_en pre_n rpre_n wen VDDP VSS access_control
 
 * address registers
 Xreg_a0 a0 a0n clkb addr0 VDDP VDDP VSS sg13g2_dfrbp_1
@@ -45,12 +45,12 @@ Xreg_d14 data14 data_n14 clkb din14 VDDP VDDP VSS sg13g2_dfrbp_1
 Xreg_d15 data15 data_n15 clkb din15 VDDP VDDP VSS sg13g2_dfrbp_1
 
 * decoder and wordlines
-Xdecoder a0 a0n a1 a1n a2 a2n a3 a3n wl_en wl_clamp
+Xdecoder a0 a0n a1 a1n a2 a2n a3 a3n wl_en wl_clamp sae sae_n
 + wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 VDDP VSS decoder
 Xwire_wl_en wl_en VSS cparasitic c=4f
 
 * the replica wordline goes through the same gates and loads as a wordline
-Xrwl rwl1 rwl_en wl_clamp VDDP VSS replica_wordline
+Xrwl rwl1 rwl_en wl_clamp sae_n VDDP VSS replica_wordline
 Xreplica rwl1 rpre_n sae VDD VDDP VSS replica_core
 
 Xarray wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
@@ -77,7 +77,7 @@ Xiso15 dout15 q15 iso_n VDD VSS sg13g2_and2_1
 Xwire_iso iso_n VSS cparasitic c=8f
 .ends
 
-.subckt access_control clk pd ce we prst sae done clkb wl_en rwl_en pre_n rpre_n wen VDDP VSS
+.subckt access_control clk pd ce we prst sae done rwl1 clkb wl_en rwl_en pre_n rpre_n wen VDDP VSS
 
 * periphery clock
 Xclk_buf clkb clk VDDP VSS sg13g2_buf_4
@@ -95,5 +95,5 @@ Xreg_rd rd rd_n clkb rd_d reset_n VDDP VSS sg13g2_dfrbp_1
 Xreg_wr wr wr_n clkb wr_d reset_n VDDP VSS sg13g2_dfrbp_1
 
 * pulse generation
-Xcontrol clkb act rd wr sae done prst wl_en rwl_en pre_n rpre_n wen reset_n VDDP VSS control
+Xcontrol clkb act rd wr sae done rwl1 prst wl_en rwl_en pre_n rpre_n wen reset_n VDDP VSS control
 .ends

@@ -336,6 +336,76 @@ def test_access_rejects_stuck_bit(tmp_path):
     assert_fails(run("access", "--wave", wave, "--reads", table))
 
 
+# read cycle
+
+def cycle_bench(tmp_path, stops=(0.3, 0.4), gaps=(0.2, 0.1), resolves=(0.25, 0.35), lows=(0.2, 0.35),
+                sags=(0.03, 0.05), wordlines=("wl15", "wl0"), precharge=True, done=True, both=False):
+    """Each read of ACCESS_ROWS raises sae 0.5 ns after its edge and ends its wordline, precharge and done after it."""
+    def extra(t):
+        sae, pre_n, done_changes = [], [], []
+        lines = {"xdut.wl0": [], "xdut.wl15": []}
+        low = {"bl4": np.full_like(t, VDD), "blb4": np.full_like(t, VDD)}
+        vddp = np.full_like(t, VDD)
+        for (edge, _, data), stop, gap, resolve, level, sag, line in zip(
+                ACCESS_ROWS, stops, gaps, resolves, lows, sags, wordlines):
+            fire = edge + 0.5
+            sae += [(fire, 1), (edge + 7, 0)]
+            for name in (("wl15", "wl0") if both and edge == ACCESS_ROWS[0][0] else (line,) if line else ()):
+                lines[f"xdut.{name}"] += [(edge + 0.2, 1), (fire + stop, 0)]
+            pre_n += [(edge + 0.1, 1)] + ([(fire + stop + gap, 0)] if precharge else [])
+            if done:
+                done_changes += [(fire + resolve, 1), (edge + 7.2, 0)]
+            # the bitline that the cell pulls down falls to level and recovers after the next edge
+            name = "blb4" if (data >> 4) & 1 else "bl4"
+            down = (t > (edge + 0.4) * 1e-9) & (t <= (edge + 9) * 1e-9)
+            low[name][down] = np.maximum(level, VDD - 2.0 * (t[down] * 1e9 - edge - 0.4))
+            dip = (t > fire * 1e-9) & (t < (fire + 0.4) * 1e-9)
+            vddp[dip] = VDD - sag * (1 - np.abs(t[dip] * 1e9 - fire - 0.2) / 0.2)
+        nets = {"xdut.sae": digital(t, 0, sae), "xdut.pre_n": digital(t, 0, pre_n),
+                "xdut.done": digital(t, 0, done_changes), "xdut.vddp": vddp}
+        nets.update({name: digital(t, 0, changes) for name, changes in lines.items()})
+        nets.update({f"xdut.xarray.{name}": wave for name, wave in low.items()})
+        return nets
+    return access_bench(tmp_path, ACCESS_ROWS, {}, extra=extra)
+
+
+CYCLE_EXPECTED = {"sae_to_wl_off_ns": 0.44, "wl_pre_gap_ns": 0.02, "resolve_ns": 0.35, "bl_low_min_mv": 200.0,
+                  "vddp_sag_mv": 50.0, "vddp_sag_of_supply": 0.05 / VDD}
+
+
+@pytest.mark.parametrize("order", [1, -1], ids=["worst_last", "worst_first"])
+def test_read_cycle_worst_over_reads(tmp_path, order):
+    pick = lambda pair: pair[::order]
+    wave, table = cycle_bench(tmp_path, pick((0.3, 0.4)), pick((0.2, 0.1)), pick((0.25, 0.35)), pick((0.2, 0.35)),
+                              pick((0.03, 0.05)), pick(("wl15", "wl0")))
+    values = figures(run("read_cycle", "--wave", wave, "--reads", table, "--column", 4))
+    # the ramps of 0.1 ns put the 0.1 and 0.9 crossings 40 ps from the centre of each edge
+    assert values == pytest.approx(CYCLE_EXPECTED, abs=2e-3)
+
+
+def test_read_cycle_gap_goes_negative_with_overlap(tmp_path):
+    wave, table = cycle_bench(tmp_path, gaps=(-0.1, 0.2))
+    values = figures(run("read_cycle", "--wave", wave, "--reads", table, "--column", 4))
+    assert values["wl_pre_gap_ns"] == pytest.approx(-0.18, abs=2e-3)
+
+
+@pytest.mark.parametrize("damage", [dict(wordlines=("wl15", None)), dict(both=True),
+                                    dict(precharge=False), dict(done=False)],
+                         ids=["no_wordline", "two_wordlines", "no_precharge", "no_done"])
+def test_read_cycle_rejects_missing_events(tmp_path, damage):
+    wave, table = cycle_bench(tmp_path, **damage)
+    assert_fails(run("read_cycle", "--wave", wave, "--reads", table, "--column", 4))
+
+
+def test_read_cycle_needs_every_net(tmp_path):
+    wave, table = cycle_bench(tmp_path)
+    lines = wave.read_text().splitlines()
+    names = lines[0].split()
+    keep = [index for index, name in enumerate(names) if name != "v(xdut.vddp)"]
+    wave.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    assert_fails(run("read_cycle", "--wave", wave, "--reads", table, "--column", 4))
+
+
 # wake
 
 WAKE_CASES = [("first", 0, 100, 75, 0x1234), ("second", 100, 200, 175, 0xBEEF)]

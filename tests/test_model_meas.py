@@ -64,6 +64,19 @@ def test_mean_sigma_known_answer():
     assert sigma == pytest.approx(2.0)
 
 
+def test_chi_square_lower_quantile_known_answers():
+    # 5 % points of chi-square with 31 and 127 degrees of freedom from the table
+    assert model.chi_square_lower(31) == pytest.approx(19.281, abs=0.02)
+    assert model.chi_square_lower(127) == pytest.approx(101.997, abs=0.05)
+
+
+def test_sigma_upper_bound_shrinks_with_samples():
+    assert model.sigma_upper(9.07, 32) == pytest.approx(11.50, abs=0.02)
+    assert model.sigma_upper(1.0, 128) < model.sigma_upper(1.0, 32)
+    with pytest.raises(MeasError):
+        model.sigma_upper(1.0, 1)
+
+
 def test_mean_sigma_needs_two_finite_samples():
     with pytest.raises(MeasError):
         model.mean_sigma([1.0], "x")

@@ -34,12 +34,16 @@ N -60 250 -40 250 {lab=sae}
 C {lab_pin.sym} -60 250 0 0 {name=l9 sig_type=std_logic lab=sae}
 N 40 250 60 250 {lab=sae_n}
 C {lab_pin.sym} 60 250 0 1 {name=l10 sig_type=std_logic lab=sae_n}
-C {sg13g2_stdcells/sg13g2_inv_1.sym} 0 400 0 0 {name=Xidone VDD=VDDP VSS=VSS prefix=sg13g2_ }
-T {inv_1, light local load} -50 450 0 0 0.2 0.2 {}
-N -60 400 -40 400 {lab=done}
-C {lab_pin.sym} -60 400 0 0 {name=l11 sig_type=std_logic lab=done}
-N 40 400 60 400 {lab=done_n}
-C {lab_pin.sym} 60 400 0 1 {name=l12 sig_type=std_logic lab=done_n}
+C {sg13g2_stdcells/sg13g2_nand2b_1.sym} 0 400 0 0 {name=Xdone VDD=VDDP VSS=VSS prefix=sg13g2_ }
+T {done_or = not(done and not rwl1): low once a decided
+amplifier raises done and the replica wordline, whose
+driver and load are a wordline's, is off} -50 450 0 0 0.2 0.2 {}
+N -80 380 -60 380 {lab=rwl1}
+C {lab_pin.sym} -80 380 0 0 {name=l11 sig_type=std_logic lab=rwl1}
+N -80 420 -60 420 {lab=done}
+C {lab_pin.sym} -80 420 0 0 {name=l29 sig_type=std_logic lab=done}
+N 60 400 80 400 {lab=done_or}
+C {lab_pin.sym} 80 400 0 1 {name=l12 sig_type=std_logic lab=done_or}
 C {sg13g2_stdcells/sg13g2_and2_2.sym} 400 250 0 0 {name=Xwl VDD=VDDP VSS=VSS prefix=sg13g2_ }
 T {and2_2 for the wl_en fan-out} 350 300 0 0 0.2 0.2 {}
 N 320 230 340 230 {lab=act}
@@ -56,22 +60,23 @@ N 320 470 340 470 {lab=sae_n}
 C {lab_pin.sym} 320 470 0 0 {name=l17 sig_type=std_logic lab=sae_n}
 N 460 450 480 450 {lab=rwl_en}
 C {lab_pin.sym} 480 450 0 1 {name=l18 sig_type=std_logic lab=rwl_en}
-C {sg13g2_stdcells/sg13g2_and2_1.sym} 400 650 0 0 {name=Xpre VDD=VDDP VSS=VSS prefix=sg13g2_ }
-T {and2_1 drives only the buf_4,
-precharge returns at done} 350 700 0 0 0.2 0.2 {}
+C {sg13g2_stdcells/sg13g2_nand2_2.sym} 400 650 0 0 {name=Xpre VDD=VDDP VSS=VSS prefix=sg13g2_ }
+T {pre_b = not(act and done_or): the bitlines are precharged
+after a read once done_or falls, and at the falling edge
+that clears act; nand2_2 drives the inv_4} 350 700 0 0 0.2 0.2 {}
 N 320 630 340 630 {lab=act}
 C {lab_pin.sym} 320 630 0 0 {name=l19 sig_type=std_logic lab=act}
-N 320 670 340 670 {lab=done_n}
-C {lab_pin.sym} 320 670 0 0 {name=l20 sig_type=std_logic lab=done_n}
-N 460 650 480 650 {lab=pre_i}
-C {lab_pin.sym} 480 650 0 1 {name=l21 sig_type=std_logic lab=pre_i}
-C {sg13g2_stdcells/sg13g2_buf_4.sym} 700 650 0 0 {name=Xpreb VDD=VDDP VSS=VSS prefix=sg13g2_ }
-T {buf_4, pre_n fans out
-to 16 columns} 650 700 0 0 0.2 0.2 {}
-N 640 650 660 650 {lab=pre_i}
-C {lab_pin.sym} 640 650 0 0 {name=l22 sig_type=std_logic lab=pre_i}
+N 320 670 340 670 {lab=done_or}
+C {lab_pin.sym} 320 670 0 0 {name=l20 sig_type=std_logic lab=done_or}
+N 460 650 480 650 {lab=pre_b}
+C {lab_pin.sym} 480 650 0 1 {name=l22 sig_type=std_logic lab=pre_b}
+C {sg13g2_stdcells/sg13g2_inv_4.sym} 700 650 0 0 {name=Xpreb VDD=VDDP VSS=VSS prefix=sg13g2_ }
+T {inv_4, pre_n fans out
+to 16 columns} 650 750 0 0 0.2 0.2 {}
+N 640 650 660 650 {lab=pre_b}
+C {lab_pin.sym} 640 650 0 0 {name=l23 sig_type=std_logic lab=pre_b}
 N 740 650 760 650 {lab=pre_n}
-C {lab_pin.sym} 760 650 0 1 {name=l23 sig_type=std_logic lab=pre_n}
+C {lab_pin.sym} 760 650 0 1 {name=l28 sig_type=std_logic lab=pre_n}
 C {sg13g2_stdcells/sg13g2_buf_1.sym} 400 850 0 0 {name=Xrpre VDD=VDDP VSS=VSS prefix=sg13g2_ }
 T {buf_1, one replica column} 350 900 0 0 0.2 0.2 {}
 N 340 850 360 850 {lab=rd}
@@ -95,6 +100,7 @@ C {ipin.sym} -500 -40 0 0 {name=p3 lab=rd}
 C {ipin.sym} -500 -10 0 0 {name=p4 lab=wr}
 C {ipin.sym} -500 20 0 0 {name=p5 lab=sae}
 C {ipin.sym} -500 50 0 0 {name=p6 lab=done}
+C {ipin.sym} -500 65 0 0 {name=p16 lab=rwl1}
 C {ipin.sym} -500 80 0 0 {name=p7 lab=prst}
 C {opin.sym} -500 110 0 0 {name=p8 lab=wl_en}
 C {opin.sym} -500 140 0 0 {name=p9 lab=rwl_en}

@@ -17,7 +17,8 @@ B 5 -102.5 -22.5 -97.5 -17.5 {name=rd dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=wr dir=in}
 B 5 -102.5 17.5 -97.5 22.5 {name=sae dir=in}
 B 5 -102.5 37.5 -97.5 42.5 {name=done dir=in}
-B 5 -102.5 57.5 -97.5 62.5 {name=prst dir=in}
+B 5 -102.5 57.5 -97.5 62.5 {name=rwl1 dir=in}
+B 5 -102.5 77.5 -97.5 82.5 {name=prst dir=in}
 B 5 97.5 -52.5 102.5 -47.5 {name=wl_en dir=out}
 B 5 97.5 -32.5 102.5 -27.5 {name=rwl_en dir=out}
 B 5 97.5 -12.5 102.5 -7.5 {name=pre_n dir=out}
@@ -39,7 +40,9 @@ T {sae} -75 13 0 0 0.2 0.2 {}
 L 4 -100 40 -80 40 {}
 T {done} -75 33 0 0 0.2 0.2 {}
 L 4 -100 60 -80 60 {}
-T {prst} -75 53 0 0 0.2 0.2 {}
+T {rwl1} -75 53 0 0 0.2 0.2 {}
+L 4 -100 80 -80 80 {}
+T {prst} -75 73 0 0 0.2 0.2 {}
 L 4 80 -50 100 -50 {}
 T {wl_en} 75 -57 0 1 0.2 0.2 {}
 L 4 80 -30 100 -30 {}

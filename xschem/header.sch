@@ -57,16 +57,16 @@ C {lab_pin.sym} 40 80 0 1 {name=l3 sig_type=std_logic lab=hg}
 C {lab_pin.sym} -40 80 0 0 {name=l4 sig_type=std_logic lab=header_on}
 C {sg13g2_pr/sg13_lv_pmos.sym} 500 0 0 0 {name=H
 l=0.13u
-w=40u
-ng=8
+w=160u
+ng=32
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
 C {lab_pin.sym} 520 -50 0 0 {name=l5 sig_type=std_logic lab=VDD}
-T {40 um in 8 fingers keeps the
-VDDP drop near 30 mV at peak
-read current and charges VDDP
+T {160 um in 32 fingers holds VDDP
+within 5 % of VDD while the 16 sense
+amplifiers decide, and charges VDDP
 within 4 ns} 660 -20 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 500 300 0 0 {name=D
 l=0.13u

@@ -14,7 +14,8 @@ L 4 -80 50 -80 -50 {}
 B 5 97.5 -2.5 102.5 2.5 {name=wl dir=out}
 B 5 -102.5 -22.5 -97.5 -17.5 {name=a dir=in}
 B 5 -102.5 -2.5 -97.5 2.5 {name=b dir=in}
-B 5 -102.5 17.5 -97.5 22.5 {name=wl_clamp dir=in}
+B 5 -102.5 17.5 -97.5 22.5 {name=en dir=in}
+B 5 -102.5 37.5 -97.5 42.5 {name=wl_clamp dir=in}
 B 5 -2.5 -72.5 2.5 -67.5 {name=VDDP dir=inout}
 B 5 57.5 67.5 62.5 72.5 {name=VSS dir=inout}
 L 4 80 0 100 0 {}
@@ -24,7 +25,9 @@ T {a} -75 -27 0 0 0.2 0.2 {}
 L 4 -100 0 -80 0 {}
 T {b} -75 -7 0 0 0.2 0.2 {}
 L 4 -100 20 -80 20 {}
-T {wl_clamp} -75 13 0 0 0.2 0.2 {}
+T {en} -75 13 0 0 0.2 0.2 {}
+L 4 -100 40 -80 40 {}
+T {wl_clamp} -75 33 0 0 0.2 0.2 {}
 L 4 0 -70 0 -50 {}
 T {VDDP} -12 -46 0 0 0.2 0.2 {}
 L 4 60 50 60 70 {}
