@@ -57,7 +57,8 @@ sequencer-bench: sequencer
 model-check:
 	model/run_model.sh tests/cases/model/params_tt.txt --reads 1000
 
-signoff: netlists sequencer layout
+# after the sequencer testbench, whose folders signoff's sequencer bench writes too
+signoff: netlists sequencer layout | sequencer-bench
 	signoff run $(CONFIG)
 	signoff run signoff/replica_core.toml
 

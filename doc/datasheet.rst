@@ -61,17 +61,19 @@ Operation
 Read
 ~~~~
 
-A read is issued by ce = 1 and we = 0 at a rising edge of clk. The address is registered at that edge, the wordline and the replica wordline rwl1 rise together through gates with equal loads, and sae fires when the second replica bitline has discharged. The wordline falls as soon as sae rises. dout changes once, to the word read, within the access time after the edge, and holds it until the next read. The bitlines are precharged again after the far sense amplifier reports that it has resolved.
+A read is issued by ce = 1 and we = 0 at a rising edge of clk. The address is registered at that edge, the precharge turns off, and the wordline and the replica wordline rwl1 rise together through gates with equal loads. sae fires when the second replica bitline has discharged, at about half the supply of bitline differential, and ends the wordline and rwl1 at once through the decoder's stop inverter, which drives an input of every wordline driver. Each sense amplifier sets its output latch and raises done only once one of its two outputs has fallen well below the other, so a fall of both together moves neither. The bitlines are precharged again when the far sense amplifier's done has risen and rwl1 has fallen, after the wordline is below a tenth of the supply at every corner. dout changes once, to the word read, within the access time after the edge, and holds it until the next read. sae and done stay high until the replica bitlines are precharged after the falling edge.
 
 ::
 
-    clk     __/^^^^^\_____/^^^^^\_____
-    ce, we  --<read >-----------------
-    addr    --< A   >-----------------
-    wl[A]   ____/^^^\_________________
-    rwl1    ____/^^^\_________________
-    sae     _______/^^^^^\____________
-    dout    ----------<  word A  >----
+    clk     __/^^^^^^^^^^^\__________/^^^^
+    ce, we  --< read  >-------------------
+    addr    --<  A    >-------------------
+    pre_n   ____/^^^^^\___________________
+    wl[A]   ____/^^^\_____________________
+    rwl1    ____/^^^\_____________________
+    sae     _______/^^^^^^^^^^\___________
+    done    _________/^^^^^^^^^\__________
+    dout    -----------<    word A    >---
               |<- tAC ->|
 
 Write

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed against its specification before the first cut was built, once more afterwards by a second reading of the plan, a third time on the netlists and waveforms of the first cut (R14 to R20), and a fourth time on the first cuts of the model, its bench, the sequencer's flow and the planted faults (R21 to R25), and a fifth time on the design that first ended SIGNOFF PASS on both configurations, from its netlists and the waveforms of the sense bench at every corner and of the read bench at ss and -40 C (R26 to R32). R33 was found while R30 was checked. Every finding below was accepted, and the fix stands in the design or in the benches. No limit of the specification was eased. The one project floor that the shorter replica path crossed, replica_delay, was set again by its own rule (R26). The last column names the run or test that covers the case, and says where that part is not built yet.
+The plan of the macro was reviewed against its specification before the first cut was built, once more afterwards by a second reading of the plan, a third time on the netlists and waveforms of the first cut (R14 to R20), and a fourth time on the first cuts of the model, its bench, the sequencer's flow and the planted faults (R21 to R25), and a fifth time on the design that first ended SIGNOFF PASS on both configurations, from its netlists and the waveforms of the sense bench at every corner and of the read bench at ss and -40 C (R26 to R32). R33 was found while R30 was checked. A sixth review read the read path of commit 397ef7e, its netlists and the read bench at ss, 1.08 V and -40 C, at ff, 1.08 V and 125 C with best-case passives and at sf, 1.08 V and -40 C, and the sense_amp bench at other differentials and with bit 15 reading a 0 (R34 to R39). Every finding below was accepted, and the fix stands in the design or in the benches. No limit of the specification was eased. The one project floor that the shorter replica path crossed, replica_delay, was set again by its own rule (R26). The last column names the run or test that covers the case, and says where that part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -182,3 +182,33 @@ The plan of the macro was reviewed against its specification before the first cu
      - serious
      - The replica wordline path carries the loads of a decoded wordline: rwl_en from an and2_2 with three dummy predecode gates, its predecode line with three dummy wordline drivers, and 17 fF more on rwl1. The sense and model decks drive word 0 through the decoder.
      - read bench figure dv_at_sae_mv against the sense bench's dv_mv at ss
+   * - R34
+     - The wordline stayed on after sae: in the read bench at ss and -40 C it fell to 50 % 0.77 ns after sae (0.46 ns at ff and 125 C, 0.59 ns at sf) and to 10 % 0.89 ns after it, through five gates (inv_1, and2_2, and3_1, the wordline driver's nand and its inverter). The low bitline reached 0 V in every read, the amplifier's kickback fell on bitlines whose cell was still on them, and at sf pre_n turned the precharge on 6 ps before the wordline was below 10 %. The README and the datasheet said that the wordline fell as soon as sae rose.
+     - moderate
+     - sae ends the wordline through the decoder's stop inverter (a kit inv_4, sae_n) into a third input of every wordline driver's nand, placed next to wlb, and the driver's last NMOS is 1.6 um. The precharge turns on only when done has risen and rwl1 has fallen (pre_n from a nand2b and a nand2_2). In the read at ss and -40 C sae to the wordline at 10 % is 0.382 ns, the wordline at 10 % to pre_n falling through 90 % 0.324 ns, and the low bitline's lowest level 93 mV.
+     - control bench at every corner: project row wl_pre_gap, shortest of two reads, and the planted fault wordline_stop_unconnected (the stop inverter's output left off the drivers); read bench figures sae_to_wl_off_ns, wl_pre_gap_ns and bl_low_min_mv at every corner
+   * - R35
+     - done and the output latch acted on the amplifier's common-mode fall. At ff, 1.08 V and 125 C done came 173 to 177 ps after sae whatever the differential (100, 30 or 15 mV), while outm and outp both sat at 0.42 to 0.47 V, below the thresholds of the NAND latch and of the done gate. With bit 15 reading a 0, q showed a wrong level of 0.67 V at 60 mV and 0.98 V at 15 mV, and the precharge turned on again 460 ps after sae with the latch undecided.
+     - moderate
+     - Each output drives a low-trip detector (an inverter of 0.9 um PMOS over 1.8 um NMOS) whose output rises only when its side has fallen well below the other's, and a small inverter gives its complement. An NMOS set-reset latch takes q low only from one detector high with the other low, and done is the same disagreement of the two detectors (an AOI22 and an inverter), so neither moves while both outputs fall together. The amplifier's core is short-channel (P 4 x 0.2, N 6 x 0.2, input 4 x 0.2 um) to keep the read's resolve time. In the sense_amp bench q's largest excursion toward the wrong level at 60 mV is at most 0.001 of the supply at every corner.
+     - sense_amp bench at every corner: project row sense_q_hold (at most 0.1 of the supply, reads of a 1 and a 0 at 60 mV with q held from the read before)
+   * - R36
+     - The project row sense_resolve_ss (0.5 ns) was held on the sense_amp bench, which gave 358 ps at 100 mV, while in the read at ss and -40 C sae to done took 481 ps, because there the low input sits near 0.48 V and VDDP sags.
+     - moderate
+     - The row is held on the read bench's own figure resolve_ns, sae to done at 50 % in the read, at ss and both temperature ends, with its limit of 0.5 ns kept: 0.473 ns at -40 C and 0.451 ns at 125 C.
+     - read bench at ss, -40 and 125 C: project row sense_resolve_ss
+   * - R37
+     - Reading a 0 was 120 to 170 ps slower than reading a 1: dout15 crossed at 2.755 ns for a 1 and 2.916 ns for a 0 at ss and -40 C, because q = nand(outm, qn) fought the losing output near 0.6 V through a 0.18 um NMOS, and the access time is the slower one.
+     - minor
+     - The latch of R35 sets q from a decided pair through 0.6 um NMOS with no fight. The read bench prints both: 2.754 ns for a 1 and 2.800 ns for a 0 at ss and -40 C.
+     - read bench figures access_rise_ns and access_fall_ns at every corner; the specification's row access_time holds the slower
+   * - R38
+     - VDDP sagged by 77 to 104 mV while the 16 amplifiers decided, to 1.003 V at ss and 0.976 V at ff and 125 C from 1.08 V, 0.3 to 0.6 ns after sae, with a 2.72 mA peak.
+     - minor
+     - The header is 160 um in 32 fingers (40 um before) and VDDP carries 40 x 40 um of MIM decoupling. The read bench gives the sag as a figure at every corner: 0.034 at ss and -40 C, at most 0.045 of the supply at the five corners.
+     - read bench: project rows vddp_sag (tt, ff, sf, fs) and vddp_sag_ss (ss at both temperature ends), at most 0.05 of the supply
+   * - R39
+     - The offset sigma row rested on 32 samples: 9.07 mV at ff against its 10 mV, where the chi-squared upper 95 % bound of 32 samples is about 11.5 mV.
+     - minor
+     - The model bench searches 128 offsets a corner, in four decks of 32 amplifiers with a seed each, and prints the sigma and its chi-squared upper 95 % bound (sa_offset_sigma_upper_mv). The row holds the bound at 10 mV: 9.08 mV at most over the five corners, from sigmas of 7.49 to 8.13 mV.
+     - model bench at every corner: project row sense_offset_sigma on sa_offset_sigma_upper_mv; planted fault sense_amp_input_narrow on sense_offset_mean

@@ -325,3 +325,33 @@ The pattern runs' settings were tried once more on the design with the start in 
 CPU time of the CI run of commit 4e44843
 ----------------------------------------
 The CI run of commit 4e44843, with the held cells of the offset search reduced to their access transistors, ended SIGNOFF PASS on both configurations with every planted fault caught, and counted 395.7 CPU minutes in 71 minutes of wall time against a budget of 255, 22.8 minutes less than the run of dacf48d on the same day. On two cores that is about 200 minutes of wall time, past the 120 minutes of a CI run. The cause is the cost of the full-macro runs on this machine, and no fix has been found that keeps every figure within 1 %. The six pattern runs took 12,774 s of the run's analysis, 213 minutes and more than half of the whole, and the read deck at ss and -40 C took 426 s against 305 s in the run of f5fe19c and 323 s alone on the machine the same day. ci_cpu_time stays in signoff/pending.
+
+Decided sense amplifier too slow
+--------------------------------
+The first amplifier whose done and output latch wait for a decided latch kept the core of the design before it (P 3 x 0.375, N 6.6 x 0.375, input 2.2 x 0.36 um) and added low-trip inverters on outm and outp whose outputs, gated by each other's complement, set the latch and raise done. In a bench of the sense row with VDDP from a source and 400 mV on the floating bitlines at ss, 1.08 V and -40 C, sae to done took 545 to 660 ps, against 300 to 330 ps for done from the common-mode fall of the design before. The inverters' 0.15 to 0.6 um PMOS raised their outputs slowly once outm fell below their trip, and the core's long channels made the last 0.3 V of the loser's fall slow. Three other detectors were tried in the same bench: a PMOS whose source is the other output, which conducts only when the outputs differ by a threshold (490 to 497 ps), and a precharged node that an NMOS from one output to the other discharges (439 to 461 ps, but an offset sigma of 11.0 to 11.2 mV at ff over 64 samples, against 7.8 mV, because the NMOS joins the two outputs while sae rises). The chosen amplifier has a core of short channels (P 4 x 0.2, N 6 x 0.2, input 4 x 0.2 um, tail 3 um) and the low-trip inverters at 0.9 / 1.8 um. In the same bench it takes 435 ps at 600 mV with a 160 um header, and in the read at ss and -40 C 473 ps (``signoff sim`` of the read bench, ss, 1.08 V, -40 C).
+
+The design of the timed build stayed inside the offset row only in its 32 samples: the model bench's search over 256 samples gave 10.00 mV at ff for it, and the first cuts of the decided amplifier, rated on 64 samples, came out 12 % higher over 128 (7.83 against 8.80 mV at ff for the chosen core). The offset was split by making one pair four times larger in area at a time (128 samples at ff): the input pair carries about 7.0 mV of the 8.8, the cross-coupled NMOS about 4.5 and the PMOS nothing measurable. A larger input pair raises the kickback, which is at 488 mV against the 540 mV row at ff, and a larger NMOS pair (8 x 0.2 um, 8.33 mV) slowed the read's done to 0.500 ns at ss and raised the row's current to 214 uA at tt, past both rows, so the chosen sizes stand.
+
+Minimum-width NMOS stops the macro runs
+---------------------------------------
+The first cut of the decided amplifier used 0.15 um NMOS in the inverters that give imn and ipn. The read bench at ss and -40 C then stopped with "timestep too small" on vdd, at 28.6 ns in the wake-up, when the 16 amplifiers reset after sae, which fires on the discharged replica bitlines while VDDP ramps, and at 73 to 74 ns after the reset of a read. The same amplifier with those NMOS at 0.22 or 0.3 um ran to the end, and so did one with only the low-trip inverters added to the amplifier before it (scratch copies of the read deck at ss and -40 C, one change each). No device of the amplifier is narrower than 0.3 um now.
+
+Slow wordline stop
+------------------
+The first stop line took sae through a kit inv_2 to the third input of the 17 wordline drivers' nand, with that input at the ground end of the NMOS stack. In the read at ss and -40 C the wordline still fell 0.5 ns after sae: the inv_2 took 0.3 ns to pull sae_n down through 17 gates and 10 fF of wire, and when sae_n fell the nand's PMOS had to charge the two inner nodes of the stack as well as wlb. An inv_4 brought sae_n down in 0.13 ns, and with the stop input next to wlb the wordline fell to 50 % 0.34 ns after sae; the driver's last NMOS, 0.8 um, then took another 0.13 ns to bring the wordline from 90 % to 10 %, which 1.6 um shortens. With the three changes sae to the wordline at 10 % is 0.38 ns at ss and -40 C, against 0.89 ns before (read bench, scratch runs of each step).
+
+VDDP sag of the larger amplifier
+--------------------------------
+With the 40 um header, the decided amplifier of 5 / 10 / 5 um pulled VDDP to 0.93 V during the decision in the sense row's bench at ss (130 mV, 12 % of the supply) and 0.95 V in the read, where its done then took 600 ps. A header of 120 um held the read at ss to 50 mV and 470 ps, but left 83 mV (6.3 %) at ff and 70 to 75 mV at tt, and four times the VDDP decoupling (40 x 40 um of MIM capacitor) took only 4 to 5 mV off, because the drop lasts as long as the decision and the header carries it. The header is 160 um in 32 fingers, and the read bench gives 3.4 % at ss and -40 C and 4.5 % at ff, under the project's row of 5 %.
+
+Operating point of the macro with the decided amplifier
+-------------------------------------------------------
+With the decided amplifier and the control's nand2b, the read deck at ss and -40 C found no operating point: dynamic gmin stepping, true gmin stepping and source stepping all failed, on the collapsed periphery of OFF. The same deck with the amplifier before it, or with the control's o21ai in place of the nand2b, found one, and the header's width and the decoupling made no difference (scratch runs of the operating point alone). A shunt of 1 Tohm on every node (``.option rshunt=1e12``, as the sense bench has) let gmin stepping finish, and bench/macro.spice now sets it. It adds about 1 pA a volt on each node: the power-down current at tt reads 0.0303 uA with it.
+
+Wake-up at sf with the node shunts
+----------------------------------
+With the shunts of 1 Tohm in place, the model bench's macro read at sf, 1.08 V and -40 C stopped with "timestep too small" on vdd at 27.21 ns, in the wake-up: VDDP was rising through 0.88 V, sae rose with it from the replica bitlines that OFF leaves discharged, and the 16 sense amplifiers regenerated together (model bench at the five corners on this machine; the other four corners ran to the end). Scratch copies of that deck, one run each up to 28.5 ns, ran through the wake-up without the shunts (59 s of analysis), with steps of up to 0.1 ns (50 s), 0.2 ns (43 s) or 0.25 ns (42 s), or with trtol=1 (61 s), and stopped at the same point with itl4=100. A full sign-off run with steps of up to 0.25 ns then stopped the pattern run at ss and -40 C at 27.48 ns, in the same wake-up. Copies of the pattern decks at the five corners and at tt and 0.9 V, and of the read deck at ss and -40 C, run to 36 ns (one run each), passed the wake-up at every one with steps of up to 0.1 ns and the shunts (62 to 79 s of analysis), while without the shunts the pattern and read decks at ss and -40 C found no operating point again, although the other corners passed with 0.5 and 0.25 ns. The shunts stay, and the read, pattern and wake decks and the model's macro read take steps of up to 0.1 ns between the clock edges in place of 0.5 ns.
+
+CPU time of the CI run of commit c30db7c
+----------------------------------------
+The CI run of commit c30db7c, the first with the decided sense amplifier and the wordline stop, ended SIGNOFF FAIL on its spec group after 5,285 s (88 minutes) of wall time and counted 415.1 CPU minutes, against 42.5 minutes and 225.1 CPU minutes for the run of 397ef7e. Its planted faults, which run beside the spec group, took 1,560 s. The model bench then searched the 128 offsets of a corner in one deck of 128 amplifiers, whose runs took about ten times the analysis of a deck of 32, because every amplifier decides at its own time and the solver's steps follow all of them; the search now runs four decks of 32, each from a seed of its own, and the model bench took 13 to 16 minutes a corner with the five corners side by side on this machine. The part of the CI log on record does not name the failing item; the model bench at sf stopped in the wake-up on this machine (the note "Wake-up at sf with the node shunts").

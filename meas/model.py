@@ -20,6 +20,7 @@ MODEL_FIGURES = ("model_access_ns", "model_dv_mv")
 MONTE_CARLO_FIGURES = ("reads", "read_failures", "read_fail_log10_upper", "read_margin_sigma")
 CELL_SAMPLES = 64
 SENSE_SAMPLES = 128
+SENSE_GROUP = 32
 SENSE_RANGE_V = 0.1
 SENSE_STEPS = 8
 SENSE_SAMPLE_NS = 3.0
@@ -260,26 +261,39 @@ class Run:
             low, high = bisect(low, high, ones)
         return low, high
 
-    def sense_offsets(self, header):
-        self.undecided = 0
-        low = np.full(SENSE_SAMPLES, -SENSE_RANGE_V)
-        high = np.full(SENSE_SAMPLES, SENSE_RANGE_V)
-        low, high = self.sense_search(header, low, high, "sense_offset")
+    def sense_offsets(self, header, count, name="sense_offset"):
+        """Offsets of one deck of count amplifiers, and how many left the first range."""
+        low = np.full(count, -SENSE_RANGE_V)
+        high = np.full(count, SENSE_RANGE_V)
+        low, high = self.sense_search(header, low, high, name)
         below, above = on_bound(low, high, SENSE_RANGE_V)
         beyond = np.flatnonzero(below | above)
         if beyond.size:
-            note(f"sense amplifiers {beyond.tolist()} have an offset beyond {SENSE_RANGE_V * 1e3:g} mV, "
+            note(f"{name}: sense amplifiers {beyond.tolist()} have an offset beyond {SENSE_RANGE_V * 1e3:g} mV, "
                  f"searched again up to the supply")
             wide_low, wide_high = self.sense_search(header, *widen(low, high, SENSE_RANGE_V, self.vdd),
-                                                    "sense_offset_wide")
+                                                    f"{name}_wide")
             low, high = np.where(below | above, wide_low, low), np.where(below | above, wide_high, high)
         offsets, stuck = clipped_offsets(low, high, self.vdd)
         if stuck:
-            note(f"sense amplifiers {stuck} never flip within the supply and are counted at "
+            note(f"{name}: sense amplifiers {stuck} never flip within the supply and are counted at "
                  f"{self.vdd * 1e3:g} mV, so the offset sigma is a lower bound")
-        report("sa_offsets_beyond_range", beyond.size)
+        return offsets, beyond.size
+
+    def offset_samples(self):
+        # Decks of SENSE_GROUP amplifiers, each from a seed of its own: one deck
+        # of 128 took about ten times the analysis of one of 32, because every
+        # amplifier decides at its own time and the steps follow all of them.
+        self.undecided = 0
+        parts, beyond = [], 0
+        for group, start in enumerate(range(0, SENSE_SAMPLES, SENSE_GROUP)):
+            count = min(SENSE_GROUP, SENSE_SAMPLES - start)
+            offsets, outside = self.sense_offsets(self.mismatch(SENSE_SEED + group), count, f"sense_offset_g{group}")
+            parts.append(offsets)
+            beyond += outside
+        report("sa_offsets_beyond_range", beyond)
         report("sa_undecided_reads", self.undecided)
-        return offsets
+        return np.concatenate(parts)
 
     def macro_read(self):
         sys.path.insert(0, str(ROOT / "scripts"))
@@ -309,7 +323,7 @@ class Run:
         nets = ["v(clk)", "v(pd)", "v(ready)", "v(vdd)", "v(xdut.rwl1)", "v(xdut.wl15)"]
         nets += [f"v(dout{index})" for index in range(16)]
         # the read needs at most half a cycle, so the run stops there
-        analysis = (f"tran 100p {read_edge + stimulus.PERIOD_NS / 2:.3f}n 0 0.5n\nset wr_singlescale\nset wr_vecnames\nrusage time\n"
+        analysis = (f"tran 100p {read_edge + stimulus.PERIOD_NS / 2:.3f}n 0 0.1n\nset wr_singlescale\nset wr_vecnames\nrusage time\n"
                     f"wrdata macro_read.dat {' '.join(nets)}")
         text = self.ngspice("macro_read", body, analysis, saves=nets)
         timing = figures(text, ("clk_to_rwl", "clk_to_wl"), "macro_read.log")
@@ -339,7 +353,7 @@ def measure(run, reads, runner):
     nominal_cell = float(run.cell_currents(run.header, "cell_nominal", 1)[0])
     cells = run.cell_currents(run.mismatch(CELL_SEED), "cell_mismatch", CELL_SAMPLES)
     cell_mean, cell_sigma = mean_sigma(cells, "cell current")
-    offsets = run.sense_offsets(run.mismatch(SENSE_SEED))
+    offsets = run.offset_samples()
     offset_mean, offset_sigma = mean_sigma(offsets, "sense offset")
     timing, transistor_ns = run.macro_read()
 

@@ -131,50 +131,62 @@ def test_clipped_offsets_with_the_mean_beyond_half_the_supply_fail():
 
 
 class FakeSense(model.Run):
-    """Amplifiers with known offsets in place of ngspice."""
+    """Amplifiers with known offsets in place of ngspice, one list of offsets a seed."""
 
     def __init__(self, truth):
         super().__init__(".", "header.spice", "cells.spice", VDD, "/nokit")
-        self.truth = np.asarray(truth)
+        self.truth = truth
         self.runs = []
+        self.undecided = 0
+
+    def mismatch(self, seed):
+        return seed
 
     def sense_decisions(self, header, dv, name):
         self.runs.append(name)
-        ones, _ = model.decisions(np.where(np.asarray(dv) > self.truth, VDD, 0.0), np.full(len(dv), VDD), VDD)
+        truth = np.asarray(self.truth[header] if isinstance(self.truth, dict) else self.truth)
+        ones, _ = model.decisions(np.where(np.asarray(dv) > truth, VDD, 0.0), np.full(len(dv), VDD), VDD)
         return ones
 
 
-def test_sense_offsets_search_again_beyond_the_range(capsys, monkeypatch):
-    monkeypatch.setattr(model, "SENSE_SAMPLES", 4)
+def test_sense_offsets_search_again_beyond_the_range(capsys):
     run = FakeSense([0.0123, -0.0071, 0.45, -0.3])
-    offsets = run.sense_offsets("header.spice")
+    offsets, beyond = run.sense_offsets("header.spice", 4)
     step = 2 * model.SENSE_RANGE_V / 2 ** model.SENSE_STEPS
     assert offsets[:2] == pytest.approx([0.0123, -0.0071], abs=step)
     wide = (VDD - model.SENSE_RANGE_V) / 2 ** model.SENSE_STEPS
     assert offsets[2:] == pytest.approx([0.45, -0.3], abs=wide)
+    assert beyond == 2
     assert len(run.runs) == 2 * model.SENSE_STEPS
-    out = capsys.readouterr().out
-    assert "sense amplifiers [2, 3] have an offset beyond" in out
-    assert "sa_offsets_beyond_range = 2" in out
+    assert "sense amplifiers [2, 3] have an offset beyond" in capsys.readouterr().out
 
 
-def test_sense_offsets_in_range_run_one_search(capsys, monkeypatch):
-    monkeypatch.setattr(model, "SENSE_SAMPLES", 2)
+def test_sense_offsets_in_range_run_one_search():
     run = FakeSense([0.02, -0.05])
-    offsets = run.sense_offsets("header.spice")
+    offsets, beyond = run.sense_offsets("header.spice", 2)
     assert offsets == pytest.approx([0.02, -0.05], abs=1e-3)
+    assert beyond == 0
     assert len(run.runs) == model.SENSE_STEPS
-    assert "sa_offsets_beyond_range = 0" in capsys.readouterr().out
 
 
-def test_sense_offsets_count_one_that_never_flips_at_the_supply(capsys, monkeypatch):
-    monkeypatch.setattr(model, "SENSE_SAMPLES", 3)
+def test_sense_offsets_count_one_that_never_flips_at_the_supply(capsys):
     run = FakeSense([0.01, -0.02, 5.0])
-    offsets = run.sense_offsets("header.spice")
+    offsets, _ = run.sense_offsets("header.spice", 3)
     assert offsets[2] == VDD
     assert "[2] never flip within the supply" in capsys.readouterr().out
-    _, sigma = model.mean_sigma(offsets, "x")
-    assert sigma > 0.5
+
+
+def test_offset_samples_take_each_group_from_its_own_seed(capsys, monkeypatch):
+    monkeypatch.setattr(model, "SENSE_SAMPLES", 5)
+    monkeypatch.setattr(model, "SENSE_GROUP", 2)
+    seed = model.SENSE_SEED
+    run = FakeSense({seed: [0.01, -0.02], seed + 1: [0.03, 0.3], seed + 2: [-0.04]})
+    offsets = run.offset_samples()
+    assert offsets == pytest.approx([0.01, -0.02, 0.03, 0.3, -0.04], abs=5e-3)
+    assert sorted({name.split("_")[2] for name in run.runs}) == ["g0", "g1", "g2"]
+    out = capsys.readouterr().out
+    assert "sa_offsets_beyond_range = 1" in out
+    assert "sa_undecided_reads = 0" in out
 
 
 def test_sense_deck_holds_the_higher_input_at_vdd():

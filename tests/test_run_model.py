@@ -62,8 +62,12 @@ def test_monte_carlo_without_failures(tmp_path):
     assert values["reads"] == 2000
     assert values["read_failures"] == 0
     assert values["read_fail_log10_upper"] == pytest.approx(math.log10(3 / 2000), abs=1e-4)
-    # dv would be about 2044 mV, so it stops at the 1.2 V supply, against a 10 mV offset
-    assert 115 < values["read_margin_sigma"] < 125
+    # dv scales with the cell current, so its spread is the current's share of dv
+    p = read_parameters(CASES / "params_tt.txt")
+    (tmp_path / "nominal").mkdir()
+    dv = figures(run_model(tmp_path / "nominal", CASES / "params_tt.txt"))["model_dv_mv"] * 1e-3
+    spread = math.hypot(dv * p["i_cell_sigma_a"] / p["i_cell_a"], p["sa_offset_sigma_v"])
+    assert values["read_margin_sigma"] == pytest.approx((dv - p["sa_offset_mean_v"]) / spread, rel=0.03)
 
 
 def test_nominal_read_below_the_offset_fails(tmp_path):

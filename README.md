@@ -143,23 +143,23 @@ Leaf cells are xschem schematics in xschem/, with the reason for each size besid
 | bitcell | xschem/bitcell.sch | 6T cell, pull-down 0.30 um, pass gate 0.20 um, pull-up 0.15 um, with both storage nodes q and qb as ports |
 | precharge | xschem/precharge.sch | two pull-ups and an equaliser on VDDP |
 | write_driver | xschem/write_driver.sch | 1 um NMOS stacks on bl and blb, enabled by wen |
-| sense_amp | xschem/sense_amp.sch | StrongARM latch with a 2.2 x 0.36 um input pair, a 6.6 x 0.375 um cross-coupled NMOS pair and a 3 x 0.375 um PMOS pair, NAND output latch cleared by iso_n while sae is low, done output |
-| wl_driver | xschem/wl_driver.sch | NAND2 and wordline inverter, NMOS clamp gated by wl_clamp from VDD |
+| sense_amp | xschem/sense_amp.sch | StrongARM latch of short channels (input pair 4 x 0.2 um, cross-coupled NMOS 6 x 0.2 um, PMOS 4 x 0.2 um, tail 3 um), low-trip detectors on both outputs, an NMOS set-reset output latch that a decided pair alone moves, cleared by iso_n while sae is low, and done from the two detectors disagreeing |
+| wl_driver | xschem/wl_driver.sch | NAND3 of the two predecode lines and the stop line (en, next to wlb), wordline inverter with a 1.6 um NMOS, NMOS clamp gated by wl_clamp from VDD |
 | rbl_inverter | xschem/rbl_inverter.sch | INV1 between the two replica halves, 1.2 um over 0.3 um so that it trips high on the falling bitline |
 | sae_driver | xschem/sae_driver.sch | three-stage inverter chain from the second replica bitline to sae, its first stage INV1's copy, skewed for the rising sae |
-| header | xschem/header.sch | 40 um PMOS header, its gate driver on VDD, VDDP pull-down |
-| control | xschem/control.sch | the clear pulse of the access registers and the pulses wl_en, rwl_en, pre_n, rpre_n and wen, from kit cells |
+| header | xschem/header.sch | 160 um PMOS header in 32 fingers, its gate driver on VDD, VDDP pull-down |
+| control | xschem/control.sch | the clear pulse of the access registers and the pulses wl_en, rwl_en, pre_n, rpre_n and wen, from kit cells; pre_n turns the precharge on once done is high and rwl1 low |
 | column, sense_row, array | spice/ | 16 cells a column, precharge and write driver; 16 sense amplifiers on sae |
 | replica_core | spice/replica_core.spice, layout/replica_core.tcl | two 8-row replica bitlines, six replica cells and two dummies each, every cell the array bitcell holding a hardwired 0 (qb at VDD) so that its own pull-down carries the replica current, a precharge device on each, the inverter and the SAE driver; drawn and simulated extracted |
-| replica_wordline | spice/replica_wordline.spice | the gate and driver of rwl1 with the loads of a decoded wordline path (dummy predecode gates and wordline drivers, and an array wordline's load on rwl1), so that rwl1 rises with the wordline of the read |
+| replica_wordline | spice/replica_wordline.spice | the gate and driver of rwl1 with the loads of a decoded wordline path (dummy predecode gates and wordline drivers, and an array wordline's load on rwl1), so that rwl1 rises with the wordline of the read, and its driver's stop input on sae_n, so that it falls with it too |
 | replica_conventional | spice/replica_conventional.spice | the 16-row reference of the sense bench, six replica cells and ten dummies, with the fixed loads of both halves and a wire load (match_load) that matches its mean delay; its wires are plain capacitors, because the extracted core's do not follow the cap corner either |
-| decoder | spice/decoder.spice | 2-to-4 predecoders from kit gates and 16 wordline drivers |
+| decoder | spice/decoder.spice | 2-to-4 predecoders from kit gates, 16 wordline drivers and the stop inverter (inv_4) that takes sae to every driver's stop input |
 | access_control | spice/sram16x16.spice | periphery clock buffer (fed by the clock gate on VDD), ce gated by pd, the access decoded ahead of three kit flip-flops (act, rd, wr), and the control |
 | sequencer | rtl/sequencer.sv | power-down state machine, synthesised to kit cells (build/spice/sequencer.spice is generated from the Yosys netlist by scripts/sequencer_spice.py) |
 | sram16x16 | spice/sram16x16.spice | top level with kit flip-flops as address and data registers, output isolation and the blocks above |
 | model | model/sram16x16.sv | real-number model of the read path, with the sequencer's RTL inside, run by Icarus (model/run_model.sh) |
 
-A read starts at the rising edge, when the registered rd and act rise. The control raises wl_en and rwl_en straight from them, and the replica wordline rwl1 is driven through gates with the same loads as a wordline's, so that both rise together. A pulse after every falling edge clears the three access registers, as prst does in power-down, so at a rising edge they can only rise and no delayed clock races the access of the previous cycle. sae stays high until the replica bitlines are precharged after the falling edge, the wordline falls as soon as sae rises, and the bitlines are precharged again once the far sense amplifier reports done. A write raises wen with the wordline, and both fall when the registers are cleared after the falling edge.
+A read starts at the rising edge, when the registered rd and act rise. The control raises wl_en and rwl_en straight from them, and the replica wordline rwl1 is driven through gates with the same loads as a wordline's, so that both rise together. A pulse after every falling edge clears the three access registers, as prst does in power-down, so at a rising edge they can only rise and no delayed clock races the access of the previous cycle. sae ends the wordline and rwl1 through the decoder's stop inverter, which drives an input of every wordline driver, so the wordline is below a tenth of the supply 0.38 ns after sae at ss and -40 C. Each sense amplifier sets its output latch and raises done only once one of its outputs has fallen well below the other, and the bitlines are precharged again when the far amplifier's done has risen and rwl1 has fallen, after the wordline is off at every corner. sae and done stay high until the replica bitlines are precharged after the falling edge. A write raises wen with the wordline, and both fall when the registers are cleared after the falling edge.
 
 The sequencer samples pd at the rising edge. ON goes to DRAIN on a sampled pd, DRAIN goes to OFF on a second one or back to WAKE, OFF opens the header, and WAKE closes the header and becomes ON at the next falling edge, when the clamps and prst are released. iso_n is low in OFF and in WAKE. ready is ON and not pd. In OFF with pd high the sequencer clock is held by an OR gate, so a running clock costs one gate input. The periphery's clock passes an AND gate on VDD, enabled by the sequencer's clock_enable, which changes only at falling edges. It rises at the falling edge in WAKE and falls at the falling edge in DRAIN, so the periphery sees every edge from the first access after ready to the edge that enters DRAIN, and none in OFF.
 
@@ -198,29 +198,30 @@ Benches are plain ngspice decks in bench/. The full-macro benches include bench/
 | Bench | Figures | What it does |
 |---|---|---|
 | pattern | errors | checkerboard and inverse written to and read from every word, 512 bit reads, with read-to-write and write-to-idle transitions |
-| read | access_ns, dv_at_sae_mv | word 15 and word 0 read with every bit changing both ways, access to the last dout crossing, and the differential of column 15 at sae |
+| read | access_ns, access_rise_ns, access_fall_ns, dv_at_sae_mv, sae_to_wl_off_ns, wl_pre_gap_ns, resolve_ns, bl_low_min_mv, vddp_sag_mv, vddp_sag_of_supply | word 15 and word 0 read with every bit changing both ways: access to the last dout crossing, for a 1 and a 0 and the slower of both, the differential of column 15 at sae, sae to the wordline at 10 % of the supply, the wordline at 10 % to pre_n below 90 %, sae to done at 50 %, the low bitline's lowest level and the largest drop of VDDP below VDD, each the worst of the four reads (meas/access.py, meas/read_cycle.py) |
 | sense | dv_mv, dv_of_supply, sae_cascade_ns, sae_conventional_ns, sae_delay_ratio | from an operating point, word 0 through the decoder and the replica core and reference through their replica wordline paths, each timed from its own rwl1, with the full row of sense amplifiers on each sae |
-| sense_amp | resolve_ns, kickback_mv, sense_current_ua | the row of 16 sense amplifiers, bit 15 on floating bitlines of an array column set 100 mV apart through transmission gates that open before sae |
+| sense_amp | resolve_ns, kickback_mv, sense_current_ua, q_wrong_mv, q_wrong_of_supply, resolve_floor_ns | the row of 16 sense amplifiers, bit 15 on floating bitlines of an array column set apart through transmission gates that open before sae: a read of a 1 at 100 mV, then reads of a 1 and a 0 at the specification's 60 mV floor, each after a read of the other value, with q's largest excursion toward the wrong level in them |
 | wake | wake_ns, first_data_ns, errors | from a stored array, a long power-down, a write followed by a one-edge pd pulse, and a write issued at the pd edge, with dout checked at 0 in WAKE, then every word read back |
 | power | idd_read_ma, idd_pd_ua | whole cycles of back-to-back reads of alternating data, then power-down with the clock running |
-| control | wen_spurious, rwl_en_spurious, wl_en_spurious, sae_width_ns | access_control and the sequencer with their real loads (replica path, predecoders and a wordline driver, 16 precharge and write drivers, the far sense amplifier) through read-to-read, read-to-write, write-to-idle and write-to-pd, from WAKE |
+| control | wen_spurious, rwl_en_spurious, wl_en_spurious, sae_width_ns, wl_pre_gap_ns, sae_to_wl_off_ns | access_control and the sequencer with their real loads (replica path, the decoder with word 0 read, 16 precharge and write drivers, the far sense amplifier) through read-to-read, read-to-write, write-to-idle and write-to-pd, from WAKE |
 | replica (replica_core.toml) | sae_delay_ns | the drawn core from rwl1 to sae, with 16 sense amplifiers on sae |
 | layout_rules (replica_core.toml) | lu_b, wide_metal_space | violation counts of the project's own rule script on the GDS |
 | sequencer | failures, reset_unknowns | the Icarus testbench of the sequencer on RTL and on the synthesised netlist (tb/sequencer_tb.sv), and the self-checking bench around the model (tb/model_tb.sv): power-down entry in every state, release at several clock phases, a one-edge pd pulse, an access at the pd edge and reads right after ready |
-| model | access_error_pct, sa_offset_sigma_mv, sa_offset_mean_mv, read_fail_log10_upper | at the corner given: the trip points, replica slopes and stage delays from one block run of the read path, the array cell's read current from 64 mismatch samples, the sense amplifier's offset from 32 mismatch samples (a bisection with one input at VDD, the inputs floating on array columns whose cells hold their data on the supplies, so that only their access transistors are simulated), one short full-macro read on transistors, then the model; at ss also 10^6 model reads with mismatch draws (meas/model.py) |
+| model | access_error_pct, sa_offset_sigma_mv, sa_offset_sigma_upper_mv, sa_offset_mean_mv, read_fail_log10_upper | at the corner given: the trip points, replica slopes and stage delays from one block run of the read path, the array cell's read current from 64 mismatch samples, the sense amplifier's offset from 128 mismatch samples in four decks of 32, with the chi-squared upper 95 % bound of its sigma (a bisection with one input at VDD, the inputs floating on array columns whose cells hold their data on the supplies, so that only their access transistors are simulated), one short full-macro read on transistors, then the model; at ss also 10^6 model reads with mismatch draws (meas/model.py) |
 | margins | read_snm_mv, hold_snm_mv, write_margin_mv | one bitcell instance a mismatch sample: the two half-cell curves of the butterfly with the bitlines at VDD (read) or the wordline low (hold), and bl swept down until a stored 1 flips (meas/margins.py) |
 | flow | setup_slack_ns, hold_slack_ns, route_violations | the synthesised sequencer netlist, with tie cells on its constant resets, through ORFS at the kit's slow and fast Liberty corners with a 5 % derate (flow/run.sh) |
 
-The project's own rows in signoff/sram16x16.toml hold the spurious enable levels to at most 0.1 of the supply at every corner, the sae pulse to at least 1.0 ns at ff, the mean delays of cascade and reference within 1 % at ss over 200 samples, the nominal bitline differential at sense-enable to at least 100 mV and at most 0.65 of the supply at every corner and at 0.9 V, the sense amplifier's resolve time at ss, its kickback and the row's current, and record the nominal mean delay ratio at every corner (stretch, 0.95 to 1.05). They also hold the sense amplifier's offset sigma to at most 10 mV at every corner and its mean within 10 mV at ss, so that six sigma of offset fit inside the specification's 60 mV, the model's read-failure rate at ss to a 95 % upper bound of at most 10^-5 a read, and the bitcell's static margins (read and hold noise margin at fs and 125 C, write margin at sf and -40 C, all three at tt and 0.9 V, every one of 16 mismatch samples at least 10 % of the supply, the hold margin 20 %).
+The project's own rows in signoff/sram16x16.toml hold the spurious enable levels to at most 0.1 of the supply at every corner, the sae pulse to at least 1.0 ns at ff, the mean delays of cascade and reference within 1 % at ss over 200 samples, the nominal bitline differential at sense-enable to at least 100 mV and at most 0.65 of the supply at every corner and at 0.9 V, the sense amplifier's resolve time in the read at ss at both temperature ends, the largest excursion of q toward the wrong level at the specification's 60 mV floor at every corner, its kickback and the row's current, the drop of VDDP below VDD in a read to at most 0.05 of the supply at every corner, the gap from the wordline below a tenth of the supply to the precharge turning on to at least 0 at every corner, and record the nominal mean delay ratio at every corner (stretch, 0.95 to 1.05). They also hold the chi-squared upper 95 % bound of the sense amplifier's offset sigma over 128 samples to at most 10 mV at every corner and its mean within 10 mV at ss, so that six sigma of offset fit inside the specification's 60 mV, the model's read-failure rate at ss to a 95 % upper bound of at most 10^-5 a read, and the bitcell's static margins (read and hold noise margin at fs and 125 C, write margin at sf and -40 C, all three at tt and 0.9 V, every one of 16 mismatch samples at least 10 % of the supply, the hold margin 20 %).
 
-Five planted faults check that the rows catch a slip, each a patch applied to a copy:
+Six planted faults check that the rows catch a slip, each a patch applied to a copy:
 
 | Fault | Slip | Caught by |
 |---|---|---|
 | tests/faults/control_clear_undelayed.patch | the clear pulse of the access registers without its delay | row wen_spurious |
 | tests/faults/rwl2_via_missing.patch | a via left out between the inverter and rwl2 in the drawn core | LVS of replica_core.toml |
 | tests/faults/sequencer_wake_ignores_pd.patch | WAKE goes on to ON whatever pd is | row sequencer_bench |
-| tests/faults/sense_amp_input_narrow.patch | one input device of the sense amplifier drawn at 0.15 um | row sense_offset_mean, a figure of the model bench |
+| tests/faults/sense_amp_input_narrow.patch | one input device of the sense amplifier drawn at 0.4 um in place of 4 um | row sense_offset_mean, a figure of the model bench |
+| tests/faults/wordline_stop_unconnected.patch | the stop inputs of the 16 wordline drivers tied to VDDP in place of sae_n, so the wordline of a read ends only with wl_en | row wl_pre_gap (control bench) |
 | tests/faults/replica_cells_lost.patch | three of the six replica cells of each half drawn with their wordlines on ground | row bl_differential_ceiling |
 
 meas/ holds the measurement scripts that the benches call after each run, with their tests in tests/.
