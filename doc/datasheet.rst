@@ -166,7 +166,7 @@ Real-number model
 
 model/sram16x16.sv describes the read path by its equations and instantiates the sequencer's RTL, so that ready and power-down behave as on transistors. The wordline and rwl1 rise after the registered access (t_wl, t_rwl). Each replica half discharges its bitline from VDD to the trip of the stage that it drives at the slope measured on transistors, INV1 and the SAE driver add their delays, and sae fires. The bitline differential at sae is the cell read current times the time from the wordline to sae over the bitline capacitance, at most the supply, and a read fails when that differential is below the sense amplifier's offset. The sense and output delays complete the access time.
 
-The command bench ``model`` makes every parameter at the corner that it is given: the trip points of INV1 and the SAE driver, the replica slopes, the stage delays and the bitline slope from one block run of the read path, the array cell's read current and its sigma from 64 mismatch samples, the sense amplifier's offset mean and sigma from 32 mismatch samples with its inputs floating on array columns whose cells hold their data on the supplies (only their access transistors are simulated), and the transistor access time from one short full-macro read. It then runs the model and prints access_error_pct, the model's access time against that transistor read.
+The command bench ``model`` makes every parameter at the corner that it is given: the trip points of INV1 and the SAE driver, the replica slopes, the stage delays and the bitline slope from one block run of the read path, the array cell's read current and its sigma from 64 mismatch samples, the sense amplifier's offset mean and sigma from 128 mismatch samples, in four decks of 32 amplifiers with a seed each, with its inputs floating on array columns whose cells hold their data on the supplies (only their access transistors are simulated), and the chi-squared upper 95 % bound of the sigma, which the project's row holds at 10 mV, and the transistor access time from one short full-macro read. It then runs the model and prints access_error_pct, the model's access time against that transistor read.
 
 The figures below are from the model bench in the CI run of commit 4e44843 (transistors with the drawn core extracted, the rest schematic, and the model on the parameters of the same run).
 
@@ -325,7 +325,7 @@ The power-down current is bound at typical only, 2 uA at 1.2 V and 27 C, where t
      - 0.25
      - 2.94
 
-At ff and 125 C the current exceeds the typical bound of 2 uA (2.52 uA at 1.08 V, 2.94 uA at 1.32 V), and the always-on array and replica core draw 54 % of it.
+At ff and 125 C the current exceeds the typical bound of 2 uA (2.52 uA at 1.08 V, 2.94 uA at 1.32 V in that commit), and the always-on array and replica core draw 54 % of it. The header is now 160 um wide, four times the width of that commit, to hold VDDP while the 16 sense amplifiers decide, and its off-state leakage grows with it: the power bench of ``make crossings`` gives 3.93 uA at ff, 1.08 V and 125 C and 4.60 uA at 1.32 V (``signoff sim crossings/crossings.toml power`` at ff_hot_low and ff_hot on the circuits of commit 977b707, one run each). The split by part was not run again.
 
 Crossings and long runs
 -----------------------

@@ -4,6 +4,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -23,6 +25,8 @@ SENSE_SAMPLES = 128
 SENSE_GROUP = 32
 SENSE_RANGE_V = 0.1
 SENSE_STEPS = 8
+# an offset outside the first range fails the offset rows by far, so its place is needed within tens of mV only
+SENSE_WIDE_STEPS = 4
 SENSE_SAMPLE_NS = 3.0
 CELL_SEED = 11
 SENSE_SEED = 23
@@ -169,12 +173,22 @@ def write_parameters(path, values):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# the runs of one bench print from several threads, so each line is written whole
+PRINTING = threading.Lock()
+
+
+def say(line):
+    with PRINTING:
+        sys.stdout.write(line + "\n")
+        sys.stdout.flush()
+
+
 def report(name, value):
-    print(f"{name} = {value:.6g}", flush=True)
+    say(f"{name} = {value:.6g}")
 
 
 def note(text):
-    print(f"note: {text}", flush=True)
+    say(f"note: {text}")
 
 
 # simulation
@@ -186,6 +200,8 @@ class Run:
         self.netlist = Path(netlist)
         self.vdd = vdd
         self.pdk_root = pdk_root
+        self.undecided = 0
+        self.lock = threading.Lock()
 
     def ngspice(self, name, body, analysis, header=None, extra=(), saves=()):
         header = header or self.header
@@ -235,13 +251,7 @@ class Run:
         q_names = tuple(f"q_volts{index}" for index in range(len(dv)))
         done_names = tuple(f"done_volts{index}" for index in range(len(dv)))
         # the run ends just after the sample, since a measure at its very last point fails
-        column = self.folder / "column_held.spice"
-        if not column.exists():
-            try:
-                column.write_text(model_decks.held_column((ROOT / "spice" / "column.spice").read_text(),
-                                                          self.netlist.read_text()))
-            except ValueError as error:
-                raise MeasError(f"held column: {error}") from error
+        column = self.held_column()
         text = self.ngspice(name, model_decks.sense_offsets(dv, SENSE_SAMPLE_NS),
                             f"tran 20p {SENSE_SAMPLE_NS + 0.05:g}n", header=header, extra=[column],
                             saves=[f"v(q{index})" for index in range(len(dv))]
@@ -252,11 +262,23 @@ class Run:
         if undecided.any():
             note(f"{name}: sense amplifiers {np.flatnonzero(undecided).tolist()} undecided at "
                  f"{SENSE_SAMPLE_NS:g} ns")
-        self.undecided += int(undecided.sum())
+        with self.lock:
+            self.undecided += int(undecided.sum())
         return ones
 
-    def sense_search(self, header, low, high, name):
-        for step in range(SENSE_STEPS):
+    def held_column(self):
+        column = self.folder / "column_held.spice"
+        with self.lock:
+            if not column.exists():
+                try:
+                    column.write_text(model_decks.held_column((ROOT / "spice" / "column.spice").read_text(),
+                                                              self.netlist.read_text()))
+                except ValueError as error:
+                    raise MeasError(f"held column: {error}") from error
+        return column
+
+    def sense_search(self, header, low, high, name, steps=SENSE_STEPS):
+        for step in range(steps):
             ones = self.sense_decisions(header, (low + high) / 2, f"{name}_{step}")
             low, high = bisect(low, high, ones)
         return low, high
@@ -272,7 +294,7 @@ class Run:
             note(f"{name}: sense amplifiers {beyond.tolist()} have an offset beyond {SENSE_RANGE_V * 1e3:g} mV, "
                  f"searched again up to the supply")
             wide_low, wide_high = self.sense_search(header, *widen(low, high, SENSE_RANGE_V, self.vdd),
-                                                    f"{name}_wide")
+                                                    f"{name}_wide", SENSE_WIDE_STEPS)
             low, high = np.where(below | above, wide_low, low), np.where(below | above, wide_high, high)
         offsets, stuck = clipped_offsets(low, high, self.vdd)
         if stuck:
@@ -281,19 +303,29 @@ class Run:
         return offsets, beyond.size
 
     def offset_samples(self):
-        # Decks of SENSE_GROUP amplifiers, each from a seed of its own: one deck
-        # of 128 took about ten times the analysis of one of 32, because every
-        # amplifier decides at its own time and the steps follow all of them.
+        # Decks of SENSE_GROUP amplifiers, each from a seed of its own, side by
+        # side: one deck of 128 took about ten times the analysis of one of 32,
+        # because every amplifier decides at its own time and the steps follow all of them.
         self.undecided = 0
-        parts, beyond = [], 0
-        for group, start in enumerate(range(0, SENSE_SAMPLES, SENSE_GROUP)):
-            count = min(SENSE_GROUP, SENSE_SAMPLES - start)
-            offsets, outside = self.sense_offsets(self.mismatch(SENSE_SEED + group), count, f"sense_offset_g{group}")
-            parts.append(offsets)
-            beyond += outside
-        report("sa_offsets_beyond_range", beyond)
+        self.held_column()
+        starts = range(0, SENSE_SAMPLES, SENSE_GROUP)
+
+        def group(number):
+            count = min(SENSE_GROUP, SENSE_SAMPLES - starts[number])
+            return self.sense_offsets(self.mismatch(SENSE_SEED + number), count, f"sense_offset_g{number}")
+
+        with ThreadPoolExecutor(len(starts)) as pool:
+            parts = list(pool.map(group, range(len(starts))))
+        report("sa_offsets_beyond_range", sum(outside for _, outside in parts))
         report("sa_undecided_reads", self.undecided)
-        return np.concatenate(parts)
+        return np.concatenate([offsets for offsets, _ in parts])
+
+    def block_runs(self):
+        trips = self.trips()
+        path = self.read_path(trips["inv1_trip_v"], trips["driver_trip_v"])
+        nominal_cell = float(self.cell_currents(self.header, "cell_nominal", 1)[0])
+        cells = self.cell_currents(self.mismatch(CELL_SEED), "cell_mismatch", CELL_SAMPLES)
+        return trips, path, nominal_cell, cells
 
     def macro_read(self):
         sys.path.insert(0, str(ROOT / "scripts"))
@@ -347,15 +379,19 @@ def run_model(runner, parameters, folder, reads):
 
 
 def measure(run, reads, runner):
-    trips = run.trips()
+    # The block runs, the offset decks and the macro read need nothing of each
+    # other, so they run side by side, one ngspice each, and the bench takes
+    # about as long as its longest part.
+    with ThreadPoolExecutor(3) as pool:
+        blocks = pool.submit(run.block_runs)
+        sense = pool.submit(run.offset_samples)
+        macro = pool.submit(run.macro_read)
+    trips, path, nominal_cell, cells = blocks.result()
+    offsets = sense.result()
+    timing, transistor_ns = macro.result()
     inv1_trip, driver_trip = trips["inv1_trip_v"], trips["driver_trip_v"]
-    path = run.read_path(inv1_trip, driver_trip)
-    nominal_cell = float(run.cell_currents(run.header, "cell_nominal", 1)[0])
-    cells = run.cell_currents(run.mismatch(CELL_SEED), "cell_mismatch", CELL_SAMPLES)
     cell_mean, cell_sigma = mean_sigma(cells, "cell current")
-    offsets = run.offset_samples()
     offset_mean, offset_sigma = mean_sigma(offsets, "sense offset")
-    timing, transistor_ns = run.macro_read()
 
     if not nominal_cell > 0 or not path["bl_slope"] > 0:
         raise MeasError("cell current or bitline slope is not positive")

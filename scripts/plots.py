@@ -323,7 +323,8 @@ def first_read(reads):
 
 def plot_read(folders, out, config, reads):
     near, index = first_read(reads)
-    folder, wave = find_waves(folders, *READ_RUN, ["clk", "vdd", WORDLINES, "xdut.rwl1", "xdut.sae", dout(index)])
+    folder, wave = find_waves(folders, *READ_RUN, ["clk", "vdd", WORDLINES, "xdut.rwl1", "xdut.sae", "xdut.done", "xdut.pre_n",
+                                                   dout(index)])
     threshold = wave.threshold()
     edge = access.clock_edge(wave, wave.crossings("clk", threshold, "rising"), near, str(reads))
     window = (edge + READ_WINDOW[0], edge + READ_WINDOW[1])
@@ -343,6 +344,8 @@ def plot_read(folders, out, config, reads):
     trace(axes, wave, wordline, edge, window, wordline.split(".")[-1], color="tab:blue")
     trace(axes, wave, "xdut.rwl1", edge, window, "rwl1", color="tab:green", linestyle="--")
     trace(axes, wave, "xdut.sae", edge, window, "sae", color="tab:red")
+    trace(axes, wave, "xdut.done", edge, window, "done", color="tab:orange", linestyle=":")
+    trace(axes, wave, "xdut.pre_n", edge, window, "pre_n", color="tab:purple", linestyle="-.")
     trace(axes, wave, dout(index), edge, window, dout(index), color="black")
     axes.set_xlabel("time from the clk edge (ns)")
     axes.set_ylabel("V")

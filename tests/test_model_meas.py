@@ -142,6 +142,9 @@ class FakeSense(model.Run):
     def mismatch(self, seed):
         return seed
 
+    def held_column(self):
+        return Path("column_held.spice")
+
     def sense_decisions(self, header, dv, name):
         self.runs.append(name)
         truth = np.asarray(self.truth[header] if isinstance(self.truth, dict) else self.truth)
@@ -154,10 +157,10 @@ def test_sense_offsets_search_again_beyond_the_range(capsys):
     offsets, beyond = run.sense_offsets("header.spice", 4)
     step = 2 * model.SENSE_RANGE_V / 2 ** model.SENSE_STEPS
     assert offsets[:2] == pytest.approx([0.0123, -0.0071], abs=step)
-    wide = (VDD - model.SENSE_RANGE_V) / 2 ** model.SENSE_STEPS
+    wide = (VDD - model.SENSE_RANGE_V) / 2 ** model.SENSE_WIDE_STEPS
     assert offsets[2:] == pytest.approx([0.45, -0.3], abs=wide)
     assert beyond == 2
-    assert len(run.runs) == 2 * model.SENSE_STEPS
+    assert len(run.runs) == model.SENSE_STEPS + model.SENSE_WIDE_STEPS
     assert "sense amplifiers [2, 3] have an offset beyond" in capsys.readouterr().out
 
 
@@ -182,7 +185,8 @@ def test_offset_samples_take_each_group_from_its_own_seed(capsys, monkeypatch):
     seed = model.SENSE_SEED
     run = FakeSense({seed: [0.01, -0.02], seed + 1: [0.03, 0.3], seed + 2: [-0.04]})
     offsets = run.offset_samples()
-    assert offsets == pytest.approx([0.01, -0.02, 0.03, 0.3, -0.04], abs=5e-3)
+    assert offsets[[0, 1, 2, 4]] == pytest.approx([0.01, -0.02, 0.03, -0.04], abs=5e-3)
+    assert offsets[3] == pytest.approx(0.3, abs=(VDD - model.SENSE_RANGE_V) / 2 ** model.SENSE_WIDE_STEPS)
     assert sorted({name.split("_")[2] for name in run.runs}) == ["g0", "g1", "g2"]
     out = capsys.readouterr().out
     assert "sa_offsets_beyond_range = 1" in out

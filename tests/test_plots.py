@@ -51,6 +51,8 @@ READ_POINTS = {
     "v(xdut.wl15)": (0, 0, 0, 0, 1.2, 1.2, 1.2, 0, 0, 0),
     "v(xdut.rwl1)": (0, 0, 0, 0, 1.2, 1.2, 1.2, 0, 0, 0),
     "v(xdut.sae)": (0, 0, 0, 0, 0, 0, 1.2, 1.2, 1.2, 0),
+    "v(xdut.done)": (0, 0, 0, 0, 0, 0, 0, 1.2, 1.2, 0),
+    "v(xdut.pre_n)": (0, 0, 1.2, 1.2, 1.2, 1.2, 1.2, 0, 0, 0),
 }
 
 # pd released at 5.05 ns, ready at 20.05 ns, dout0 after the read at 25 ns

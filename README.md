@@ -98,7 +98,7 @@ make test   # every test, then signoff run on each configuration in signoff/
 
 `make` runs the read bench once at tt, 1.2 V and 27 C into build/write_read. The bench writes 0xFFFF to word 15 and 0x0000 to word 0, reads both, then writes the inverse words and reads them again, so every bit of both words changes both ways. scripts/write_read.py then prints each read with the word expected and the word sampled on dout ahead of the next edge, the access time from the clock edge to the last dout crossing, and whether every read came back right. It exits non-zero when a read is wrong or the run left no waveform.
 
-`.ci/run` installs the Python packages, checks that every tool is present, runs `make` and then `make test` from a clean build, prints signoff/pending and prints its own CPU time.
+`.ci/run` installs the Python packages, checks that every tool is present, builds the netlists, the sequencer and the drawn core from a clean build, then runs `make` beside `make -j 4 test`, since the sign-off takes every core while the main command's one read would leave seven idle. It prints the main command's output, signoff/pending, its wall time, the CPU time of every process that it waited for and the analysis seconds of the pattern run at ss, and fails when either command fails or a sign-off fails.
 
 ## Tools
 
@@ -193,7 +193,7 @@ signoff/replica_core.toml judges the core alone (kind analog): the kit's KLayout
 
 ## Benches
 
-Benches are plain ngspice decks in bench/. The full-macro benches include bench/macro.spice, which feeds VDD through 1 ohm, drives every input through a kit buffer from its own supply, and loads dout and ready with a kit buffer input and 15 fF. They start at full supply in OFF with VDDP discharged, the state that the power-up leaves, with the sequencer's flip-flops set to OFF down to their latches (bench/sequencer_off.spice, whose names tests/test_macro_start.py checks against the synthesised netlist) and every cell of the array stored, and the first edge wakes the macro. They solve the operating point by dynamic gmin stepping at once, a factor of 100 a step, since direct iteration never converges on the leakage-set nodes of OFF. Their input waveforms, starting states and expected reads are written by scripts/stimulus.py (generated files, committed, checked by `make check-stimulus`).
+Benches are plain ngspice decks in bench/. The full-macro benches include bench/macro.spice, which feeds VDD through 1 ohm, drives every input through a kit buffer from its own supply, and loads dout and ready with a kit buffer input and 15 fF. They start at full supply in OFF with VDDP discharged, the state that the power-up leaves, with the sequencer's flip-flops set to OFF down to their latches (bench/sequencer_off.spice, whose names tests/test_macro_start.py checks against the synthesised netlist) and every cell of the array stored, and the first edge wakes the macro. They solve the operating point by dynamic gmin stepping at once, a factor of 100 a step, since direct iteration never converges on the leakage-set nodes of OFF, with shunts of 1 Tohm on every node, without which no operating point was found at ss and -40 C with the decided sense amplifier. They take steps of up to 0.1 ns between the clock edges, since steps of 0.5 and 0.25 ns stopped the wake-up at sf and at ss, when the sense amplifiers regenerate on the rising VDDP (doc/failures.rst, "Wake-up at sf with the node shunts"). Their input waveforms, starting states and expected reads are written by scripts/stimulus.py (generated files, committed, checked by `make check-stimulus`).
 
 | Bench | Figures | What it does |
 |---|---|---|
@@ -207,7 +207,7 @@ Benches are plain ngspice decks in bench/. The full-macro benches include bench/
 | replica (replica_core.toml) | sae_delay_ns | the drawn core from rwl1 to sae, with 16 sense amplifiers on sae |
 | layout_rules (replica_core.toml) | lu_b, wide_metal_space | violation counts of the project's own rule script on the GDS |
 | sequencer | failures, reset_unknowns | the Icarus testbench of the sequencer on RTL and on the synthesised netlist (tb/sequencer_tb.sv), and the self-checking bench around the model (tb/model_tb.sv): power-down entry in every state, release at several clock phases, a one-edge pd pulse, an access at the pd edge and reads right after ready |
-| model | access_error_pct, sa_offset_sigma_mv, sa_offset_sigma_upper_mv, sa_offset_mean_mv, read_fail_log10_upper | at the corner given: the trip points, replica slopes and stage delays from one block run of the read path, the array cell's read current from 64 mismatch samples, the sense amplifier's offset from 128 mismatch samples in four decks of 32, with the chi-squared upper 95 % bound of its sigma (a bisection with one input at VDD, the inputs floating on array columns whose cells hold their data on the supplies, so that only their access transistors are simulated), one short full-macro read on transistors, then the model; at ss also 10^6 model reads with mismatch draws (meas/model.py) |
+| model | access_error_pct, sa_offset_sigma_mv, sa_offset_sigma_upper_mv, sa_offset_mean_mv, read_fail_log10_upper | at the corner given: the trip points, replica slopes and stage delays from one block run of the read path, the array cell's read current from 64 mismatch samples, the sense amplifier's offset from 128 mismatch samples in four decks of 32, with the chi-squared upper 95 % bound of its sigma (a bisection with one input at VDD, the inputs floating on array columns whose cells hold their data on the supplies, so that only their access transistors are simulated), one short full-macro read on transistors, these three side by side and the four offset decks side by side (one ngspice each), then the model; at ss also 10^6 model reads with mismatch draws (meas/model.py) |
 | margins | read_snm_mv, hold_snm_mv, write_margin_mv | one bitcell instance a mismatch sample: the two half-cell curves of the butterfly with the bitlines at VDD (read) or the wordline low (hold), and bl swept down until a stored 1 flips (meas/margins.py) |
 | flow | setup_slack_ns, hold_slack_ns, route_violations | the synthesised sequencer netlist, with tie cells on its constant resets, through ORFS at the kit's slow and fast Liberty corners with a 5 % derate (flow/run.sh) |
 
@@ -242,7 +242,7 @@ The sense bench includes guesses for its operating point (bench/sense_op.spice):
 | `make model-check` | the model on the parameter file tests/cases/model/params_tt.txt with 1,000 reads |
 | `make plots RUN=... WAVES=...` | the datasheet's plots in doc/ from a run folder (scripts/plots.py) |
 
-The figures below are from `make crossings` and `make power-up`, run on commit 4767f0d on this machine (nominal, drawn core extracted, the rest schematic; about 78 CPU minutes), before the sense amplifier was resized for its offset and before the replica path was shortened, so every figure of it describes the design of that commit. The resize slowed the read (3.195 ns against 2.851 ns at ss and -40 C in CI) and raised the read current, so the access and read-current figures of this table are those of the earlier sense amplifier and were not run again. Every block works at every crossing. The one limit missed is the power-down current at ff and 125 C, which the specification binds at typical only: 2.52 uA at 1.08 V and 2.94 uA at 1.32 V, listed in signoff/pending for the integrator.
+The figures below are from `make crossings` and `make power-up`, run on commit 4767f0d on this machine (nominal, drawn core extracted, the rest schematic; about 78 CPU minutes), before the sense amplifier was resized for its offset and before the replica path was shortened, so every figure of it describes the design of that commit. The resize slowed the read (3.195 ns against 2.851 ns at ss and -40 C in CI) and raised the read current, so the access and read-current figures of this table are those of the earlier sense amplifier and were not run again. Every block works at every crossing. The one limit missed is the power-down current at ff and 125 C, which the specification binds at typical only: 2.52 uA at 1.08 V and 2.94 uA at 1.32 V, listed in signoff/pending for the integrator. With the 160 um header of the decided sense amplifier it is 3.93 and 4.60 uA (`signoff sim crossings/crossings.toml power` at ff_hot_low and ff_hot on the circuits of commit 977b707, one run each), and 0.030 uA at tt.
 
 | Crossing | Bench | Figure | Value | Unit | Limit | Status |
 |---|---|---|---|---|---|---|
