@@ -138,37 +138,37 @@ The table below holds every row of the sign-off configurations with its limit, t
 
 .. include:: results.rst
 
-The table is written by scripts/datasheet_tables.py from the run's own table, and the plots below by scripts/plots.py (``make plots``) from the waveforms and logs of the same run, the CI run of commit 4e44843, which ended SIGNOFF PASS on both configurations.
+The table is written by scripts/datasheet_tables.py from the run's own table, and the plots below by scripts/plots.py (``make plots``) from the waveforms and logs of the same run, the CI run of commit 4f384ad, which ended SIGNOFF PASS on both configurations.
 
 The corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, worst-case passives), ff (1.32 V, -40 C, best-case passives), sf (1.08 V, -40 C) and fs (1.08 V, 125 C). The access time is also run at ss and 125 C, the wake-up at ss at both temperature ends.
 
 .. image:: read_ss_cold.png
 
-A read at ss, 1.08 V and -40 C (read bench, the CI run of commit 4e44843). The wordline and rwl1 rise together, sae fires after both replica halves have discharged, the wordline falls at sae, and dout changes once.
+A read at ss, 1.08 V and -40 C (read bench, the CI run of commit 4f384ad). The wordline and rwl1 rise together, sae fires after both replica halves have discharged and ends the wordline, done rises once the amplifiers have decided, pre_n then turns the precharge on, and dout changes once.
 
 .. image:: wake.png
 
-A wake-up at ss, 1.08 V and -40 C after a long power-down (wake bench, the CI run of commit 4e44843). VDDP recharges once the header closes, and ready rises at the falling edge that ends WAKE.
+A wake-up at ss, 1.08 V and -40 C after a long power-down (wake bench, the CI run of commit 4f384ad). VDDP recharges once the header closes, and ready rises at the falling edge that ends WAKE.
 
 Sense-enable timing under mismatch
 ----------------------------------
 
 .. image:: sae_histogram.png
 
-The sense bench places the replica core and the conventional 16-row reference side by side, each timed from its own rwl1 and each loaded by a full row of 16 sense amplifiers on its sae. The reference carries the fixed loads of both cascade halves and a wire load that matches its mean delay to the cascade's within 1 %. Both share the seeds of each mismatch sample. In the CI run of commit 4e44843 the 200 mismatch samples at ss, 1.08 V and -40 C give a sigma of 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639 against the specification's 0.8 and the stretch bound of 0.75, with a mean delay ratio of 1.0015 and a bitline differential at sense-enable of 466.3 mV at mean minus three sigma against the specification's 60 mV. Six replica cells a half fire sae at 0.52 to 0.61 of the supply at every corner; the README's section "Sense-enable timing" gives the design points that led to this choice.
+The sense bench places the replica core and the conventional 16-row reference side by side, each timed from its own rwl1 and each loaded by a full row of 16 sense amplifiers on its sae. The reference carries the fixed loads of both cascade halves and a wire load that matches its mean delay to the cascade's within 1 %. Both share the seeds of each mismatch sample. In the CI run of commit 4f384ad the 200 mismatch samples at ss, 1.08 V and -40 C give a sigma of 5.441 ps for the cascade and 8.675 ps for the reference, a ratio of 0.627 against the specification's 0.8 and the stretch bound of 0.75, with a mean delay ratio of 0.9987 and a bitline differential at sense-enable of 416.5 mV at mean minus three sigma against the specification's 60 mV. Six replica cells a half fire sae at 0.48 to 0.57 of the supply at every corner; the README's section "Sense-enable timing" gives the design points that led to this choice.
 
 .. image:: bl_differential.png
 
-The nominal bitline differential at sense-enable at every corner and at 0.9 V (sense bench, the CI run of commit 4e44843), against the project's floor of 100 mV, which catches a loss of tracking between the replica path and the array, the project's ceiling of 0.65 of the supply, which catches a sense-enable that comes late, and the specification's 60 mV.
+The nominal bitline differential at sense-enable at every corner and at 0.9 V (sense bench, the CI run of commit 4f384ad), against the project's floor of 100 mV, which catches a loss of tracking between the replica path and the array, the project's ceiling of 0.65 of the supply, which catches a sense-enable that comes late, and the specification's 60 mV.
 
 Real-number model
 -----------------
 
 model/sram16x16.sv describes the read path by its equations and instantiates the sequencer's RTL, so that ready and power-down behave as on transistors. The wordline and rwl1 rise after the registered access (t_wl, t_rwl). Each replica half discharges its bitline from VDD to the trip of the stage that it drives at the slope measured on transistors, INV1 and the SAE driver add their delays, and sae fires. The bitline differential at sae is the cell read current times the time from the wordline to sae over the bitline capacitance, at most the supply, and a read fails when that differential is below the sense amplifier's offset. The sense and output delays complete the access time.
 
-The command bench ``model`` makes every parameter at the corner that it is given: the trip points of INV1 and the SAE driver, the replica slopes, the stage delays and the bitline slope from one block run of the read path, the array cell's read current and its sigma from 64 mismatch samples, the sense amplifier's offset mean and sigma from 128 mismatch samples, in four decks of 32 amplifiers with a seed each, with its inputs floating on array columns whose cells hold their data on the supplies (only their access transistors are simulated), and the chi-squared upper 95 % bound of the sigma, which the project's row holds at 10 mV, and the transistor access time from one short full-macro read. It then runs the model and prints access_error_pct, the model's access time against that transistor read.
+The command bench ``model`` makes every parameter at the corner that it is given: the trip points of INV1 and the SAE driver, the replica slopes, the stage delays and the bitline slope from one block run of the read path, the array cell's read current and its sigma from 64 mismatch samples, the sense amplifier's offset mean and sigma from 128 mismatch samples, in eight decks of 16 amplifiers with a seed each, with its inputs floating on array columns whose cells hold their data on the supplies (only their access transistors are simulated), and the chi-squared upper 95 % bound of the sigma, which the project's row holds at 10 mV, and the transistor access time from one short full-macro read. It then runs the model and prints access_error_pct, the model's access time against that transistor read.
 
-The figures below are from the model bench in the CI run of commit 4e44843 (transistors with the drawn core extracted, the rest schematic, and the model on the parameters of the same run).
+The figures below are from the model bench in the CI run of commit 4f384ad (transistors with the drawn core extracted, the rest schematic, and the model on the parameters of the same run).
 
 .. list-table::
    :header-rows: 1
@@ -178,53 +178,59 @@ The figures below are from the model bench in the CI run of commit 4e44843 (tran
      - Model access, ns
      - Error, %
      - Offset sigma, mV
+     - Offset sigma, upper 95 % bound, mV
      - Offset mean, mV
      - dv at sae, transistors, mV
      - dv at sae, model, mV
    * - tt
-     - 1.691
-     - 1.588
-     - 6.1
-     - 8.74
-     - 0.07
-     - 703
-     - 601
+     - 1.660
+     - 1.584
+     - 4.6
+     - 8.28
+     - 9.24
+     - 0.10
+     - 652
+     - 544
    * - ss
-     - 2.801
-     - 2.559
-     - 8.7
-     - 8.11
-     - -3.61
-     - 604
-     - 520
+     - 2.762
+     - 2.582
+     - 6.5
+     - 7.58
+     - 8.46
+     - 0.15
+     - 559
+     - 475
    * - ff
-     - 1.089
-     - 1.033
-     - 5.1
-     - 9.07
-     - 2.03
-     - 787
-     - 666
+     - 1.085
+     - 1.048
+     - 3.4
+     - 8.36
+     - 9.33
+     - 0.01
+     - 729
+     - 615
    * - sf
-     - 2.127
-     - 1.972
-     - 7.3
-     - 8.22
-     - -1.78
-     - 564
-     - 500
+     - 2.169
+     - 2.039
+     - 6.0
+     - 7.67
+     - 8.56
+     - 0.04
+     - 518
+     - 454
    * - fs
-     - 2.201
-     - 2.076
-     - 5.7
-     - 9.05
-     - 0.85
-     - 659
-     - 594
+     - 2.134
+     - 2.044
+     - 4.2
+     - 8.35
+     - 9.32
+     - 0.15
+     - 615
+     - 581
 
-The model is faster than the transistor read at every corner, by 5.1 to 8.7 %, inside the specification's 10 %. The block run of the read path that gives the stage delays feeds VDDP from a source, while the macro read goes through the header, which may account for part of it; this was not traced. The transistor access of the model bench is that of one read of word 15, and the read bench's worst case, which reads word 0 and word 15 with every bit changing both ways, is the access time of the table above.
+The model is faster than the transistor read at every corner, by 3.4 to 6.5 %, inside the specification's 10 %. The block run of the read path that gives the stage delays feeds VDDP from a source, while the macro read goes through the header, which may account for part of it; this was not traced. The transistor access of the model bench is that of one read of word 15, and the read bench's worst case, which reads word 0 and word 15 with every bit changing both ways, is the access time of the table above.
 
-The read-failure rate comes from the model alone. At ss, 1.08 V and -40 C the model draws a cell current and an offset for each of 10^6 reads with a fixed seed and counts the reads whose bitline differential at sense-enable falls below the offset draw. In the CI run of commit 4e44843 none of the 10^6 reads failed, so the rate is at most 3.0 x 10^-6 a read at 95 % confidence (read_fail_log10_upper = -5.52, against the project's row of -5). The nominal differential at sense-enable, 520 mV in the model and 604 mV on transistors, lies 15.0 sigma of the combined offset and cell-current spread above the mean offset. Before the sense-enable was retimed it was the whole supply and lay 131 sigma above it, which described no real margin; the model's differential below the supply now does.
+The read-failure rate comes from the model alone. At ss, 1.08 V and -40 C the model draws a cell current and an offset for each of 10^6 reads with a fixed seed and counts the reads whose bitline differential at sense-enable falls below the offset draw. In the CI run of commit 4f384ad none of the 10^6 reads failed, so the rate is at most 3.0 x 10^-6 a read at 95 % confidence (read_fail_log10_upper = -5.52, against the project's row of -5). The nominal differential at sense-enable, 475 mV in the model and 559 mV on transistors, lies 14.9 sigma of the combined offset and cell-current spread above the mean offset. Before the sense-enable was retimed it was the whole supply and lay 131 sigma above it, which described no real margin; the model's differential below the supply now does.
 
 Sequencer
 ---------
@@ -289,7 +295,7 @@ Sixteen samples show the spread of the margins but not their tails. The smallest
 Power-down current
 ------------------
 
-The power-down current is bound at typical only, 2 uA at 1.2 V and 27 C, where the power bench gives 0.0177 uA (the CI run of commit 4e44843). An integrator budgets the worst case. ``make crossings`` measured it at the hot corners by part, from a copy of the top level with each part of VDD fed through its own ammeter (commit 4767f0d, before the sense amplifier was resized, which does not draw from VDD in power-down):
+The power-down current is bound at typical only, 2 uA at 1.2 V and 27 C, where the power bench gives 0.0303 uA (the CI run of commit 4f384ad). An integrator budgets the worst case. ``make crossings`` measured it at the hot corners by part, from a copy of the top level with each part of VDD fed through its own ammeter (commit 4767f0d, before the sense amplifier was resized, which does not draw from VDD in power-down):
 
 .. list-table::
    :header-rows: 1
@@ -332,7 +338,7 @@ Crossings and long runs
 
 ``make crossings`` ran the sense, control, read and power benches at the crossings of the specification's ranges (ss with best-case passives, ff at 1.08 V and 125 C, ff with worst-case passives), on commit 4767f0d. Every block worked at every crossing, and the access time was at most 2.851 ns. The sense amplifier was resized and the sense-enable retimed after that run, and the crossings were not run again on this design, so these figures describe the design of that commit.
 
-``make sense-long`` ran the sense bench with 1,000 mismatch samples at ss on this design (commits 51953e3 and 1fbe558, drawn core extracted, rest schematic): sigma 4.912 ps for the cascade and 7.795 ps for the reference, a ratio of 0.630 with an upper 95 % bound of 0.661 from a paired bootstrap, against the specification's 0.8, a mean delay ratio of 1.0002 and a bitline differential at sense-enable of 462.8 mV at mean minus three sigma.
+``make sense-long`` ran the sense bench with 1,000 mismatch samples at ss on the design before the decided sense amplifier (commits 51953e3 and 1fbe558, drawn core extracted, rest schematic), and was not run again on this design: sigma 4.912 ps for the cascade and 7.795 ps for the reference, a ratio of 0.630 with an upper 95 % bound of 0.661 from a paired bootstrap, against the specification's 0.8, a mean delay ratio of 1.0002 and a bitline differential at sense-enable of 462.8 mV at mean minus three sigma.
 
 Layout
 ------

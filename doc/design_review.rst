@@ -190,7 +190,7 @@ The plan of the macro was reviewed against its specification before the first cu
    * - R35
      - done and the output latch acted on the amplifier's common-mode fall. At ff, 1.08 V and 125 C done came 173 to 177 ps after sae whatever the differential (100, 30 or 15 mV), while outm and outp both sat at 0.42 to 0.47 V, below the thresholds of the NAND latch and of the done gate. With bit 15 reading a 0, q showed a wrong level of 0.67 V at 60 mV and 0.98 V at 15 mV, and the precharge turned on again 460 ps after sae with the latch undecided.
      - moderate
-     - Each output drives a low-trip detector (an inverter of 0.9 um PMOS over 1.8 um NMOS) whose output rises only when its side has fallen well below the other's, and a small inverter gives its complement. An NMOS set-reset latch takes q low only from one detector high with the other low, and done is the same disagreement of the two detectors (an AOI22 and an inverter), so neither moves while both outputs fall together. The amplifier's core is short-channel (P 4 x 0.2, N 6 x 0.2, input 4 x 0.2 um) to keep the read's resolve time. In the sense_amp bench q's largest excursion toward the wrong level at 60 mV is at most 0.001 of the supply at every corner.
+     - Each output drives a low-trip detector (an inverter of 0.9 um PMOS over 1.8 um NMOS) whose output rises only when its side has fallen well below the other's, and a small inverter gives its complement. An NMOS set-reset latch takes q low only from one detector high with the other low, and done is the same disagreement of the two detectors (an AOI22 and an inverter), so neither moves while both outputs fall together. The amplifier's core is short-channel (P 4 x 0.2, N 6 x 0.2, input 4 x 0.2 um) to keep the read's resolve time. In the sense_amp bench q's largest excursion toward the wrong level at 60 mV is 0.40 to 0.62 mV at the five corners, at most 0.0005 of the supply.
      - sense_amp bench at every corner: project row sense_q_hold (at most 0.1 of the supply, reads of a 1 and a 0 at 60 mV with q held from the read before)
    * - R36
      - The project row sense_resolve_ss (0.5 ns) was held on the sense_amp bench, which gave 358 ps at 100 mV, while in the read at ss and -40 C sae to done took 481 ps, because there the low input sits near 0.48 V and VDDP sags.
@@ -210,5 +210,5 @@ The plan of the macro was reviewed against its specification before the first cu
    * - R39
      - The offset sigma row rested on 32 samples: 9.07 mV at ff against its 10 mV, where the chi-squared upper 95 % bound of 32 samples is about 11.5 mV.
      - minor
-     - The model bench searches 128 offsets a corner, in four decks of 32 amplifiers with a seed each, and prints the sigma and its chi-squared upper 95 % bound (sa_offset_sigma_upper_mv). The row holds the bound at 10 mV: 9.08 mV at most over the five corners, from sigmas of 7.49 to 8.13 mV.
+     - The model bench searches 128 offsets a corner, in eight decks of 16 amplifiers with a seed each, and prints the sigma and its chi-squared upper 95 % bound (sa_offset_sigma_upper_mv). The row holds the bound at 10 mV: 9.33 mV at most over the five corners, from sigmas of 7.58 to 8.36 mV.
      - model bench at every corner: project row sense_offset_sigma on sa_offset_sigma_upper_mv; planted fault sense_amp_input_narrow on sense_offset_mean

@@ -346,7 +346,7 @@ With the 40 um header, the decided amplifier of 5 / 10 / 5 um pulled VDDP to 0.9
 
 Operating point of the macro with the decided amplifier
 -------------------------------------------------------
-With the decided amplifier and the control's nand2b, the read deck at ss and -40 C found no operating point: dynamic gmin stepping, true gmin stepping and source stepping all failed, on the collapsed periphery of OFF. The same deck with the amplifier before it, or with the control's o21ai in place of the nand2b, found one, and the header's width and the decoupling made no difference (scratch runs of the operating point alone). A shunt of 1 Tohm on every node (``.option rshunt=1e12``, as the sense bench has) let gmin stepping finish, and bench/macro.spice now sets it. It adds about 1 pA a volt on each node: the power-down current at tt reads 0.0303 uA with it.
+With the decided amplifier and the control's nand2b, the read deck at ss and -40 C found no operating point: dynamic gmin stepping, true gmin stepping and source stepping all failed, on the collapsed periphery of OFF. The same deck with the amplifier before it, or with the control's o21ai in place of the nand2b, found one, and the header's width and the decoupling made no difference (scratch runs of the operating point alone). A shunt of 1 Tohm on every node (``.option rshunt=1e12``, as the sense bench has) let gmin stepping finish, and bench/macro.spice now sets it. It adds about 1 pA a volt on each node: the power bench at tt gives 0.0303 uA in power-down and 0.40289 mA in reads with it, against 0.0291 uA and 0.40276 mA without it (one run each, this machine).
 
 Wake-up at sf with the node shunts
 ----------------------------------
@@ -355,3 +355,7 @@ With the shunts of 1 Tohm in place, the model bench's macro read at sf, 1.08 V a
 CPU time of the CI run of commit c30db7c
 ----------------------------------------
 The CI run of commit c30db7c, the first with the decided sense amplifier and the wordline stop, ended SIGNOFF FAIL on its spec group after 5,285 s (88 minutes) of wall time and counted 415.1 CPU minutes, against 42.5 minutes and 225.1 CPU minutes for the run of 397ef7e. Its planted faults, which run beside the spec group, took 1,560 s. The model bench then searched the 128 offsets of a corner in one deck of 128 amplifiers, whose runs took about ten times the analysis of a deck of 32, because every amplifier decides at its own time and the solver's steps follow all of them; the search now runs four decks of 32, each from a seed of its own, and the model bench took 13 to 16 minutes a corner with the five corners side by side on this machine. The part of the CI log on record does not name the failing item; the model bench at sf stopped in the wake-up on this machine (the note "Wake-up at sf with the node shunts").
+
+Sign-off time of a run of commit 977b707
+----------------------------------------
+A run of .ci/run on a clean clone of commit 977b707 (this machine, empty HOME) met all 40 spec items in 2,991 s of its sign-off and then entered the planted faults, which signoff runs after the spec group, each with one core (8 cores over 5 faults). There the model bench at ss under sense_amp_input_narrow searched its four offset decks one after another, with eight more wide steps each, about 25 minutes on its own by the runs before, so the run would have ended past 70 minutes; it was stopped in the faults. In the spec group the model bench's five corners, about 15 minutes each, held five of the eight run threads from the 29th minute, and the read runs of the project's VDDP rows at tt, ff, sf and fs started only in the 44th. The model bench now runs its block runs, its four offset decks and its macro read side by side, one ngspice each: at ss it took 6.1 minutes of wall time with that CI run beside it, against about 15, and gave the same figures to every printed digit. An offset beyond the first range, which fails the offset rows by far, is now placed in four wide steps in place of eight.

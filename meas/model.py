@@ -22,9 +22,9 @@ MODEL_FIGURES = ("model_access_ns", "model_dv_mv")
 MONTE_CARLO_FIGURES = ("reads", "read_failures", "read_fail_log10_upper", "read_margin_sigma")
 CELL_SAMPLES = 64
 SENSE_SAMPLES = 128
-SENSE_GROUP = 32
+SENSE_GROUP = 16
 SENSE_RANGE_V = 0.1
-SENSE_STEPS = 8
+SENSE_STEPS = 7
 # an offset outside the first range fails the offset rows by far, so its place is needed within tens of mV only
 SENSE_WIDE_STEPS = 4
 SENSE_SAMPLE_NS = 3.0
@@ -193,6 +193,12 @@ def note(text):
 
 # simulation
 
+def yield_cores():
+    # signoff gives this bench one core at each corner, and its runs side by
+    # side take more, so they give way to the other benches' runs
+    os.nice(10)
+
+
 class Run:
     def __init__(self, folder, header, netlist, vdd, pdk_root):
         self.folder = Path(folder)
@@ -213,7 +219,7 @@ class Run:
         log = self.folder / f"{name}.log"
         with log.open("w") as handle:
             result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=handle,
-                                    stderr=subprocess.STDOUT)
+                                    stderr=subprocess.STDOUT, preexec_fn=yield_cores)
         text = log.read_text()
         if result.returncode != 0:
             raise MeasError(f"{log}: ngspice exited with {result.returncode}")
@@ -304,8 +310,9 @@ class Run:
 
     def offset_samples(self):
         # Decks of SENSE_GROUP amplifiers, each from a seed of its own, side by
-        # side: one deck of 128 took about ten times the analysis of one of 32,
-        # because every amplifier decides at its own time and the steps follow all of them.
+        # side: a deck's analysis grows faster than its size, since every
+        # amplifier decides at its own time and the steps follow all of them
+        # (one of 128 took about ten times one of 32, two of 16 two thirds of it).
         self.undecided = 0
         self.held_column()
         starts = range(0, SENSE_SAMPLES, SENSE_GROUP)

@@ -79,13 +79,45 @@ signoff/replica_core.toml (kind analog), the drawn core alone:
 | N+ areas outside NWell farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | tt | met | drawn core GDS |
 | spaces beside wide metal lines under the kit's wide-metal rules | at most 0 | 0 |  | tt | met | drawn core GDS |
 
-The pattern runs read all 512 bits right at every corner and at 0.9 V at tt. The wake runs give 15.40 to 15.43 ns from the pd release to ready in each of the three cases (long power-down, one-edge pulse after a write, write issued at the pd edge) at both temperature ends, and 22.19 ns to the first valid dout (first_data_ns) at ss and -40 C. The read current at tt is 0.360 mA, down from 0.395 mA before the sense amplifier was resized for the differential that a read needs.
+The pattern runs read all 512 bits right at every corner and at 0.9 V at tt. The wake runs give 15.40 to 15.43 ns from the pd release to ready in each of the three cases (long power-down, one-edge pulse after a write, write issued at the pd edge) at both temperature ends, and 22.25 ns to the first valid dout (first_data_ns) at ss and -40 C. The read current at tt is 0.403 mA and the power-down current 0.030 uA.
 
-The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference of equal mean delay, with six replica cells a half in the cascade and six in the reference, and their means matched within 1 % by the reference's wire load. The CI runs of dacf48d and 4e44843 give sigma 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639 from 200 samples at ss, a mean delay ratio of 1.0015 and a bitline differential at sense-enable of 466.3 mV at mean minus three sigma, against the specification's 0.8, the stretch bound of 0.75 and 60 mV. The section "Sense-enable timing" gives the design points behind the choice. `make sense-long` on the final circuit is reported there too: a ratio of 0.630 over 1,000 samples, upper 95 % bound 0.661.
+The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference of equal mean delay, with six replica cells a half in the cascade and six in the reference, and their means matched within 1 % by the reference's wire load. The run gives sigma 5.441 ps for the cascade and 8.675 ps for the reference, a ratio of 0.627 from 200 samples at ss, a mean delay ratio of 0.9987 and a bitline differential at sense-enable of 416.5 mV at mean minus three sigma, against the specification's 0.8, the stretch bound of 0.75 and 60 mV. The section "Sense-enable timing" gives the design points behind the choice, and `make sense-long` on the design before the decided sense amplifier (a ratio of 0.630 over 1,000 samples, upper 95 % bound 0.661); the long run was not repeated on this design.
 
-The model agrees with the transistor read within 5.1 % (ff) to 8.7 % (ss) and is faster at every corner (model bench, CI run of 4e44843). Its 10^6 reads at ss gave no failure, so the read-failure rate is below 3 x 10^-6 a read (95 % upper bound); the nominal differential at sae in the model, 520 mV at ss against 604 mV on transistors, lies 15.0 sigma of the offset and cell-current spread above the mean offset, where it lay 131 sigma above it while sense-enable waited for the whole swing. The sense amplifier's offset sigma is 8.1 to 9.1 mV over the five corners, measured with its inputs floating on array columns.
+The model agrees with the transistor read within 3.4 % (ff) to 6.5 % (ss) and is faster at every corner. Its 10^6 reads at ss gave no failure, so the read-failure rate is below 3 x 10^-6 a read (95 % upper bound); the nominal differential at sae in the model, 475 mV at ss against 559 mV on transistors, lies 14.9 sigma of the offset and cell-current spread above the mean offset. The sense amplifier's offset sigma is 7.58 to 8.36 mV over the five corners from 128 samples each, with upper 95 % bounds of 8.46 to 9.33 mV, measured with its inputs floating on array columns.
 
-signoff/pending lists what is not met, and CI prints it. The last CI run (commit 4e44843) ended SIGNOFF PASS on both configurations, as did that of dacf48d, the first since that of commit 074cafe, before the sense-enable was retimed; the runs of c6ab78f and 51953e3 between them failed on a sense sample's operating point, the pattern bench's time limit and two faults' runs (doc/failures.rst). The list holds the CPU time of a CI run, which is above its budget, the power-down current at ff and 125 C, and the power-up from a supply ramp at the slow corners when cold. `signoff run --release` ended SIGNOFF PASS on both configurations on commit deb0f6b, whose benches and circuits are those of 4e44843 (2026-12-25, in the working checkout, where the comparison with the locked limits runs, one run each): sram16x16.toml with the lock, 36 of 36 spec items and 4 of 4 planted faults passed, replica_core.toml with the lock, DRC, LVS, extraction, 4 of 4 spec items and its planted fault passed.
+### The read cycle
+
+sae ends the read. The read bench gives, at every corner, the time from sae to the wordline below a tenth of the supply, the gap from there to pre_n falling through 90 % (the precharge turning on), the low bitline's lowest level, sae to done in the read, and the largest drop of VDDP below VDD while the 16 amplifiers decide; each is the worst of the bench's four reads.
+
+| Corner | Access, reading a 1 / a 0 (ns) | dv at sae (mV) | sae to wordline off (ns) | Wordline off to precharge (ns) | Low bitline, lowest (mV) | sae to done (ns) | VDDP drop (mV, share of supply) |
+|---|---|---|---|---|---|---|---|
+| tt | 1.661 / 1.693 | 607 | 0.240 | 0.184 | 77 | 0.279 | 51.6, 4.3 % |
+| ss, -40 C | 2.754 / 2.800 | 530 | 0.382 | 0.324 | 93 | 0.473 | 36.8, 3.4 % |
+| ss, 125 C | 2.675 / 2.732 | 506 | 0.384 | 0.296 | 123 | 0.451 | 41.5, 3.8 % |
+| ff | 1.083 / 1.102 | 673 | 0.157 | 0.121 | 67 | 0.182 | 59.2, 4.5 % |
+| sf | 2.159 / 2.201 | 486 | 0.306 | 0.256 | 129 | 0.372 | 36.4, 3.4 % |
+| fs | 2.126 / 2.165 | 577 | 0.302 | 0.235 | 54 | 0.358 | 47.2, 4.4 % |
+
+The control bench holds the gap with its own two reads at every corner (row wl_pre_gap, 0.121 ns at ff to 0.308 ns), and with the planted fault wordline_stop_unconnected, whose wordlines end only with wl_en, the gap turns negative at every corner. In the sense_amp bench q moves at most 0.62 mV toward the wrong level (0.0005 of the supply) in the reads at the 60 mV floor, where it moved by 0.67 V before.
+
+What moved against commit 397ef7e, whose figures are those of its CI run (2026-12-26) or, for reading a 1 and a 0 and the read bench's differential, of the read bench at ss on that commit (`signoff sim`, this machine, one run each):
+
+| Figure | 397ef7e | This design |
+|---|---|---|
+| Access at ss and -40 C, reading a 1 / a 0 | 2.789 / 2.917 ns | 2.754 / 2.800 ns |
+| Access at ss and 125 C, reading a 1 / a 0 | 2.742 / 2.893 ns | 2.675 / 2.732 ns |
+| Differential at sae, read bench at ss and -40 C, column 15 | 596.5 mV | 529.9 mV |
+| Differential at sae, sense bench, nominal at ss / mean minus three sigma of 200 samples | 604.7 / 466.3 mV | 558.8 / 416.5 mV |
+| Sigma ratio, cascade over reference, 200 samples at ss | 0.639 (4.756 / 7.448 ps) | 0.627 (5.441 / 8.675 ps) |
+| Mean delay ratio, 200 samples at ss | 1.0015 | 0.9987 |
+| Read current at tt | 0.3595 mA | 0.4029 mA |
+| Current of the row of 16 sense amplifiers (sense_amp bench, tt), share of the read current | 174.7 uA, 48.6 % | 188.0 uA, 46.7 % |
+| Wake at ss and -40 C, pd release to ready / to the first valid dout | 15.433 / 22.19 ns | 15.431 / 22.25 ns |
+| Model access error, worst corner | 8.7 % (ss) | 6.5 % (ss) |
+
+The read current rose by 43.4 uA. The decided amplifier accounts for about 29 uA of it: the macro with the amplifier of 397ef7e in its place draws 0.374 mA (power bench at tt, one run, this machine), and its detectors, set-reset latch and done gate switch in every read. The shorter bitline swing saves little: the low bitline still falls to 77 mV at tt, against 0 V before, because the wordline stays on for 0.24 ns after sae and the amplifier's kickback pulls the low side down, so each of the 16 columns returns about 17 fF x 77 mV less a read, about 2 uA at 100 MHz. That is an estimate from the read bench's lowest bitline level and the extracted bitline capacitance, not a separate run. The remaining 14.5 uA (0.374 against 0.3595 mA) come with the other changes of this design, the stop inverter and its line, the wider wordline drivers, the header and the control, and were not split further.
+
+signoff/pending lists what is not met, and CI prints it. The list holds the power-down current at ff and 125 C, which the wider header raised, and the power-up from a supply ramp at the slow corners when cold.
 
 ## Setting up and running
 
@@ -181,7 +213,7 @@ Nominal runs only: k5 gave 480 mV at ss and 669 mV at ff, and k3 with a driver o
 
 The chosen path was then refitted: the sense amplifier was resized for this differential (its figures below), and the replica wordline was given the loads of a decoded wordline, which moved the nominal differential at ss from 467 to 578 mV and, with the resized amplifier, to the figures of the final design below. The project row bl_differential_ceiling holds the nominal differential at sae under 0.65 of the supply at every corner and at 0.9 V, so that a sense-enable that comes late fails as one that comes early fails bl_differential_floor; its planted case (three of the six replica cells of each half lost) is caught.
 
-In the CI runs of commits dacf48d and 4e44843 (sense bench, drawn core extracted, rest schematic, the same figures in both) the final design gives a nominal differential at sae of 604.7 mV at ss (0.560 of the supply), 705.5 mV at tt (0.588), 790.9 mV at ff (0.599), 564.5 mV at sf (0.523), 658.1 mV at fs (0.609) and 517.4 mV at tt and 0.9 V (0.575), and nominal mean delay ratios of cascade over reference of 1.0007, 1.0113, 0.9857, 0.9644, 1.0186 and 0.9877 there. Its 200 samples at ss give a sigma of 4.756 ps for the cascade and 7.448 ps for the reference, a ratio of 0.639. `make sense-long` ran 1,000 samples of the same bench at ss on this design (commits 51953e3 and 1fbe558, whose sense benches differ only in the operating-point guesses, which left every checked figure unchanged): sigma 4.912 ps for the cascade and 7.795 ps for the reference, a ratio of 0.630 with a paired-bootstrap upper 95 % bound of 0.661 (`scripts/sigma_ratio.py`, fixed seed), against the specification's 0.8, a mean delay ratio of 1.0002, and a differential at sae of 462.8 mV at mean minus three sigma. The target itself then stopped, because `signoff sim` also runs the bench's 0.9 V case at ss, which gives no figure since the run ends at 2.8 ns (doc/failures.rst, "Operating point of the sense bench in a mismatch sample"), so scripts/sigma_ratio.py was run on its folder by hand.
+With the decided sense amplifier, and sae loading the decoder's stop inverter in the macro and in the reference alike, the CI run of commit 4f384ad (sense bench, drawn core extracted, rest schematic) gives a nominal differential at sae of 558.8 mV at ss (0.517 of the supply), 652.2 mV at tt (0.543), 728.8 mV at ff (0.552), 517.6 mV at sf (0.479), 612.7 mV at fs (0.567) and 475.6 mV at tt and 0.9 V (0.528), and nominal mean delay ratios of cascade over reference of 0.9997, 1.0091, 0.9843, 0.9646, 1.0151 and 0.9867 there. Its 200 samples at ss give a sigma of 5.441 ps for the cascade and 8.675 ps for the reference, a ratio of 0.627. Both spreads grew against the design before (4.756 and 7.448 ps), in which sae drove neither the stop inverter and its 10 fF of wire nor the larger amplifier; the share of each was not separated. `make sense-long` ran 1,000 samples of the same bench at ss on the design before the decided amplifier (commits 51953e3 and 1fbe558, whose sense benches differ only in the operating-point guesses, which left every checked figure unchanged): sigma 4.912 ps for the cascade and 7.795 ps for the reference, a ratio of 0.630 with a paired-bootstrap upper 95 % bound of 0.661 (`scripts/sigma_ratio.py`, fixed seed), against the specification's 0.8, a mean delay ratio of 1.0002, and a differential at sae of 462.8 mV at mean minus three sigma. The target itself then stopped, because `signoff sim` also runs the bench's 0.9 V case at ss, which gives no figure since the run ends at 2.8 ns (doc/failures.rst, "Operating point of the sense bench in a mismatch sample"), so scripts/sigma_ratio.py was run on its folder by hand. It was not run on the decided amplifier.
 
 ## Layout
 
@@ -207,7 +239,7 @@ Benches are plain ngspice decks in bench/. The full-macro benches include bench/
 | replica (replica_core.toml) | sae_delay_ns | the drawn core from rwl1 to sae, with 16 sense amplifiers on sae |
 | layout_rules (replica_core.toml) | lu_b, wide_metal_space | violation counts of the project's own rule script on the GDS |
 | sequencer | failures, reset_unknowns | the Icarus testbench of the sequencer on RTL and on the synthesised netlist (tb/sequencer_tb.sv), and the self-checking bench around the model (tb/model_tb.sv): power-down entry in every state, release at several clock phases, a one-edge pd pulse, an access at the pd edge and reads right after ready |
-| model | access_error_pct, sa_offset_sigma_mv, sa_offset_sigma_upper_mv, sa_offset_mean_mv, read_fail_log10_upper | at the corner given: the trip points, replica slopes and stage delays from one block run of the read path, the array cell's read current from 64 mismatch samples, the sense amplifier's offset from 128 mismatch samples in four decks of 32, with the chi-squared upper 95 % bound of its sigma (a bisection with one input at VDD, the inputs floating on array columns whose cells hold their data on the supplies, so that only their access transistors are simulated), one short full-macro read on transistors, these three side by side and the four offset decks side by side (one ngspice each), then the model; at ss also 10^6 model reads with mismatch draws (meas/model.py) |
+| model | access_error_pct, sa_offset_sigma_mv, sa_offset_sigma_upper_mv, sa_offset_mean_mv, read_fail_log10_upper | at the corner given: the trip points, replica slopes and stage delays from one block run of the read path, the array cell's read current from 64 mismatch samples, the sense amplifier's offset from 128 mismatch samples in eight decks of 16, with the chi-squared upper 95 % bound of its sigma (a bisection of seven steps between -100 and 100 mV with one input at VDD, the inputs floating on array columns whose cells hold their data on the supplies, so that only their access transistors are simulated), one short full-macro read on transistors, these three side by side and the eight offset decks side by side (one ngspice each, at a lower priority than the other benches' runs), then the model; at ss also 10^6 model reads with mismatch draws (meas/model.py) |
 | margins | read_snm_mv, hold_snm_mv, write_margin_mv | one bitcell instance a mismatch sample: the two half-cell curves of the butterfly with the bitlines at VDD (read) or the wordline low (hold), and bl swept down until a stored 1 flips (meas/margins.py) |
 | flow | setup_slack_ns, hold_slack_ns, route_violations | the synthesised sequencer netlist, with tie cells on its constant resets, through ORFS at the kit's slow and fast Liberty corners with a 5 % derate (flow/run.sh) |
 
