@@ -138,28 +138,28 @@ The table below holds every row of the sign-off configurations with its limit, t
 
 .. include:: results.rst
 
-The table is written by scripts/datasheet_tables.py from the run's own table, and the plots below by scripts/plots.py (``make plots``) from the waveforms and logs of the same run, the CI run of commit 4f384ad, which ended SIGNOFF PASS on both configurations.
+The table is written by scripts/datasheet_tables.py from the run's own table, and the plots below by scripts/plots.py (``make plots``) from the waveforms and logs of the same run, the CI run of commit 33303c4, which ended SIGNOFF PASS on both configurations.
 
 The corners are tt (1.20 V, 27 C), ss (1.08 V, -40 C, worst-case passives), ff (1.32 V, -40 C, best-case passives), sf (1.08 V, -40 C) and fs (1.08 V, 125 C). The access time is also run at ss and 125 C, the wake-up at ss at both temperature ends.
 
 .. image:: read_ss_cold.png
 
-A read at ss, 1.08 V and -40 C (read bench, the CI run of commit 4f384ad). The wordline and rwl1 rise together, sae fires after both replica halves have discharged and ends the wordline, done rises once the amplifiers have decided, pre_n then turns the precharge on, and dout changes once.
+A read at ss, 1.08 V and -40 C (read bench, the CI run of commit 33303c4). The wordline and rwl1 rise together, sae fires after both replica halves have discharged and ends the wordline, done rises once the amplifiers have decided, pre_n then turns the precharge on, and dout changes once.
 
 .. image:: wake.png
 
-A wake-up at ss, 1.08 V and -40 C after a long power-down (wake bench, the CI run of commit 4f384ad). VDDP recharges once the header closes, and ready rises at the falling edge that ends WAKE.
+A wake-up at ss, 1.08 V and -40 C after a long power-down (wake bench, the CI run of commit 33303c4). VDDP recharges once the header closes, and ready rises at the falling edge that ends WAKE.
 
 Sense-enable timing under mismatch
 ----------------------------------
 
 .. image:: sae_histogram.png
 
-The sense bench places the replica core and the conventional 16-row reference side by side, each timed from its own rwl1 and each loaded by a full row of 16 sense amplifiers on its sae. The reference carries the fixed loads of both cascade halves and a wire load that matches its mean delay to the cascade's within 1 %. Both share the seeds of each mismatch sample. In the CI run of commit 4f384ad the 200 mismatch samples at ss, 1.08 V and -40 C give a sigma of 5.441 ps for the cascade and 8.675 ps for the reference, a ratio of 0.627 against the specification's 0.8 and the stretch bound of 0.75, with a mean delay ratio of 0.9987 and a bitline differential at sense-enable of 416.5 mV at mean minus three sigma against the specification's 60 mV. Six replica cells a half fire sae at 0.48 to 0.57 of the supply at every corner; the README's section "Sense-enable timing" gives the design points that led to this choice.
+The sense bench places the replica core and the conventional 16-row reference side by side, each timed from its own rwl1 and each loaded by a full row of 16 sense amplifiers on its sae. The reference carries the fixed loads of both cascade halves and a wire load that matches its mean delay to the cascade's within 1 %. Both share the seeds of each mismatch sample. In the CI run of commit 33303c4 the 200 mismatch samples at ss, 1.08 V and -40 C give a sigma of 5.441 ps for the cascade and 8.675 ps for the reference, a ratio of 0.627 against the specification's 0.8 and the stretch bound of 0.75, with a mean delay ratio of 0.9987 and a bitline differential at sense-enable of 416.5 mV at mean minus three sigma against the specification's 60 mV. Six replica cells a half fire sae at 0.48 to 0.57 of the supply at every corner; the README's section "Sense-enable timing" gives the design points that led to this choice.
 
 .. image:: bl_differential.png
 
-The nominal bitline differential at sense-enable at every corner and at 0.9 V (sense bench, the CI run of commit 4f384ad), against the project's floor of 100 mV, which catches a loss of tracking between the replica path and the array, the project's ceiling of 0.65 of the supply, which catches a sense-enable that comes late, and the specification's 60 mV.
+The nominal bitline differential at sense-enable at every corner and at 0.9 V (sense bench, the CI run of commit 33303c4), against the project's floor of 100 mV, which catches a loss of tracking between the replica path and the array, the project's ceiling of 0.65 of the supply, which catches a sense-enable that comes late, and the specification's 60 mV.
 
 Real-number model
 -----------------
@@ -168,7 +168,7 @@ model/sram16x16.sv describes the read path by its equations and instantiates the
 
 The command bench ``model`` makes every parameter at the corner that it is given: the trip points of INV1 and the SAE driver, the replica slopes, the stage delays and the bitline slope from one block run of the read path, the array cell's read current and its sigma from 64 mismatch samples, the sense amplifier's offset mean and sigma from 128 mismatch samples, in eight decks of 16 amplifiers with a seed each, with its inputs floating on array columns whose cells hold their data on the supplies (only their access transistors are simulated), and the chi-squared upper 95 % bound of the sigma, which the project's row holds at 10 mV, and the transistor access time from one short full-macro read. It then runs the model and prints access_error_pct, the model's access time against that transistor read.
 
-The figures below are from the model bench in the CI run of commit 4f384ad (transistors with the drawn core extracted, the rest schematic, and the model on the parameters of the same run).
+The figures below are from the model bench in the CI run of commit 33303c4 (transistors with the drawn core extracted, the rest schematic, and the model on the parameters of the same run).
 
 .. list-table::
    :header-rows: 1
@@ -230,7 +230,7 @@ The figures below are from the model bench in the CI run of commit 4f384ad (tran
 
 The model is faster than the transistor read at every corner, by 3.4 to 6.5 %, inside the specification's 10 %. The block run of the read path that gives the stage delays feeds VDDP from a source, while the macro read goes through the header, which may account for part of it; this was not traced. The transistor access of the model bench is that of one read of word 15, and the read bench's worst case, which reads word 0 and word 15 with every bit changing both ways, is the access time of the table above.
 
-The read-failure rate comes from the model alone. At ss, 1.08 V and -40 C the model draws a cell current and an offset for each of 10^6 reads with a fixed seed and counts the reads whose bitline differential at sense-enable falls below the offset draw. In the CI run of commit 4f384ad none of the 10^6 reads failed, so the rate is at most 3.0 x 10^-6 a read at 95 % confidence (read_fail_log10_upper = -5.52, against the project's row of -5). The nominal differential at sense-enable, 475 mV in the model and 559 mV on transistors, lies 14.9 sigma of the combined offset and cell-current spread above the mean offset. Before the sense-enable was retimed it was the whole supply and lay 131 sigma above it, which described no real margin; the model's differential below the supply now does.
+The read-failure rate comes from the model alone. At ss, 1.08 V and -40 C the model draws a cell current and an offset for each of 10^6 reads with a fixed seed and counts the reads whose bitline differential at sense-enable falls below the offset draw. In the CI run of commit 33303c4 none of the 10^6 reads failed, so the rate is at most 3.0 x 10^-6 a read at 95 % confidence (read_fail_log10_upper = -5.52, against the project's row of -5). The nominal differential at sense-enable, 475 mV in the model and 559 mV on transistors, lies 14.9 sigma of the combined offset and cell-current spread above the mean offset. Before the sense-enable was retimed it was the whole supply and lay 131 sigma above it, which described no real margin; the model's differential below the supply now does.
 
 Sequencer
 ---------
@@ -295,7 +295,7 @@ Sixteen samples show the spread of the margins but not their tails. The smallest
 Power-down current
 ------------------
 
-The power-down current is bound at typical only, 2 uA at 1.2 V and 27 C, where the power bench gives 0.0303 uA (the CI run of commit 4f384ad). An integrator budgets the worst case. ``make crossings`` measured it at the hot corners by part, from a copy of the top level with each part of VDD fed through its own ammeter (commit 4767f0d, before the sense amplifier was resized, which does not draw from VDD in power-down):
+The power-down current is bound at typical only, 2 uA at 1.2 V and 27 C, where the power bench gives 0.0303 uA (the CI run of commit 33303c4). An integrator budgets the worst case. ``make crossings`` measured it at the hot corners by part, from a copy of the top level with each part of VDD fed through its own ammeter (commit 4767f0d, before the sense amplifier was resized, which does not draw from VDD in power-down):
 
 .. list-table::
    :header-rows: 1

@@ -26,44 +26,48 @@ sram16x16 is a 16-word by 16-bit single-port SRAM hard macro for IHP SG13G2 on s
 
 ## Results
 
-The replica core (both replica bitlines, the inverter and the SAE driver) is drawn and simulated from its extracted layout in every bench that contains it: sense, pattern, read, wake, power, control, model and the core's own bench. Every other block is simulated from its schematic: leaf cells as netlisted from xschem, upper levels as hand-written SPICE with estimated wire loads, and the sequencer as synthesised kit cells, all on transistors. The read-failure rate comes from the real-number model, whose parameters the model bench measures on transistors at the same corner. signoff labels the rows of sram16x16.toml "on the schematic" because most of their cells are schematics, so the Source column says what each bench simulates. The figures are from `signoff run` on signoff/sram16x16.toml and signoff/replica_core.toml in the CI run of commit 4e44843 (2026-12-25, .ci/run on a clean clone, exit 0), which ended SIGNOFF PASS on both configurations with all five planted faults caught; the benches and circuits of this commit are those of that run. doc/datasheet.rst gives the figures with their conditions, plots and the runs outside CI.
+The replica core (both replica bitlines, the inverter and the SAE driver) is drawn and simulated from its extracted layout in every bench that contains it: sense, pattern, read, wake, power, control, model and the core's own bench. Every other block is simulated from its schematic: leaf cells as netlisted from xschem, upper levels as hand-written SPICE with estimated wire loads, and the sequencer as synthesised kit cells, all on transistors. The read-failure rate comes from the real-number model, whose parameters the model bench measures on transistors at the same corner. signoff labels the rows of sram16x16.toml "on the schematic" because most of their cells are schematics, so the Source column says what each bench simulates. The figures are from `signoff run` on signoff/sram16x16.toml and signoff/replica_core.toml in the CI run of commit 33303c4 (2026-12-26, .ci/run on a clean clone with an empty HOME on this machine, exit 0), which ended SIGNOFF PASS on both configurations with all six planted faults caught; the benches and circuits of this commit are those of that run. doc/datasheet.rst gives the figures with their conditions, plots and the runs outside CI.
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
 | checkerboard and inverse, bits read wrong, typical | at most 0 | 0 |  | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
 | checkerboard and inverse, bits read wrong | at most 0 | 0 |  | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
 | checkerboard and inverse at 0.9 V, bits read wrong | at most 0 | 0 |  | tt vdd=0.9 | met on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
-| clock edge to valid data | at most 4 | 2.9168 | ns | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
-| bitline differential at sense-enable, mean minus three sigma | at least 60 | 466.28 | mV | ss, 3sigma of 200 samples | met on the schematic | transistors, drawn core extracted, rest schematic |
-| sigma of sense-enable delay, cascade replica path | no limit | 0.0047564 | ns | ss, sigma of 200 samples | measured on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
-| sigma of sense-enable delay, conventional reference | no limit | 0.0074482 | ns | ss, sigma of 200 samples | measured on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
-| mean sense-enable delay, cascade over conventional | at least 0.95, at most 1.05 | 1.0015 |  | ss, mean of 200 samples | met on the schematic | transistors, drawn core extracted, rest schematic |
-| power-down release to ready | at most 20 | 15.433 | ns | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
+| clock edge to valid data | at most 4 | 2.7999 | ns | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
+| bitline differential at sense-enable, mean minus three sigma | at least 60 | 416.46 | mV | ss, 3sigma of 200 samples | met on the schematic | transistors, drawn core extracted, rest schematic |
+| sigma of sense-enable delay, cascade replica path | no limit | 0.0054405 | ns | ss, sigma of 200 samples | measured on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
+| sigma of sense-enable delay, conventional reference | no limit | 0.0086748 | ns | ss, sigma of 200 samples | measured on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
+| mean sense-enable delay, cascade over conventional | at least 0.95, at most 1.05 | 0.99868 |  | ss, mean of 200 samples | met on the schematic | transistors, drawn core extracted, rest schematic |
+| power-down release to ready | at most 20 | 15.431 | ns | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
 | bits read wrong after wake-up | at most 0 | 0 |  | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
-| supply current, back-to-back reads of alternating data at 100 MHz | at most 0.5 | 0.35947 | mA | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
-| power-down supply current | at most 2 | 0.017721 | uA | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
-| model access time against the transistors | at most 10 | 8.6677 | % | ss | met on the schematic | model against one transistor read (drawn core extracted, rest schematic) |
+| supply current, back-to-back reads of alternating data at 100 MHz | at most 0.5 | 0.40289 | mA | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
+| power-down supply current | at most 2 | 0.030329 | uA | tt | met on the schematic | transistors, drawn core extracted, rest schematic |
+| model access time against the transistors | at most 10 | 6.4992 | % | ss | met on the schematic | model against one transistor read (drawn core extracted, rest schematic) |
 | sequencer testbench failures | at most 0 | 0 |  | tt | met | RTL, synthesised netlist and model in Icarus |
 | unknown sequencer outputs after reset | at most 0 | 0 |  | tt | met | RTL, synthesised netlist and model in Icarus |
 | sequencer worst setup slack, slow and fast corners, 5 % derate | at least 0 | 1.9958 | ns | tt | met | OpenROAD layout of the sequencer, kit Liberty |
 | sequencer worst hold slack, slow and fast corners, 5 % derate | at least 0 | 0.1093 | ns | tt | met | OpenROAD layout of the sequencer, kit Liberty |
 | sequencer routing violations | at most 0 | 0 |  | tt | met | OpenROAD layout of the sequencer, kit Liberty |
-| mean sense-enable delay, cascade over conventional, within 1 % | at least 0.99, at most 1.01 | 1.0015 |  | ss, mean of 200 samples | met on the schematic | transistors, drawn core extracted, rest schematic |
-| bitline differential at sense-enable, nominal, at every corner | at least 100 | 564.55 | mV | sf | met on the schematic | transistors, drawn core extracted, rest schematic |
-| bitline differential at sense-enable, nominal, at 0.9 V | at least 100 | 517.42 | mV | tt vdd=0.9 | met on the schematic | transistors, drawn core extracted, rest schematic |
-| bitline differential at sense-enable over the supply, nominal, at every corner | at most 0.65 | 0.60935 |  | fs | met on the schematic | transistors, drawn core extracted, rest schematic |
-| bitline differential at sense-enable over the supply, nominal, at 0.9 V | at most 0.65 | 0.57491 |  | tt vdd=0.9 | met on the schematic | transistors, drawn core extracted, rest schematic |
-| sense-enable delay, cascade over conventional, nominal, at every corner | at least 0.95, at most 1.05 | 0.96443 |  | sf | met on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
-| wen swing outside writes, over read-to-read, write-to-idle and write-to-pd, fraction of the supply | at most 0.1 | 0.0054849 |  | ff | met on the schematic | transistors, drawn core extracted, rest schematic |
-| rwl_en swing outside reads, over read-to-write, write-to-idle and write-to-pd, fraction of the supply | at most 0.1 | 1.6914e-05 |  | ff | met on the schematic | transistors, drawn core extracted, rest schematic |
-| wl_en swing in idle and pd cycles after a write, fraction of the supply | at most 0.1 | 5.5162e-06 |  | fs | met on the schematic | transistors, drawn core extracted, rest schematic |
-| sae pulse width, shortest read | at least 1 | 5.1096 | ns | ff | met on the schematic | transistors, drawn core extracted, rest schematic |
+| mean sense-enable delay, cascade over conventional, within 1 % | at least 0.99, at most 1.01 | 0.99868 |  | ss, mean of 200 samples | met on the schematic | transistors, drawn core extracted, rest schematic |
+| bitline differential at sense-enable, nominal, at every corner | at least 100 | 517.57 | mV | sf | met on the schematic | transistors, drawn core extracted, rest schematic |
+| bitline differential at sense-enable, nominal, at 0.9 V | at least 100 | 475.65 | mV | tt vdd=0.9 | met on the schematic | transistors, drawn core extracted, rest schematic |
+| bitline differential at sense-enable over the supply, nominal, at every corner | at most 0.65 | 0.56731 |  | fs | met on the schematic | transistors, drawn core extracted, rest schematic |
+| bitline differential at sense-enable over the supply, nominal, at 0.9 V | at most 0.65 | 0.5285 |  | tt vdd=0.9 | met on the schematic | transistors, drawn core extracted, rest schematic |
+| sense-enable delay, cascade over conventional, nominal, at every corner | at least 0.95, at most 1.05 | 0.9646 |  | sf | met on the schematic (stretch) | transistors, drawn core extracted, rest schematic |
+| wen swing outside writes, over read-to-read, write-to-idle and write-to-pd, fraction of the supply | at most 0.1 | 0.0051688 |  | ff | met on the schematic | transistors, drawn core extracted, rest schematic |
+| rwl_en swing outside reads, over read-to-write, write-to-idle and write-to-pd, fraction of the supply | at most 0.1 | 1.4153e-05 |  | fs | met on the schematic | transistors, drawn core extracted, rest schematic |
+| wl_en swing in idle and pd cycles after a write, fraction of the supply | at most 0.1 | 5.2045e-06 |  | fs | met on the schematic | transistors, drawn core extracted, rest schematic |
+| sae pulse width, shortest read | at least 1 | 5.0794 | ns | ff | met on the schematic | transistors, drawn core extracted, rest schematic |
+| wordline below 0.1 of the supply to the precharge turning on, pre_n below 0.9 of it, shortest of two reads | at least 0 | 0.12109 | ns | ff | met on the schematic | transistors, drawn core extracted, rest schematic |
 | model read-failure rate, log10 of its 95 % upper bound per read | at most -5 | -5.5229 |  | ss | met on the schematic | model, parameters from block runs (drawn core extracted, rest schematic) |
-| sense amplifier input offset sigma, 32 fixed-seed mismatch samples | at most 10 | 9.0748 | mV | ff | met on the schematic | transistors, sense amplifier schematic (model bench) |
-| sense amplifier input offset mean, 32 fixed-seed mismatch samples | at least -10, at most 10 | -3.6133 | mV | ss | met on the schematic | transistors, sense amplifier schematic (model bench) |
-| sense amplifier, sae to done at 50 %, 100 mV on floating bitlines | at most 0.5 | 0.35806 | ns | ss | met on the schematic | transistors, sense amplifiers and column schematics |
-| sense amplifier kickback, largest excursion of the high bitline while sae is high | at most 540 | 452.98 | mV | ff | met on the schematic | transistors, sense amplifiers and column schematics |
-| supply current of the 16 sense amplifiers, one read every 10 ns | at most 200 | 174.67 | uA | tt | met on the schematic | transistors, sense amplifiers and column schematics |
+| sense amplifier input offset sigma, 95 % upper bound over 128 fixed-seed mismatch samples | at most 10 | 9.3328 | mV | ff | met on the schematic | transistors, sense amplifier schematic (model bench) |
+| sense amplifier input offset mean, 128 fixed-seed mismatch samples | at least -10, at most 10 | 0.14648 | mV | ss | met on the schematic | transistors, sense amplifier schematic (model bench) |
+| sense amplifier, sae to done at 50 %, in the read | at most 0.5 | 0.47268 | ns | ss temp=-40 | met on the schematic | transistors, drawn core extracted, rest schematic |
+| sense amplifier, largest excursion of q toward the wrong level at 60 mV, fraction of the supply | at most 0.1 | 0.00052728 |  | sf | met on the schematic | transistors, sense amplifiers and column schematics |
+| sense amplifier kickback, largest excursion of the high bitline while sae is high | at most 540 | 488.07 | mV | ff | met on the schematic | transistors, sense amplifiers and column schematics |
+| supply current of the 16 sense amplifiers, one read every 10 ns | at most 200 | 188.04 | uA | tt | met on the schematic | transistors, sense amplifiers and column schematics |
+| VDD above VDDP in a read, largest over the four reads, fraction of the supply | at most 0.05 | 0.044846 |  | ff | met on the schematic | transistors, drawn core extracted, rest schematic |
+| VDD above VDDP in a read at ss, largest over the four reads, fraction of the supply | at most 0.05 | 0.038418 |  | ss temp=125 | met on the schematic | transistors, drawn core extracted, rest schematic |
 | read static noise margin, butterfly, bitlines at VDD, smallest of 16 samples | at least 108 | 126.72 | mV | fs sample 9 | met on the schematic | transistors, bitcell schematic |
 | read static noise margin at 0.9 V, smallest of 16 samples | at least 90 | 150.76 | mV | tt vdd=0.9 sample 9 | met on the schematic | transistors, bitcell schematic |
 | hold static noise margin, wordline low, smallest of 16 samples | at least 216 | 383.58 | mV | fs sample 5 | met on the schematic | transistors, bitcell schematic |
@@ -75,7 +79,7 @@ signoff/replica_core.toml (kind analog), the drawn core alone:
 
 | Row | Limit | Worst | Unit | Where | Status | Source |
 |---|---|---|---|---|---|---|
-| rwl1 at 50 % to sae at 50 %, sae loaded by 16 sense amplifiers | at least 0.125, at most 1.5 | 0.15637 | ns | ff | met | transistors, drawn core extracted |
+| rwl1 at 50 % to sae at 50 %, sae loaded by 16 sense amplifiers | at least 0.125, at most 1.5 | 0.16183 | ns | ff | met | transistors, drawn core extracted |
 | N+ areas outside NWell farther than 20 um from a substrate tie (LU.b) | at most 0 | 0 |  | tt | met | drawn core GDS |
 | spaces beside wide metal lines under the kit's wide-metal rules | at most 0 | 0 |  | tt | met | drawn core GDS |
 
@@ -98,7 +102,7 @@ sae ends the read. The read bench gives, at every corner, the time from sae to t
 | sf | 2.159 / 2.201 | 486 | 0.306 | 0.256 | 129 | 0.372 | 36.4, 3.4 % |
 | fs | 2.126 / 2.165 | 577 | 0.302 | 0.235 | 54 | 0.358 | 47.2, 4.4 % |
 
-The control bench holds the gap with its own two reads at every corner (row wl_pre_gap, 0.121 ns at ff to 0.308 ns), and with the planted fault wordline_stop_unconnected, whose wordlines end only with wl_en, the gap turns negative at every corner. In the sense_amp bench q moves at most 0.62 mV toward the wrong level (0.0005 of the supply) in the reads at the 60 mV floor, where it moved by 0.67 V before.
+The control bench holds the gap with its own two reads at every corner (row wl_pre_gap, 0.121 ns at ff to 0.308 ns), and with the planted fault wordline_stop_unconnected, whose wordlines end only with wl_en, the gap turns negative at every corner (-0.055 to -0.130 ns in the faults of the same run). In the sense_amp bench q moves at most 0.62 mV toward the wrong level (0.0005 of the supply) in the reads at the 60 mV floor, where it moved by 0.67 V before.
 
 What moved against commit 397ef7e, whose figures are those of its CI run (2026-12-26) or, for reading a 1 and a 0 and the read bench's differential, of the read bench at ss on that commit (`signoff sim`, this machine, one run each):
 
@@ -213,7 +217,7 @@ Nominal runs only: k5 gave 480 mV at ss and 669 mV at ff, and k3 with a driver o
 
 The chosen path was then refitted: the sense amplifier was resized for this differential (its figures below), and the replica wordline was given the loads of a decoded wordline, which moved the nominal differential at ss from 467 to 578 mV and, with the resized amplifier, to the figures of the final design below. The project row bl_differential_ceiling holds the nominal differential at sae under 0.65 of the supply at every corner and at 0.9 V, so that a sense-enable that comes late fails as one that comes early fails bl_differential_floor; its planted case (three of the six replica cells of each half lost) is caught.
 
-With the decided sense amplifier, and sae loading the decoder's stop inverter in the macro and in the reference alike, the CI run of commit 4f384ad (sense bench, drawn core extracted, rest schematic) gives a nominal differential at sae of 558.8 mV at ss (0.517 of the supply), 652.2 mV at tt (0.543), 728.8 mV at ff (0.552), 517.6 mV at sf (0.479), 612.7 mV at fs (0.567) and 475.6 mV at tt and 0.9 V (0.528), and nominal mean delay ratios of cascade over reference of 0.9997, 1.0091, 0.9843, 0.9646, 1.0151 and 0.9867 there. Its 200 samples at ss give a sigma of 5.441 ps for the cascade and 8.675 ps for the reference, a ratio of 0.627. Both spreads grew against the design before (4.756 and 7.448 ps), in which sae drove neither the stop inverter and its 10 fF of wire nor the larger amplifier; the share of each was not separated. `make sense-long` ran 1,000 samples of the same bench at ss on the design before the decided amplifier (commits 51953e3 and 1fbe558, whose sense benches differ only in the operating-point guesses, which left every checked figure unchanged): sigma 4.912 ps for the cascade and 7.795 ps for the reference, a ratio of 0.630 with a paired-bootstrap upper 95 % bound of 0.661 (`scripts/sigma_ratio.py`, fixed seed), against the specification's 0.8, a mean delay ratio of 1.0002, and a differential at sae of 462.8 mV at mean minus three sigma. The target itself then stopped, because `signoff sim` also runs the bench's 0.9 V case at ss, which gives no figure since the run ends at 2.8 ns (doc/failures.rst, "Operating point of the sense bench in a mismatch sample"), so scripts/sigma_ratio.py was run on its folder by hand. It was not run on the decided amplifier.
+With the decided sense amplifier, and sae loading the decoder's stop inverter in the macro and in the reference alike, the CI run of commit 33303c4 (sense bench, drawn core extracted, rest schematic) gives a nominal differential at sae of 558.8 mV at ss (0.517 of the supply), 652.2 mV at tt (0.543), 728.8 mV at ff (0.552), 517.6 mV at sf (0.479), 612.7 mV at fs (0.567) and 475.6 mV at tt and 0.9 V (0.528), and nominal mean delay ratios of cascade over reference of 0.9997, 1.0091, 0.9843, 0.9646, 1.0151 and 0.9867 there. Its 200 samples at ss give a sigma of 5.441 ps for the cascade and 8.675 ps for the reference, a ratio of 0.627. Both spreads grew against the design before (4.756 and 7.448 ps), in which sae drove neither the stop inverter and its 10 fF of wire nor the larger amplifier; the share of each was not separated. `make sense-long` ran 1,000 samples of the same bench at ss on the design before the decided amplifier (commits 51953e3 and 1fbe558, whose sense benches differ only in the operating-point guesses, which left every checked figure unchanged): sigma 4.912 ps for the cascade and 7.795 ps for the reference, a ratio of 0.630 with a paired-bootstrap upper 95 % bound of 0.661 (`scripts/sigma_ratio.py`, fixed seed), against the specification's 0.8, a mean delay ratio of 1.0002, and a differential at sae of 462.8 mV at mean minus three sigma. The target itself then stopped, because `signoff sim` also runs the bench's 0.9 V case at ss, which gives no figure since the run ends at 2.8 ns (doc/failures.rst, "Operating point of the sense bench in a mismatch sample"), so scripts/sigma_ratio.py was run on its folder by hand. It was not run on the decided amplifier.
 
 ## Layout
 
@@ -348,26 +352,35 @@ The power-up run ramps VDD and the driver supply from 0 V over 40 ns with pd hig
 
 ## CPU time
 
-The last CI run, of commit 4e44843 (2026-12-25, .ci/run on a clean clone), took 71 minutes of wall time on this machine's 8 cores and counted 395.7 CPU minutes for itself and every process that it waited for, against the 255 that its budget allows, so signoff/pending keeps ci_cpu_time. On a runner with two cores the same work would take about 200 minutes of wall time, past the 120 minutes that a CI run may take, so this CI does not fit a two-core runner. It ended SIGNOFF PASS on both configurations. Its ngspice runs counted 354 minutes of analysis (each log's last report summed), and the release run of sram16x16.toml in the working checkout 343 minutes. Against the run of dacf48d (418.5 CPU minutes) it saves the held cells' latch transistors in the model bench's offset search, which now simulates only their access transistors: the model bench took 1,584 s of analysis at the five corners against 2,198 s, and the planted fault sense_amp_input_narrow 374 s against 618 s, while the pattern runs took 12,774 s against 12,601 s, so the machine ran at about the speed of that day. The CI run of commit 8d1265b, which changed only comments and documents after dacf48d, ran the same afternoon and gave every figure unchanged and 466.2 CPU minutes, so the same work varied by 11 % between two runs on this machine.
+A CI run may take 60 minutes of wall time for .ci/run on a clean clone on this machine's 8 cores. The machine's speed varies from day to day by up to half, so .ci/run prints its wall time, the CPU minutes of itself and of every process that it waited for, and the analysis seconds of the pattern run at ss, the same deck in every run, as the measure of the day's speed.
 
-The machine ran slower on 2026-12-25 than on the days of the runs of f5fe19c (248.5 CPU minutes) and c6ab78f (283.3): the read deck at ss and -40 C took 426 s of analysis in the run of 4e44843 and 447 s in that of dacf48d against 305 s in that of f5fe19c, all beside seven other runs, and 323 s alone on the machine the same day; the six pattern runs took 12,774 s against 8,770 s. Scaled by the pattern runs' ratio, 1.46, the run of 4e44843 would be about 271 CPU minutes at the earlier speed, an estimate that is still above the budget. The model bench took 1,272 s in the run of f5fe19c, before it measured the sense amplifier's offset with its inputs floating on array columns, the control bench about 120 s against 311 s, and the planted fault sense_amp_input_narrow, caught by the model bench, reruns it at ss. The sense bench's operating-point guesses and the full-macro benches' faster gmin stepping, which needs their start in OFF with the sequencer's latches set, save Newton iterations (a sense sample about 660 in place of 1,400, a full-macro operating point at ss 306 in place of 486); doc/failures.rst ("Operating points by gmin stepping", "CPU time of the full-macro benches", "Held cells of the offset search", "Pattern run settings after the start in OFF") has every attempt with its figures.
-
-The table gives each bench's runs as ngspice reports them at the end of each log (`python3 scripts/cpu_times.py build/signoff/sram16x16`, and the sums of the model bench's logs), for the CI runs of 4e44843, dacf48d and f5fe19c. The model bench's sums outside brackets count the macro read's analysis twice, since its log reports it once for the bench and once at the end of the run; the sums in brackets count each log once. The run folder of f5fe19c is no longer on the machine, so its sum was not counted again.
-
-| Bench | Runs | ngspice s, 4e44843 | ngspice s, dacf48d | ngspice s, f5fe19c |
+| Run (.ci/run on a clean clone, this machine) | Wall time | CPU time | Pattern run at ss, s of analysis | Verdict |
 |---|---|---|---|---|
-| pattern | tt, ss, ff, sf, fs, tt at 0.9 V | 2134, 2232, 2200, 2100, 2091, 2017 | 2133, 2266, 2046, 2191, 2042, 1923 | 1517, 1502, 1465, 1484, 1355, 1447 |
-| wake | ss at -40 and 125 C | 1055, 975 | 1217, 1071 | 756, 698 |
-| read | ss at -40 and 125 C | 426, 503 | 447, 432 | 305, 268 |
-| power | tt | 562 | 600 | 371 |
-| sense | 200 samples at ss | 2340 (11.7 a sample) | 2335 (11.7 a sample) | 1395 (7.0 a sample) |
-| sense | nominal at five corners and at 0.9 V | 66 | 78 | 33 |
-| model | tt, ss, ff, sf, fs | 2450 in all (1584) | 2973 in all (2198) | 1272 in all |
-| control | five corners | 311 in all | 275 in all | about 120 |
-| sense_amp | five corners | 44 | 52 | (new) |
-| planted faults | model at ss, control at five corners, sense at five corners | 504 (374), 185, 47 | 764 (618), 199, 51 | not recorded |
+| commit 33303c4, 2026-12-26, empty HOME | 53 min 42 s | 407.2 min | 1,951 | SIGNOFF PASS on both configurations |
+| commit 4f384ad, 2026-12-26, empty HOME | 60 min 3 s | 427.5 min | 1,811 | SIGNOFF PASS on both configurations |
+| CI run of commit c30db7c, 2026-12-26 | 88 min | 415.1 min | not printed | SIGNOFF FAIL (spec) |
+| CI run of commit 397ef7e, 2026-12-26 | 42.5 min | 225.1 min | 1,240 to 1,400 (all six pattern runs) | SIGNOFF PASS on both configurations |
+| CI run of commit 4e44843, 2026-12-25 | 71 min | 395.7 min | 2,232 | SIGNOFF PASS on both configurations |
 
-The macro has about 3,600 transistors on PSP models, and model evaluation takes over 90 % of a run (221 of 238 s in a read run at ss), so the cost follows the Newton iterations. The pattern and read decks take gear steps of up to 0.5 ns between the clock edges, since 1 ns stopped the start-up at ss and -40 C, every stimulus starts with two pd edges instead of three, and the wake bench starts from a stored array, which removed 16 of its cycles. The trapezoidal rule with 1 ns steps cut a third of the pattern run's iterations, but stopped with "timestep too small" at tt and 0.9 V and at ff, and looser tolerances failed to converge or moved access by 1 to 3 %. doc/failures.rst ("CPU time of the full-macro benches") has the three groups of settings tried with their iterations and figures. No block, load or bench case was dropped to save time, so the six pattern runs, which the specification's rows on the main function need at every corner and at 0.9 V, remain the largest part of the total.
+.ci/run builds the netlists, the sequencer and the drawn core, then runs the main command beside the test command, since the main command's one read would otherwise leave seven cores idle. Most of the time is signoff's spec group, which runs the benches eight runs at a time in the order of the rows, the specification's rows first, and its planted faults, which signoff runs after the spec group with one core each. In the run of 33303c4 the spec group took 2,987 s and the faults 220 s. That run is within the 60 minutes by 6. On a day as slow as that of the run of 4e44843, whose pattern run at ss took 2,232 s against 1,951 s, the same work would take about 61 minutes, an estimate scaled by that ratio. The six pattern runs start first and hold six cores for about half an hour, while the other two take the read runs at ss and the 200 sense samples. The two wake runs, about a quarter of an hour each, follow these and end the group together with the read runs of the project's VDDP rows, which wait for the model bench.
+
+The model bench runs its block runs, its eight offset decks and its macro read side by side, one ngspice each, at a lower priority than the other benches' runs (doc/failures.rst, "Sign-off time of a run of commit 4f384ad"). That keeps the planted fault sense_amp_input_narrow, which reruns the model bench at ss alone on one core, to a few minutes, against about 25 with its decks one after another. The full-macro decks take steps of up to 0.1 ns between the clock edges, since 0.5 and 0.25 ns stopped the wake-up at sf and at ss, which costs about 9 % of a pattern run: 1,638 s of analysis at tt against 1,497 s with 0.5 ns, side by side on this machine.
+
+ngspice reports the analysis time of each run at the end of its log (`python3 scripts/cpu_times.py build/signoff/sram16x16` lists them). In the run of 33303c4 the benches' runs took, summed over each bench's runs:
+
+| Bench | Runs | Analysis, s |
+|---|---|---|
+| pattern | tt, ss, ff, sf, fs, tt at 0.9 V | 1,924, 1,951, 1,955, 1,921, 1,823, 1,729 |
+| wake | ss at -40 and 125 C | 904, 812 |
+| read | ss at -40 and 125 C, tt, ff, sf, fs | 379, 326, 301, 303, 285, 291 |
+| power | tt | 395 |
+| sense | 200 samples at ss, nominal at five corners and at 0.9 V, and five for the planted fault replica_cells_lost | 2,647 in all |
+| control | five corners, and five for each of two planted faults | 522 in all |
+| sense_amp | five corners | 118 |
+| model | tt, ss, ff, sf, fs, each log counted once | 4,511, 3,980, 4,088, 3,879, 3,920 |
+| model, planted fault sense_amp_input_narrow | ss | 1,163, in 3.6 minutes of wall time |
+
+These are the seconds that each run's analysis lasted, so a run that shared its core counts the time that it waited: the model bench's eight decks and the runs beside them took longer in these figures than the CPU time that they used. The macro has about 3,600 transistors on PSP models, and model evaluation takes over 90 % of a run, so the cost follows the Newton iterations. No block, load or bench case was dropped to save time, and the six pattern runs, which the specification's rows on the main function need at every corner and at 0.9 V, remain the largest part of the total. doc/failures.rst holds every setting tried for the full-macro benches and the CPU time of each CI run before.
 
 ## Documents
 
