@@ -331,7 +331,7 @@ The power-down current is bound at typical only, 2 uA at 1.2 V and 27 C, where t
      - 0.25
      - 2.94
 
-At ff and 125 C the current exceeds the typical bound of 2 uA (2.52 uA at 1.08 V, 2.94 uA at 1.32 V in that commit), and the always-on array and replica core draw 54 % of it. The header is now 160 um wide, four times the width of that commit, to hold VDDP while the 16 sense amplifiers decide, and its off-state leakage grows with it: the power bench of ``make crossings`` gives 3.93 uA at ff, 1.08 V and 125 C and 4.60 uA at 1.32 V (``signoff sim crossings/crossings.toml power`` at ff_hot_low and ff_hot on the circuits of commit 977b707, one run each). The split by part was not run again.
+At ff and 125 C the current exceeds the typical bound of 2 uA (2.52 uA at 1.08 V, 2.94 uA at 1.32 V in that commit), and the always-on array and replica core draw 54 % of it. The header is now 160 um wide, four times the width of that commit, to hold VDDP while the 16 sense amplifiers decide, and its off-state leakage grows with it: the power bench of ``make crossings`` gives 3.93 uA at ff, 1.08 V and 125 C and 4.60 uA at 1.32 V (``signoff sim crossings/crossings.toml power`` at ff_hot_low and ff_hot on the circuits of commit 977b707, drawn core extracted, rest schematic, one run each). The split by part was not run again.
 
 Crossings and long runs
 -----------------------

@@ -362,4 +362,4 @@ A run of .ci/run on a clean clone of commit 977b707 (this machine, empty HOME) m
 
 Sign-off time of a run of commit 4f384ad
 ----------------------------------------
-With the model bench's runs side by side, a run of .ci/run on a clean clone of commit 4f384ad (this machine, empty HOME) ended SIGNOFF PASS on both configurations with all six planted faults caught, in 60 minutes and 3 seconds of wall time and 427.5 CPU minutes, with the pattern run at ss at 1,811 s of analysis. The planted faults took 295 s in place of about 25 minutes, but the spec group took 3,292 s against 2,991 s in the run of 977b707: from the 31st minute the five model corners ran about 30 ngspice processes beside the two wake runs, the longest runs of the group, which then took 24 minutes where they had taken 15. Two changes followed. The model bench's runs now start at a lower priority (nice 10), so that they take the cores that the other benches' runs leave. Its offset decks hold 16 amplifiers in place of 32, eight decks side by side, since a deck's analysis grows faster than its size (two decks of 16 took 161 s against 238 s for one of 32 at ss, side by side with other runs), and the bisection takes seven steps in place of eight, 1.56 mV in place of 0.78 mV between the last bounds, against a sigma near 8 mV. The new decks draw other samples: the offset sigma is 7.58 to 8.36 mV over the five corners, with bounds of 8.46 to 9.33 mV, against 7.49 to 8.13 and 8.36 to 9.08 mV (model bench at the five corners side by side on this machine, 543 s of wall time and 67 CPU minutes). The run of .ci/run on a clean clone of commit 33303c4, with both changes, ended SIGNOFF PASS on both configurations in 53 minutes and 42 seconds and 407.2 CPU minutes, with the pattern run at ss at 1,951 s: the spec group took 2,987 s, the wake runs 904 and 812 s of analysis, and the planted faults 220 s.
+With the model bench's runs side by side, a run of .ci/run on a clean clone of commit 4f384ad (this machine, empty HOME) ended SIGNOFF PASS on both configurations with all six planted faults caught, in 60 minutes and 3 seconds of wall time and 427.5 CPU minutes, with the pattern run at ss at 1,811 s of analysis. The planted faults took 295 s in place of about 25 minutes, but the spec group took 3,292 s against 2,991 s in the run of 977b707: from the 31st minute the five model corners ran about 30 ngspice processes beside the two wake runs, the longest runs of the group, which then took 24 minutes where they had taken 15. Two changes followed. The model bench's runs now start at a lower priority (nice 10), so that they take the cores that the other benches' runs leave. Its offset decks hold 16 amplifiers in place of 32, eight decks side by side, since a deck's analysis grows faster than its size (two decks of 16 took 161 s against 238 s for one of 32 at ss, side by side with other runs), and the bisection takes seven steps in place of eight, 1.56 mV in place of 0.78 mV between the last bounds, against a sigma near 8 mV. A sample at 2 ns in place of 3 ns was tried and dropped: it saved about 40 % of a deck's analysis, but left five amplifiers undecided at the sample and moved six of the 32 offsets at ss by one step, five of them up (one deck of 32 at ss, eight steps, both sample times side by side). The new decks draw other samples: the offset sigma is 7.58 to 8.36 mV over the five corners, with bounds of 8.46 to 9.33 mV, against 7.49 to 8.13 and 8.36 to 9.08 mV (model bench at the five corners side by side on this machine, 543 s of wall time and 67 CPU minutes). The run of .ci/run on a clean clone of commit 33303c4, with both changes, ended SIGNOFF PASS on both configurations in 53 minutes and 42 seconds and 407.2 CPU minutes, with the pattern run at ss at 1,951 s: the spec group took 2,987 s, the wake runs 904 and 812 s of analysis, and the planted faults 220 s.

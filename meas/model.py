@@ -193,12 +193,6 @@ def note(text):
 
 # simulation
 
-def yield_cores():
-    # signoff gives this bench one core at each corner, and its runs side by
-    # side take more, so they give way to the other benches' runs
-    os.nice(10)
-
-
 class Run:
     def __init__(self, folder, header, netlist, vdd, pdk_root):
         self.folder = Path(folder)
@@ -218,8 +212,10 @@ class Run:
         path.write_text(deck)
         log = self.folder / f"{name}.log"
         with log.open("w") as handle:
-            result = subprocess.run(["ngspice", "-b", path.name], cwd=self.folder, stdout=handle,
-                                    stderr=subprocess.STDOUT, preexec_fn=yield_cores)
+            # signoff gives this bench one core at each corner, and its runs side
+            # by side take more, so they give way to the other benches' runs
+            result = subprocess.run(["nice", "-n", "10", "ngspice", "-b", path.name], cwd=self.folder,
+                                    stdout=handle, stderr=subprocess.STDOUT)
         text = log.read_text()
         if result.returncode != 0:
             raise MeasError(f"{log}: ngspice exited with {result.returncode}")

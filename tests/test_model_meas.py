@@ -137,7 +137,6 @@ class FakeSense(model.Run):
         super().__init__(".", "header.spice", "cells.spice", VDD, "/nokit")
         self.truth = truth
         self.runs = []
-        self.undecided = 0
 
     def mismatch(self, seed):
         return seed
@@ -177,6 +176,8 @@ def test_sense_offsets_count_one_that_never_flips_at_the_supply(capsys):
     offsets, _ = run.sense_offsets("header.spice", 3)
     assert offsets[2] == VDD
     assert "[2] never flip within the supply" in capsys.readouterr().out
+    _, sigma = model.mean_sigma(offsets, "x")
+    assert sigma > 0.5
 
 
 def test_offset_samples_take_each_group_from_its_own_seed(capsys, monkeypatch):

@@ -91,7 +91,7 @@ The model agrees with the transistor read within 3.4 % (ff) to 6.5 % (ss) and is
 
 ### The read cycle
 
-sae ends the read. The read bench gives, at every corner, the time from sae to the wordline below a tenth of the supply, the gap from there to pre_n falling through 90 % (the precharge turning on), the low bitline's lowest level, sae to done in the read, and the largest drop of VDDP below VDD while the 16 amplifiers decide; each is the worst of the bench's four reads.
+sae ends the read. The read bench in the CI run of commit 33303c4 (transistors, drawn core extracted, rest schematic) gives, at every corner, the time from sae to the wordline below a tenth of the supply, the gap from there to pre_n falling through 90 % (the precharge turning on), the low bitline's lowest level, sae to done in the read, and the largest drop of VDDP below VDD while the 16 amplifiers decide; each is the worst of the bench's four reads.
 
 | Corner | Access, reading a 1 / a 0 (ns) | dv at sae (mV) | sae to wordline off (ns) | Wordline off to precharge (ns) | Low bitline, lowest (mV) | sae to done (ns) | VDDP drop (mV, share of supply) |
 |---|---|---|---|---|---|---|---|
@@ -102,9 +102,9 @@ sae ends the read. The read bench gives, at every corner, the time from sae to t
 | sf | 2.159 / 2.201 | 486 | 0.306 | 0.256 | 129 | 0.372 | 36.4, 3.4 % |
 | fs | 2.126 / 2.165 | 577 | 0.302 | 0.235 | 54 | 0.358 | 47.2, 4.4 % |
 
-The control bench holds the gap with its own two reads at every corner (row wl_pre_gap, 0.121 ns at ff to 0.308 ns), and with the planted fault wordline_stop_unconnected, whose wordlines end only with wl_en, the gap turns negative at every corner (-0.055 to -0.130 ns in the faults of the same run). In the sense_amp bench q moves at most 0.62 mV toward the wrong level (0.0005 of the supply) in the reads at the 60 mV floor, where it moved by 0.67 V before.
+The control bench holds the gap with its own two reads at every corner (row wl_pre_gap, 0.121 ns at ff to 0.308 ns), and with the planted fault wordline_stop_unconnected, whose wordlines end only with wl_en, the gap turns negative at every corner (-0.055 to -0.130 ns in the faults of the same run). In the sense_amp bench of the same run (transistors, sense amplifiers and column schematics) q moves at most 0.62 mV toward the wrong level (0.0005 of the supply) in the reads at the 60 mV floor, where it moved by 0.67 V before.
 
-What moved against commit 397ef7e, whose figures are those of its CI run (2026-12-26) or, for reading a 1 and a 0 and the read bench's differential, of the read bench at ss on that commit (`signoff sim`, this machine, one run each):
+What moved against commit 397ef7e, whose figures are those of its CI run (2026-12-26) or, for reading a 1 and a 0 and the read bench's differential, of the read bench at ss on that commit (`signoff sim`, this machine, one run each), and those of this design from the CI run of commit 33303c4. Every figure is from transistors with the drawn core extracted and the rest schematic, except the model's error, which compares the model with one such transistor read:
 
 | Figure | 397ef7e | This design |
 |---|---|---|
@@ -119,7 +119,7 @@ What moved against commit 397ef7e, whose figures are those of its CI run (2026-1
 | Wake at ss and -40 C, pd release to ready / to the first valid dout | 15.433 / 22.19 ns | 15.431 / 22.25 ns |
 | Model access error, worst corner | 8.7 % (ss) | 6.5 % (ss) |
 
-The read current rose by 43.4 uA. The decided amplifier accounts for about 29 uA of it: the macro with the amplifier of 397ef7e in its place draws 0.374 mA (power bench at tt, one run, this machine), and its detectors, set-reset latch and done gate switch in every read. The shorter bitline swing saves little: the low bitline still falls to 77 mV at tt, against 0 V before, because the wordline stays on for 0.24 ns after sae and the amplifier's kickback pulls the low side down, so each of the 16 columns returns about 17 fF x 77 mV less a read, about 2 uA at 100 MHz. That is an estimate from the read bench's lowest bitline level and the extracted bitline capacitance, not a separate run. The remaining 14.5 uA (0.374 against 0.3595 mA) come with the other changes of this design, the stop inverter and its line, the wider wordline drivers, the header and the control, and were not split further.
+The read current rose by 43.4 uA. The decided amplifier accounts for about 29 uA of it: the macro with the amplifier of 397ef7e in its place draws 0.374 mA (power bench at tt on this design with that amplifier swapped in, drawn core extracted, rest schematic, one run, this machine), and its detectors, set-reset latch and done gate switch in every read. The shorter bitline swing saves little: the low bitline still falls to 77 mV at tt, against 0 V before, because the wordline stays on for 0.24 ns after sae and the amplifier's kickback pulls the low side down, so each of the 16 columns returns about 17 fF x 77 mV less a read, about 2 uA at 100 MHz. That is an estimate from the read bench's lowest bitline level and the extracted bitline capacitance, not a separate run. The remaining 14.5 uA (0.374 against 0.3595 mA) come with the other changes of this design, the stop inverter and its line, the wider wordline drivers, the header and the control, and were not split further.
 
 signoff/pending lists what is not met, and CI prints it. The list holds the power-down current at ff and 125 C, which the wider header raised, and the power-up from a supply ramp at the slow corners when cold.
 
@@ -278,7 +278,7 @@ The sense bench includes guesses for its operating point (bench/sense_op.spice):
 | `make model-check` | the model on the parameter file tests/cases/model/params_tt.txt with 1,000 reads |
 | `make plots RUN=... WAVES=...` | the datasheet's plots in doc/ from a run folder (scripts/plots.py) |
 
-The figures below are from `make crossings` and `make power-up`, run on commit 4767f0d on this machine (nominal, drawn core extracted, the rest schematic; about 78 CPU minutes), before the sense amplifier was resized for its offset and before the replica path was shortened, so every figure of it describes the design of that commit. The resize slowed the read (3.195 ns against 2.851 ns at ss and -40 C in CI) and raised the read current, so the access and read-current figures of this table are those of the earlier sense amplifier and were not run again. Every block works at every crossing. The one limit missed is the power-down current at ff and 125 C, which the specification binds at typical only: 2.52 uA at 1.08 V and 2.94 uA at 1.32 V, listed in signoff/pending for the integrator. With the 160 um header of the decided sense amplifier it is 3.93 and 4.60 uA (`signoff sim crossings/crossings.toml power` at ff_hot_low and ff_hot on the circuits of commit 977b707, one run each), and 0.030 uA at tt.
+The figures below are from `make crossings` and `make power-up`, run on commit 4767f0d on this machine (nominal, drawn core extracted, the rest schematic; about 78 CPU minutes), before the sense amplifier was resized for its offset and before the replica path was shortened, so every figure of it describes the design of that commit. The resize slowed the read (3.195 ns against 2.851 ns at ss and -40 C in CI) and raised the read current, so the access and read-current figures of this table are those of the earlier sense amplifier and were not run again. Every block works at every crossing. The one limit missed is the power-down current at ff and 125 C, which the specification binds at typical only: 2.52 uA at 1.08 V and 2.94 uA at 1.32 V, listed in signoff/pending for the integrator. With the 160 um header of the decided sense amplifier it is 3.93 and 4.60 uA (`signoff sim crossings/crossings.toml power` at ff_hot_low and ff_hot on the circuits of commit 977b707, drawn core extracted, rest schematic, one run each), and 0.030 uA at tt.
 
 | Crossing | Bench | Figure | Value | Unit | Limit | Status |
 |---|---|---|---|---|---|---|
