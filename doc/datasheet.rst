@@ -21,7 +21,7 @@ Ports
    * - clk
      - in
      - VDD, VDDP
-     - clock, 100 MHz, every input is sampled at its rising edge
+     - clock, 100 MHz; every input is registered at its rising edge. Every full-macro bench changes the inputs 0.5 ns after the previous rising edge, through a kit buffer. Setup and hold times at the pins are not characterised, so an input must not change sooner than that after the edge
    * - addr[3:0]
      - in
      - VDDP
@@ -166,7 +166,7 @@ Real-number model
 
 model/sram16x16.sv describes the read path by its equations and instantiates the sequencer's RTL, so that ready and power-down behave as on transistors. The wordline and rwl1 rise after the registered access (t_wl, t_rwl). Each replica half discharges its bitline from VDD to the trip of the stage that it drives at the slope measured on transistors, INV1 and the SAE driver add their delays, and sae fires. The bitline differential at sae is the cell read current times the time from the wordline to sae over the bitline capacitance, at most the supply, and a read fails when that differential is below the sense amplifier's offset. The sense and output delays complete the access time.
 
-The command bench ``model`` makes every parameter at the corner that it is given: the trip points of INV1 and the SAE driver, the replica slopes, the stage delays and the bitline slope from one block run of the read path, the array cell's read current and its sigma from 64 mismatch samples, the sense amplifier's offset mean and sigma from 128 mismatch samples, in eight decks of 16 amplifiers with a seed each, with its inputs floating on array columns whose cells hold their data on the supplies (only their access transistors are simulated), and the chi-squared upper 95 % bound of the sigma, which the project's row holds at 10 mV, and the transistor access time from one short full-macro read. It then runs the model and prints access_error_pct, the model's access time against that transistor read.
+The command bench ``model`` makes every parameter at the corner that it is given: the trip points of INV1 and the SAE driver, the replica slopes, the stage delays and the bitline slope from one block run of the read path, the array cell's read current and its sigma from 64 mismatch samples, the sense amplifier's offset mean and sigma from 128 mismatch samples, in eight decks of 16 amplifiers with a seed each, with its inputs floating on array columns whose cells hold their data on the supplies (only their access transistors are simulated), and the chi-squared upper 95 % bound of the sigma, which the project's row holds at 10 mV, and the transistor access time, with the delays from the clock to rwl1 and to the wordline (t_rwl, t_wl), from one short full-macro read. It then runs the model and prints access_error_pct, the model's access time against that transistor read.
 
 The figures below are from the model bench in the CI run of commit 33303c4 (transistors with the drawn core extracted, the rest schematic, and the model on the parameters of the same run).
 
@@ -228,7 +228,7 @@ The figures below are from the model bench in the CI run of commit 33303c4 (tran
      - 615
      - 581
 
-The model is faster than the transistor read at every corner, by 3.4 to 6.5 %, inside the specification's 10 %. The block run of the read path that gives the stage delays feeds VDDP from a source, while the macro read goes through the header, which may account for part of it; this was not traced. The transistor access of the model bench is that of one read of word 15, and the read bench's worst case, which reads word 0 and word 15 with every bit changing both ways, is the access time of the table above.
+The model is faster than the transistor read at every corner, by 3.4 to 6.5 %, inside the specification's 10 %. t_rwl comes from the read that the model is compared with, so the agreement covers the path from rwl1 to dout. The block run of the read path that gives the stage delays feeds VDDP from a source, while the macro read goes through the header, which may account for part of it; this was not traced. The transistor access of the model bench is that of one read of word 15, and the read bench's worst case, which reads word 0 and word 15 with every bit changing both ways, is the access time of the table above.
 
 The read-failure rate comes from the model alone. At ss, 1.08 V and -40 C the model draws a cell current and an offset for each of 10^6 reads with a fixed seed and counts the reads whose bitline differential at sense-enable falls below the offset draw. In the CI run of commit 33303c4 none of the 10^6 reads failed, so the rate is at most 3.0 x 10^-6 a read at 95 % confidence (read_fail_log10_upper = -5.52, against the project's row of -5). The nominal differential at sense-enable, 475 mV in the model and 559 mV on transistors, lies 14.9 sigma of the combined offset and cell-current spread above the mean offset. Before the sense-enable was retimed it was the whole supply and lay 131 sigma above it, which described no real margin; the model's differential below the supply now does.
 

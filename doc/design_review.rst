@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of the macro was reviewed against its specification before the first cut was built, once more afterwards by a second reading of the plan, a third time on the netlists and waveforms of the first cut (R14 to R20), and a fourth time on the first cuts of the model, its bench, the sequencer's flow and the planted faults (R21 to R25), and a fifth time on the design that first ended SIGNOFF PASS on both configurations, from its netlists and the waveforms of the sense bench at every corner and of the read bench at ss and -40 C (R26 to R32). R33 was found while R30 was checked. A sixth review read the read path of commit 397ef7e, its netlists and the read bench at ss, 1.08 V and -40 C, at ff, 1.08 V and 125 C with best-case passives and at sf, 1.08 V and -40 C, and the sense_amp bench at other differentials and with bit 15 reading a 0 (R34 to R39). The figures of their fixes are from the CI run of commit 33303c4: the read, control and model benches on transistors with the drawn core extracted and the rest schematic, the sense_amp bench on the sense amplifier and column schematics. Every finding below was accepted, and the fix stands in the design or in the benches. No limit of the specification was eased. The one project floor that the shorter replica path crossed, replica_delay, was set again by its own rule (R26). The last column names the run or test that covers the case, and says where that part is not built yet.
+The plan of the macro was reviewed against its specification before the first cut was built, once more afterwards by a second reading of the plan, a third time on the netlists and waveforms of the first cut (R14 to R20), and a fourth time on the first cuts of the model, its bench, the sequencer's flow and the planted faults (R21 to R25), and a fifth time on the design that first ended SIGNOFF PASS on both configurations, from its netlists and the waveforms of the sense bench at every corner and of the read bench at ss and -40 C (R26 to R32). R33 was found while R30 was checked. A sixth review read the read path of commit 397ef7e, its netlists and the read bench at ss, 1.08 V and -40 C, at ff, 1.08 V and 125 C with best-case passives and at sf, 1.08 V and -40 C, and the sense_amp bench at other differentials and with bit 15 reading a 0 (R34 to R39). The figures of their fixes are from the CI run of commit 33303c4: the read, control and model benches on transistors with the drawn core extracted and the rest schematic, the sense_amp bench on the sense amplifier and column schematics. R40 was found in the documents. Every finding below was accepted, and the fix stands in the design, in the benches or in the documents. No limit of the specification was eased. The one project floor that the shorter replica path crossed, replica_delay, was set again by its own rule (R26). The last column names the run or test that covers the case, and says where that part is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -212,3 +212,8 @@ The plan of the macro was reviewed against its specification before the first cu
      - minor
      - The model bench searches 128 offsets a corner, in eight decks of 16 amplifiers with a seed each, and prints the sigma and its chi-squared upper 95 % bound (sa_offset_sigma_upper_mv). The row holds the bound at 10 mV: 9.33 mV at most over the five corners, from sigmas of 7.58 to 8.36 mV.
      - model bench at every corner: project row sense_offset_sigma on sa_offset_sigma_upper_mv; planted fault sense_amp_input_narrow on sense_offset_mean
+   * - R40
+     - No input hold time was given, though clk reaches the registers through a gate and buffer; the model's agreement seemed to include clk to rwl1, taken from the compared read.
+     - minor
+     - clk rows and model section say so.
+     - not characterised

@@ -87,7 +87,7 @@ The pattern runs read all 512 bits right at every corner and at 0.9 V at tt. The
 
 The sigma ratio is the headline figure: the spread of sense-enable delay of the cascade replica path over that of the conventional 16-row reference of equal mean delay, with six replica cells a half in the cascade and six in the reference, and their means matched within 1 % by the reference's wire load. The run gives sigma 5.441 ps for the cascade and 8.675 ps for the reference, a ratio of 0.627 from 200 samples at ss, a mean delay ratio of 0.9987 and a bitline differential at sense-enable of 416.5 mV at mean minus three sigma, against the specification's 0.8, the stretch bound of 0.75 and 60 mV. The section "Sense-enable timing" gives the design points behind the choice, and `make sense-long` on the design before the decided sense amplifier (a ratio of 0.630 over 1,000 samples, upper 95 % bound 0.661); the long run was not repeated on this design.
 
-The model agrees with the transistor read within 3.4 % (ff) to 6.5 % (ss) and is faster at every corner. Its 10^6 reads at ss gave no failure, so the read-failure rate is below 3 x 10^-6 a read (95 % upper bound); the nominal differential at sae in the model, 475 mV at ss against 559 mV on transistors, lies 14.9 sigma of the offset and cell-current spread above the mean offset. The sense amplifier's offset sigma is 7.58 to 8.36 mV over the five corners from 128 samples each, with upper 95 % bounds of 8.46 to 9.33 mV, measured with its inputs floating on array columns.
+The model agrees with the transistor read within 3.4 % (ff) to 6.5 % (ss) and is faster at every corner. t_rwl comes from the read that the model is compared with, so the agreement covers the path from rwl1 to dout. Its 10^6 reads at ss gave no failure, so the read-failure rate is below 3 x 10^-6 a read (95 % upper bound); the nominal differential at sae in the model, 475 mV at ss against 559 mV on transistors, lies 14.9 sigma of the offset and cell-current spread above the mean offset. The sense amplifier's offset sigma is 7.58 to 8.36 mV over the five corners from 128 samples each, with upper 95 % bounds of 8.46 to 9.33 mV, measured with its inputs floating on array columns.
 
 ### The read cycle
 
@@ -158,7 +158,7 @@ The last line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. 
 
 | Port | Direction | Supply | Function |
 |---|---|---|---|
-| clk | in | VDD, VDDP | 100 MHz clock, every input is sampled at its rising edge |
+| clk | in | VDD, VDDP | clock, 100 MHz; every input is registered at its rising edge. Every full-macro bench changes the inputs 0.5 ns after the previous rising edge, through a kit buffer. Setup and hold times at the pins are not characterised, so an input must not change sooner than that after the edge |
 | addr[3:0] | in | VDDP | word address |
 | din[15:0] | in | VDDP | write data |
 | we | in | VDDP | 1 writes, 0 reads |
@@ -243,7 +243,7 @@ Benches are plain ngspice decks in bench/. The full-macro benches include bench/
 | replica (replica_core.toml) | sae_delay_ns | the drawn core from rwl1 to sae, with 16 sense amplifiers on sae |
 | layout_rules (replica_core.toml) | lu_b, wide_metal_space | violation counts of the project's own rule script on the GDS |
 | sequencer | failures, reset_unknowns | the Icarus testbench of the sequencer on RTL and on the synthesised netlist (tb/sequencer_tb.sv), and the self-checking bench around the model (tb/model_tb.sv): power-down entry in every state, release at several clock phases, a one-edge pd pulse, an access at the pd edge and reads right after ready |
-| model | access_error_pct, sa_offset_sigma_mv, sa_offset_sigma_upper_mv, sa_offset_mean_mv, read_fail_log10_upper | at the corner given: the trip points, replica slopes and stage delays from one block run of the read path, the array cell's read current from 64 mismatch samples, the sense amplifier's offset from 128 mismatch samples in eight decks of 16, with the chi-squared upper 95 % bound of its sigma (a bisection of seven steps between -100 and 100 mV with one input at VDD, the inputs floating on array columns whose cells hold their data on the supplies, so that only their access transistors are simulated), one short full-macro read on transistors, these three side by side and the eight offset decks side by side (one ngspice each, at a lower priority than the other benches' runs), then the model; at ss also 10^6 model reads with mismatch draws (meas/model.py) |
+| model | access_error_pct, sa_offset_sigma_mv, sa_offset_sigma_upper_mv, sa_offset_mean_mv, read_fail_log10_upper | at the corner given: the trip points, replica slopes and stage delays from one block run of the read path, the array cell's read current from 64 mismatch samples, the sense amplifier's offset from 128 mismatch samples in eight decks of 16, with the chi-squared upper 95 % bound of its sigma (a bisection of seven steps between -100 and 100 mV with one input at VDD, the inputs floating on array columns whose cells hold their data on the supplies, so that only their access transistors are simulated), one short full-macro read on transistors (the transistor access time and t_rwl and t_wl, the delays from the clock to rwl1 and to the wordline), these three side by side and the eight offset decks side by side (one ngspice each, at a lower priority than the other benches' runs), then the model; at ss also 10^6 model reads with mismatch draws (meas/model.py) |
 | margins | read_snm_mv, hold_snm_mv, write_margin_mv | one bitcell instance a mismatch sample: the two half-cell curves of the butterfly with the bitlines at VDD (read) or the wordline low (hold), and bl swept down until a stored 1 flips (meas/margins.py) |
 | flow | setup_slack_ns, hold_slack_ns, route_violations | the synthesised sequencer netlist, with tie cells on its constant resets, through ORFS at the kit's slow and fast Liberty corners with a 5 % derate (flow/run.sh) |
 
