@@ -356,6 +356,7 @@ A CI run may take 60 minutes of wall time for .ci/run on a clean clone on this m
 
 | Run (.ci/run on a clean clone, this machine) | Wall time | CPU time | Pattern run at ss, s of analysis | Verdict |
 |---|---|---|---|---|
+| commit 85c22ae, 2026-12-27, empty HOME, the same figures as 33303c4 | 51 min 57 s | 389.1 min | 1,784 | SIGNOFF PASS on both configurations |
 | commit 3e39507, 2026-12-26, empty HOME, the same figures as 33303c4 | 50 min 52 s | 385.5 min | 1,748 | SIGNOFF PASS on both configurations |
 | commit 33303c4, 2026-12-26, empty HOME | 53 min 42 s | 407.2 min | 1,951 | SIGNOFF PASS on both configurations |
 | commit 4f384ad, 2026-12-26, empty HOME | 60 min 3 s | 427.5 min | 1,811 | SIGNOFF PASS on both configurations |
