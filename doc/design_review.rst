@@ -213,7 +213,7 @@ The plan of the macro was reviewed against its specification before the first cu
      - The model bench searches 128 offsets a corner, in eight decks of 16 amplifiers with a seed each, and prints the sigma and its chi-squared upper 95 % bound (sa_offset_sigma_upper_mv). The row holds the bound at 10 mV: 9.33 mV at most over the five corners, from sigmas of 7.58 to 8.36 mV.
      - model bench at every corner: project row sense_offset_sigma on sa_offset_sigma_upper_mv; planted fault sense_amp_input_narrow on sense_offset_mean
    * - R40
-     - No input hold time was given, though clk reaches the registers through a gate and buffer; the model's agreement seemed to include clk to rwl1, taken from the compared read.
+     - No input hold time was given, though clk reaches the input registers through a gate and buffer; the model text did not say that t_rwl comes from the compared read.
      - minor
-     - clk rows and model section say so.
-     - not characterised
+     - Stated in both documents.
+     - no run; pin timing uncharacterised

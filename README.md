@@ -243,7 +243,7 @@ Benches are plain ngspice decks in bench/. The full-macro benches include bench/
 | replica (replica_core.toml) | sae_delay_ns | the drawn core from rwl1 to sae, with 16 sense amplifiers on sae |
 | layout_rules (replica_core.toml) | lu_b, wide_metal_space | violation counts of the project's own rule script on the GDS |
 | sequencer | failures, reset_unknowns | the Icarus testbench of the sequencer on RTL and on the synthesised netlist (tb/sequencer_tb.sv), and the self-checking bench around the model (tb/model_tb.sv): power-down entry in every state, release at several clock phases, a one-edge pd pulse, an access at the pd edge and reads right after ready |
-| model | access_error_pct, sa_offset_sigma_mv, sa_offset_sigma_upper_mv, sa_offset_mean_mv, read_fail_log10_upper | at the corner given: the trip points, replica slopes and stage delays from one block run of the read path, the array cell's read current from 64 mismatch samples, the sense amplifier's offset from 128 mismatch samples in eight decks of 16, with the chi-squared upper 95 % bound of its sigma (a bisection of seven steps between -100 and 100 mV with one input at VDD, the inputs floating on array columns whose cells hold their data on the supplies, so that only their access transistors are simulated), one short full-macro read on transistors (the transistor access time and t_rwl and t_wl, the delays from the clock to rwl1 and to the wordline), these three side by side and the eight offset decks side by side (one ngspice each, at a lower priority than the other benches' runs), then the model; at ss also 10^6 model reads with mismatch draws (meas/model.py) |
+| model | access_error_pct, sa_offset_sigma_mv, sa_offset_sigma_upper_mv, sa_offset_mean_mv, read_fail_log10_upper | at the corner given: the trip points, replica slopes and stage delays from one block run of the read path, the array cell's read current from 64 mismatch samples, the sense amplifier's offset from 128 mismatch samples in eight decks of 16, with the chi-squared upper 95 % bound of its sigma (a bisection of seven steps between -100 and 100 mV with one input at VDD, the inputs floating on array columns whose cells hold their data on the supplies, so that only their access transistors are simulated), one short full-macro read on transistors (access time, t_rwl and t_wl), these three side by side and the eight offset decks side by side (one ngspice each, at a lower priority than the other benches' runs), then the model; at ss also 10^6 model reads with mismatch draws (meas/model.py) |
 | margins | read_snm_mv, hold_snm_mv, write_margin_mv | one bitcell instance a mismatch sample: the two half-cell curves of the butterfly with the bitlines at VDD (read) or the wordline low (hold), and bl swept down until a stored 1 flips (meas/margins.py) |
 | flow | setup_slack_ns, hold_slack_ns, route_violations | the synthesised sequencer netlist, with tie cells on its constant resets, through ORFS at the kit's slow and fast Liberty corners with a 5 % derate (flow/run.sh) |
 
